@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix.
+
+Normal mode
+-----------
+
+Macro transient ran for hours
+   A 250 ns smoke run of the whole macro took over ten minutes. ngspice caps the step at the print
+   step when no maximum is given, so every bench ran at 20 ps steps. Fix: an explicit maximum step
+   (20 ns), and KLU, which halved the solve time.
+
+Differential measure on inner nodes
+   ``find v(x.rbl, x.rblb)`` gave "no such vector" for hierarchical nodes. Fix: two measures and a
+   difference in the parameter expression.
+
+Comparisons in the control script
+   ``let n = n + (level > half)`` failed to parse, because ``>`` is a redirection in the control
+   language, and the counter silently kept its old value. Fix: ``gt`` and ``lt``.
+
+Storage-node discharge
+----------------------
+
+Storage nodes kept their data through a discharge
+   After the rail is discharged a node at 1 drains only through its own pFET, which is nearly off.
+   At ss the two nodes of a cell need about 1 s to come within 5 mV of each other (decay bench,
+   schematic), so a re-power-up replays the old state. Fix: a clear at the end of each discharge
+   raises every word line onto grounded bitlines while the rail is at 0.
+
+gmin hid the decay
+   With the default gmin of 1e-12 S the nodes drained about 200 times too fast when cold. Fix: the
+   decay and stress benches run at 1e-18 S and the decay bench repeats at 1e-19 S.
+
+Integration error in millisecond decays
+   Trapezoidal ringing at large steps faked a 3 to 5 mV node difference, and gear with large steps ran
+   the decay about 20 mV fast. Fix: gear with a breakpoint grid of 20 points a decade, checked against
+   5 us steps within 0.5 mV.
+
+Bitlines released before the word lines fell
+   A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
+   Fix: the bitlines stay at 0 about 1 ns longer than the word lines.
+
+Header
+------
+
+Stress switch turned on while vstress came up first
+   A gate capacitor to vss made the gate lag vstress, so the switch conducted and vdda rose to 1.84 V.
+   Fix: gate capacitor to vstress and an off pull-up on the switch gate.
+
+vdda pushed up during power-up
+   The Miller nodes were reset to the switch source while vdd was low, pushing vdda to 1.66 V. Fix:
+   reset only while the discharge or the other switch holds the rail.
+
+Rail pre-rise at the start of a ramp
+   The Miller diode ran at about 100 times the switch's current density, so the switch conducted
+   before the diode and the rail rose at 1.2 to 2 V/us. Fix: wider diodes, a narrower stress switch,
+   a 20 pF reservoir on vdda and a 1 pF gate capacitor. The real array holds only 1.1 to 1.7 pF, not
+   the 30 to 60 pF first assumed.
+
+Measurement code
+----------------
+
+Aging step had no effect
+   An alter of delvto in a paused transient is ignored on resume, because ngspice 45 reprocesses device
+   parameters only at a fresh analysis. Fix: an altermod of a dummy model forces the update, and a
+   test fails without it.
+
+Stop points in a paused transient
+   ``stop at`` was ignored, and ``stop when`` stays armed after a resume. Fix: ``stop when`` with
+   ``delete all`` before each resume.
+
+Netlist reading time
+   Reading grows with the square of the number of kit device instances (40 to 60 s for 1536). Fix: the
+   butterflies run in batches of 25 cut-open cells whose delvto is reset between sweeps.
+
+Wrong lobes at low supply
+   At ss, -40 C and 0.3 V the transfer curve has a third stable point and a false 0.3 mV lobe. Fix:
+   the lobe code checks the order of curve crossings and rejects such cells.
+
+Runs outside sign-off differed
+   Hold SNM at ff read 169.44 mV by hand and 170.70 mV through sign-off, whose start-up file turns on
+   HSPICE compatibility. Fix: the same settings are written into each run folder.
+
+Bitcell
+-------
+
+pFET share of hold-lobe variance below 0.6
+   With 1.0/0.3 pull-downs the pFET share was 0.56 at ff and 0.57 at write_cold (model bench). Fix:
+   pull-downs 1.4/0.35, which gives 0.74 to 0.78.
