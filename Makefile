@@ -7,7 +7,7 @@ CONFIG := signoff/halbit.toml
 
 all: build
 
-build: build/sequencer/sequencer.spice cells/array.spice benches/macro.sp
+build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/stress.sp
 
 cells/array.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
@@ -15,9 +15,18 @@ cells/array.spice: scripts/make_array.py
 benches/macro.sp benches/power.sp: scripts/make_benches.py
 	$(PYTHON) scripts/make_benches.py
 
-build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl
+build/sequencer/sequencer.spice build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py
 	mkdir -p build/sequencer
 	yosys -q -c scripts/synth_sequencer.tcl
+
+# the gate netlist as logic for the normal-mode benches (d_cosim)
+KIT_VERILOG = $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/sequencer/sequencer_cosim.vvp: build/sequencer/sequencer.v benches/sequencer_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer_cosim -o $@ \
+	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $^
+
+benches/stress.sp benches/field.sp: scripts/make_stress_benches.py scripts/make_benches.py
+	$(PYTHON) scripts/make_stress_benches.py
 
 typical: build
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
@@ -31,15 +40,24 @@ mc: build
 stress:
 	$(PYTHON) -m halbit.stress --shift 40mV --step 20mV
 
+# A whole-macro run with the sequencer as transistors takes 4.2 GB, so sign-off runs four
+# simulations at once, and pytest runs beside it on a fifth core.
+SIGNOFF_JOBS ?= 4
+
 test: build
-	$(PYTHON) -m pytest -q tests
 	@status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    set -o pipefail; $(SIGNOFF) run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	    set -o pipefail; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 	done; \
+	wait $$tests || status=1; \
+	echo "pytest:"; cat build/pytest.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+tables:
+	$(PYTHON) scripts/tables.py
 
 layout sta datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2

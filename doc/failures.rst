@@ -19,6 +19,14 @@ Comparisons in the control script
    ``let n = n + (level > half)`` failed to parse, because ``>`` is a redirection in the control
    language, and the counter silently kept its old value. Fix: ``gt`` and ``lt``.
 
+Whole-macro runs killed for memory
+   A whole-macro run with the sequencer as transistors takes 4.2 GB in ngspice, because every kit
+   device instance carries its own copy of its model, and the 289 sequencer cells are more than half
+   the devices. Five runs at once were killed by the kernel, and a macro run took about 40 minutes.
+   Fix: the macro and field benches run the sequencer's gate netlist as logic through d_cosim (2.3 GB),
+   the benches that need its transistors (stress, power) keep them, device bypass is on in the
+   whole-macro benches, and sign-off runs at most four simulations at once.
+
 Storage-node discharge
 ----------------------
 
@@ -81,6 +89,15 @@ Wrong lobes at low supply
 Runs outside sign-off differed
    Hold SNM at ff read 169.44 mV by hand and 170.70 mV through sign-off, whose start-up file turns on
    HSPICE compatibility. Fix: the same settings are written into each run folder.
+
+Population
+----------
+
+Cells stuck at the metastable point
+   In one sample the third ramp stopped at 1.82 V: 60 of the 200 cells sat with both nodes at 0.79 V
+   and their crowbar current held the rail down. The noise sources covered only the first 8 us after
+   the stress switch was enabled, and the rail reaches the point where the cells decide about 20 us
+   later at 100 C. Fix: the noise covers 30 us from each ramp start.
 
 Bitcell
 -------
