@@ -7,12 +7,13 @@ CONFIG := signoff/halbit.toml
 
 all: build
 
-build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/stress.sp
+build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/address.sp benches/stress.sp
 
 cells/array.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
 
-benches/macro.sp benches/power.sp: scripts/make_benches.py
+# the macro benches replay the sequencer's outputs from an Icarus run of its gate netlist
+benches/macro.sp benches/address.sp benches/power.sp: scripts/make_benches.py build/sequencer/sequencer.v benches/sequencer_cosim.v
 	$(PYTHON) scripts/make_benches.py
 
 build/sequencer/sequencer.spice build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py

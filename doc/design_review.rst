@@ -71,8 +71,8 @@ Review of the plan
      - header bench (backdrive in the vstress-first sequence); stress bench (project row backdrive)
    * - Checkerboard patterns pass with row aliasing and lane swaps.
      - medium
-     - Third pass with address-unique data {~addr[2:0], addr}.
-     - macro bench (project row address_errors)
+     - Third pass with address-unique data {~addr[2:0], addr}, in a bench of its own at tt.
+     - address bench (project row address_errors)
    * - Nothing held the bitline split at sense enable.
      - medium
      - The split is printed at every read.
@@ -107,8 +107,11 @@ Cases from the second reading
      - decay bench (project row decay_gmin)
    * - A node residue under 100 mV still decides the re-power-up.
      - high
-     - Held. The legal discharge is set by the difference between the two nodes, and the clear brings
-       it under a millivolt.
+     - Held, and still open. The project row node_difference holds the difference between the two
+       nodes of every cell at the start of each ramp to 5 mV. The clear at the end of each discharge
+       is meant to empty both nodes (the decay bench prints it on one column as
+       clear_node_difference_mv), but the whole-macro stress run at tt still leaves 74.6 mV (schematic, ``signoff sim signoff/halbit.toml stress --corner tt``),
+       whose cause in the macro's clear path is not found yet. The row stands in signoff/pending.
      - stress bench (project row node_difference); the population bench re-powers from the state its
        discharge leaves
    * - vstress tied to vdd in the field was never simulated.

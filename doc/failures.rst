@@ -27,6 +27,25 @@ Whole-macro runs killed for memory
    the benches that need its transistors (stress, power) keep them, device bypass is on in the
    whole-macro benches, and sign-off runs at most four simulations at once.
 
+Macro bench over its time budget
+   With the sequencer's gate netlist co-simulated through d_cosim, each 50 ns cycle of the macro
+   bench cost about 21 s of CPU at tt, against about 6.5 s with the same sequencer outputs from
+   sources (8-cycle decks, schematic, 2026-12-25), so the 192 cycles took over an hour at each
+   corner. The event-driven instance, not the sequencer's logic, was the cost. Fix: the sequencer
+   reads only pins, so the build runs its gate netlist ahead in Icarus on the bench's own pin
+   waveforms and the macro benches replay its outputs as sources; the address-unique pass moved to
+   a bench of its own at tt.
+
+Sense-enable search counted the restore cycles
+   The split at sense enable was taken at the n-th rise of sae, but sae also pulses on the restore
+   and idle cycles, so each read's split was taken two cycles early. Fix: each search starts at its
+   read's clock edge.
+
+Macro reads depend on the solver tolerance
+   At reltol 3e-3 the 8-cycle macro deck read 6 of 32 bits right at tt, against 32 of 32 at the
+   default 1e-3 (schematic, 2026-12-25). The cause is not found yet; every bench keeps the default
+   tolerance, and the case stays open until a read path that does not depend on it is shown.
+
 Storage-node discharge
 ----------------------
 
@@ -48,6 +67,11 @@ Integration error in millisecond decays
 Bitlines released before the word lines fell
    A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
    Fix: the bitlines stay at 0 about 1 ns longer than the word lines.
+
+Node difference left after the clear in the whole macro
+   The whole-macro stress run at tt leaves 74.6 mV between the two nodes of a cell at the start of a
+   ramp, against the project's 5 mV (schematic, ``signoff sim signoff/halbit.toml stress --corner tt``).
+   The cause in the macro's clear path is not found yet. Open, in signoff/pending.
 
 Header
 ------
@@ -98,6 +122,14 @@ Cells stuck at the metastable point
    and their crowbar current held the rail down. The noise sources covered only the first 8 us after
    the stress switch was enabled, and the rail reaches the point where the cells decide about 20 us
    later at 100 C. Fix: the noise covers 30 us from each ramp start.
+
+Ramps stopped at ss with cells at the metastable point
+   At ss the population run still stopped after two ramps, with cells at the metastable point. A
+   noise source with a breakpoint every 50 ns makes ngspice restart each step with backward Euler,
+   whose large steps damp the growth away from an unstable point, so a balanced cell stays balanced
+   with its crowbar current on the rail. Tried: damped sines in place of the piecewise-linear noise,
+   and a 10 MHz pacing source that keeps the steps near 5 ns. With both, one of the two ss
+   samples completes and the other still stops. Open: the rows of that bench stand in signoff/pending.
 
 Bitcell
 -------

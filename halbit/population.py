@@ -26,8 +26,9 @@ EDGE = 100e-12
 DRIVE = "1k"
 
 NOISE_STEP = 50e-9
-NOISE_WINDOW = 30e-6
+NOISE_WINDOW = 20e-6
 NOISE_SUPPLY = 0.3
+PACE_FREQUENCY = 10e6
 
 
 class BenchError(RuntimeError):
@@ -121,7 +122,8 @@ def transient_deck(run, cell, plan, sigma):
         raise BenchError(f"header ports are {header_ports}, the bench drives {HEADER_PORTS}")
     connect = {"vss": "0"}
 
-    lines = ["halbit population on the array header", run.header.rstrip(), f".include {run.netlist}",
+    # KLU solves the 1500-device array in about half the CPU time of the default sparse solver
+    lines = ["halbit population on the array header", run.header.rstrip(), ".option klu", f".include {run.netlist}",
              netlist.probe_cell(cell, name="bitcell_probe").rstrip(), aging.retemper_netlist().rstrip(),
              "vvdd vdd 0 {vdd}", "vvstress vstress 0 {vstress}",
              "* bit lines held at the precharge level, word lines low",
@@ -136,21 +138,28 @@ def transient_deck(run, cell, plan, sigma):
     for index in range(ARRAY):
         lines.append(f"xcell{index} {nodes} q{index} qb{index} bitcell_probe")
 
-    # seeded noise currents while the cells decide. A trrandom source would set a breakpoint
-    # every noise step through the whole run, milliseconds of discharge included, so
-    # piecewise-linear sources carry the same kind of samples in each ramp window only.
+    # seeded dither currents while the cells decide. Sources with a breakpoint every noise
+    # step (piecewise-linear or trrandom) make ngspice restart each step with backward
+    # Euler, which damps the growth away from the metastable point, so a balanced cell
+    # stays balanced with its crowbar current on the rail. Damped sines set no breakpoint
+    # after their start: each node gets one a ramp, of the noise's rms, at a random
+    # frequency in its band and a random phase, decaying over the noise window.
     rng = np.random.default_rng(run.seed)
-    count = int(round(NOISE_WINDOW / NOISE_STEP))
+    low, high = 1 / NOISE_WINDOW, 1 / (2 * NOISE_STEP)
     for index in range(CELLS):
         for node in (f"q{index}", f"qb{index}"):
-            points = [(0.0, 0.0)]
-            for start in plan.ramp_starts:
-                values = rng.standard_normal(count) * sigma
-                points.append((start, 0.0))
-                points += [(start + (k + 1) * NOISE_STEP, value) for k, value in enumerate(values)]
-                points.append((start + (count + 1) * NOISE_STEP, 0.0))
-            text = " ".join(f"{time:.12g} {value:.4g}" for time, value in points)
-            lines.append(f"inoise_{node} 0 {node} pwl({text})")
+            for ramp, start in enumerate(plan.ramp_starts):
+                frequency = float(np.exp(rng.uniform(np.log(10 * low), np.log(high))))
+                phase = float(rng.uniform(0.0, 360.0))
+                lines.append(f"inoise_{node}_{ramp} 0 {node} sin(0 {sigma * np.sqrt(2):.4g} {frequency:.6g} "
+                             f"{start:.12g} {1 / NOISE_WINDOW:.6g} {phase:.2f})")
+
+    # step pacing: a damped 10 MHz sine across an RC of its own keeps the time step near
+    # 5 ns through each window, without breakpoints, so the integration follows the
+    # growth away from the metastable point where the cells decide
+    for ramp, start in enumerate(plan.ramp_starts):
+        lines += [f"vpace{ramp} pace{ramp} 0 sin(0 1 {PACE_FREQUENCY:.6g} {start:.12g} {1 / NOISE_WINDOW:.6g})",
+                  f"rpace{ramp} pace{ramp} pace{ramp}_rc 1k", f"cpace{ramp} pace{ramp}_rc 0 1p"]
 
     # checkerboard data from normal mode, which the first discharge must clear
     lines.append(".ic " + " ".join(f"v(q{i})={run.vdd if i % 2 else 0} v(qb{i})={0 if i % 2 else run.vdd}"

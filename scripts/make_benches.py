@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Types out the macro and power benches: stimulus sources and the read-back checks."""
 
+import os
 import pathlib
+import subprocess
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORDS = 32
@@ -29,11 +32,14 @@ def unique(address):
     return ((~address & 0x7) << 5) | address
 
 
-def operations_macro():
-    """(write, address, data, pass name) for every cycle."""
-    passes = [("checkerboard", lambda a: checkerboard(a)), ("inverse", lambda a: checkerboard(a, True)), ("unique", unique)]
+PASSES = {"checkerboard": lambda a: checkerboard(a), "inverse": lambda a: checkerboard(a, True), "unique": unique}
+
+
+def operations_macro(passes=("checkerboard", "inverse")):
+    """(write, address, data, pass name) for every cycle: each pass writes all 32 words, then reads them."""
     cycles = []
-    for name, pattern in passes:
+    for name in passes:
+        pattern = PASSES[name]
         cycles += [(True, address, pattern(address), name) for address in range(WORDS)]
         cycles += [(False, address, pattern(address), name) for address in range(WORDS)]
     return cycles
@@ -122,18 +128,102 @@ def sequencer_logic(inputs):
     ]
 
 
-def core_instance(inputs, stress_node="vstress"):
-    """halbit with its sequencer as logic: halbit_core and the d_cosim sequencer."""
+def sequencer_replay(waves, inputs, stop_ns, held=None):
+    """The stress sequencer's gate netlist run ahead in Icarus, replayed as sources.
+
+    The sequencer reads pins only (clk, rst_n, stress_en and the counts), so running its
+    synthesised netlist on the bench's own pin waveforms gives the outputs that a
+    co-simulation would give, without an event-driven instance in the analog run (which
+    cost the macro bench 20 s of CPU a 50 ns cycle). Each output switches through 100 ps
+    at the time that Icarus reports, unit flop delays included.
+    """
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    ports = ["clk", "rst_n", "stress_en"] + [f"repowers{i}" for i in range(4)] + [f"interval_log2_{i}" for i in range(5)] \
+        + [f"discharge_log2_{i}" for i in range(5)]
+    held = held or {}
+    driven = {}
+    for port, node in zip(ports, inputs):
+        if node in held:
+            driven[port] = f"1'b{held[node]}"
+        elif node == "0":
+            driven[port] = "1'b0"
+        elif node == "count_high":
+            driven[port] = "1'b1"
+        elif node in waves.points:
+            driven[port] = node
+        else:
+            raise ValueError(f"sequencer input {port} on {node}: neither a pin wave nor a constant")
+    pins = [port for port in ports if driven[port] == port]
+    events = sorted((time + EDGE_NS / 2, name, level) for name in pins
+                    for (time, level), (_, before) in zip(waves.points[name][1:], waves.points[name][:-1]) if level != before)
+    body = [f"  reg {name} = 1'b{waves.points[name][0][1]};" for name in pins]
+    body += [f"  wire {name};" for name in SEQUENCER_OUTPUTS]
+    body.append("  sequencer_cosim dut(" + ", ".join(f".{port}({driven[port]})" for port in ports)
+                + ", " + ", ".join(f".{name}({name})" for name in SEQUENCER_OUTPUTS) + ");")
+    body.append("  initial begin")
+    body.append('    $monitor("%0.4f ' + " ".join("%b" for _ in SEQUENCER_OUTPUTS) + '", $realtime, '
+                + ", ".join(SEQUENCER_OUTPUTS) + ");")
+    now = 0.0
+    for time, name, level in events:
+        body.append(f"    #{time - now:.4f} {name} = 1'b{level};")
+        now = time
+    body.append(f"    #{stop_ns - now:.4f} $finish;")
+    body += ["  end", "endmodule"]
+    testbench = "`timescale 1ns / 1ps\nmodule replay;\n" + "\n".join(body) + "\n"
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "replay.v").write_text(testbench)
+        subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "replay", "-o", str(folder / "replay.vvp"),
+                        str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"), str(ROOT / "build" / "sequencer" / "sequencer.v"),
+                        str(ROOT / "benches" / "sequencer_cosim.v"), str(folder / "replay.v")], check=True)
+        run = subprocess.run(["vvp", "-n", str(folder / "replay.vvp")], check=True, capture_output=True, text=True)
+    changes = []
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) != 1 + len(SEQUENCER_OUTPUTS) or not all(set(f) <= set("01xz") and len(f) == 1 for f in fields[1:]):
+            if "$finish called at" in line or not line.strip():
+                continue
+            raise ValueError(f"sequencer replay: unread line {line!r}")
+        changes.append((float(fields[0]), fields[1:]))
+    if not changes:
+        raise ValueError("sequencer replay: Icarus printed no outputs")
+    sources = {name: [(0.0, None)] for name in SEQUENCER_OUTPUTS}
+    for time, values in changes:
+        for name, value in zip(SEQUENCER_OUTPUTS, values):
+            if value not in "01":
+                if time > 0.0:
+                    raise ValueError(f"sequencer replay: {name} is {value} at {time} ns")
+                continue
+            level = int(value)
+            points = sources[name]
+            if points[-1][1] is None:
+                points[-1] = (0.0, level)
+            elif points[-1][1] != level:
+                points.append((time, points[-1][1]))
+                points.append((time + EDGE_NS, level))
+    lines = ["* stress sequencer: its gate netlist run ahead in Icarus on these pin waveforms",
+             "* (scripts/make_benches.py), and its outputs replayed here with 100 ps edges"]
+    for name in SEQUENCER_OUTPUTS:
+        points = sources[name]
+        if points[0][1] is None:
+            raise ValueError(f"sequencer replay: {name} never known")
+        text = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in points)
+        lines.append(f"vseq_{name} {name} 0 pwl({text})")
+    return lines
+
+
+def core_instance(inputs, stress_node="vstress", sequencer=True):
+    """halbit_core, with the d_cosim sequencer unless the bench replays it."""
     return [
         "xdut clk addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{i}" for i in range(BITS)) + " we",
         "+ " + " ".join(f"dout{i}" for i in range(BITS)) + " op_on stress_on discharge_on wl_off ctl_clk_en clear",
         f"+ vdda vdd {stress_node} 0 halbit_core",
         "",
-        *sequencer_logic(inputs),
+        *(sequencer_logic(inputs) if sequencer else []),
     ]
 
 
-def circuit(waves, pins, logic=False):
+def circuit(waves, pins, logic=False, stop_ns=None):
     lines = ["* pins, driven through 1 kohm"]
     for name in pins:
         lines.append(waves.source(name))
@@ -151,7 +241,8 @@ def circuit(waves, pins, logic=False):
     ]
     if logic:
         inputs = ["clk", "rst_n", "stress_en", "0", "0", "0", "0"] + [f"{{interval_{bit}}}" for bit in range(5)] + ["0"] * 5
-        lines += core_instance(inputs)
+        lines += core_instance(inputs, sequencer=False)
+        lines += sequencer_replay(waves, interval_nodes(inputs), stop_ns, held={"stress_en": 0})
     else:
         lines += [
             "xdut clk addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{i}" for i in range(BITS)) + " we",
@@ -173,18 +264,23 @@ def interval_nodes(lines):
     return text.split("\n")
 
 
-def macro_deck():
-    cycles = operations_macro()
+def macro_deck(passes=("checkerboard", "inverse")):
+    """The whole macro from reset: each pass writes every word and reads it back at 20 MHz.
+
+    The checkerboard and inverse passes count bits_correct; the address-unique pass, whose
+    data differ in every word, counts address_errors (row aliasing and lane swaps).
+    """
+    cycles = operations_macro(passes)
     waves, pins, normal_start, edges, stop = stimulus(cycles)
     lines = [
-        "halbit macro: checkerboard, inverse and address-unique data at 20 MHz",
+        f"halbit macro: {', '.join(passes)} data at 20 MHz",
         "* generated by scripts/make_benches.py, do not edit",
-        "* The sequencer runs as logic here; the stress and power benches run its transistors.",
+        "* The sequencer's gate netlist runs ahead as logic; the stress and power benches run its transistors.",
         ".include ../cells/halbit.spice",
         "* bypass skips devices whose terminals have not moved: a quarter off the run time",
         ".option klu bypass=1",
         "",
-        *interval_nodes(circuit(waves, pins, logic=True)),
+        *interval_nodes(circuit(waves, pins, logic=True, stop_ns=stop)),
         "",
         ".control",
         "save v(vdd) v(clk) v(xdut.sae) v(vdda) " + " ".join(f"v(dout{bit})" for bit in range(BITS))
@@ -197,7 +293,6 @@ def macro_deck():
         "let bits_correct = 0",
         "let address_errors = 0",
         "let split_at_sae_mv = 1e6",
-        "let read = 0",
     ]
 
     # one block a read: sample dout just before the next edge, and the split when sae rises
@@ -205,8 +300,8 @@ def macro_deck():
         if write:
             continue
         lines.append(f"* read {name} word {address}")
-        lines.append("let read = read + 1")
-        lines.append("meas tran sae_time when v(xdut.sae)=$&half rise=$&read")
+        # sae also pulses on the restore and idle cycles, so the search starts at this edge
+        lines.append(f"meas tran sae_time when v(xdut.sae)=$&half rise=1 td={edge:.3f}n")
         for bit in range(BITS):
             lines.append(f"meas tran level find v(dout{bit}) at={edge + PERIOD_NS - 1:.3f}n")
             expected = (data >> bit) & 1
@@ -218,7 +313,7 @@ def macro_deck():
 
     lines += [
         f"meas tran vdda_normal find v(vdda) at={normal_start:.1f}n",
-        "print bits_correct address_errors split_at_sae_mv vdda_normal",
+        "print " + ("address_errors" if "unique" in passes else "bits_correct") + " split_at_sae_mv vdda_normal",
         ".endc",
         ".end",
     ]
@@ -248,5 +343,6 @@ def power_deck():
 
 
 if __name__ == "__main__":
-    (ROOT / "benches" / "macro.sp").write_text(macro_deck())
+    (ROOT / "benches" / "macro.sp").write_text(macro_deck(("checkerboard", "inverse")))
+    (ROOT / "benches" / "address.sp").write_text(macro_deck(("unique",)))
     (ROOT / "benches" / "power.sp").write_text(power_deck())

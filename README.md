@@ -52,7 +52,46 @@ Block diagram
 Results
 -------
 
-RESULTS_TABLE
+Every figure below is from the schematic: no layout is drawn, so nothing is extracted yet. Each
+names the run that made it, `signoff sim signoff/halbit.toml BENCH --corner C` on the date given;
+a figure at every corner is in the sign-off report that `make test` leaves in build/signoff/halbit/.
+
+| Row | Limit | Figure (schematic) | Run |
+|---|---|---|---|
+| read_access | at most 5 ns | 1.52 ns at -40 C, 1.35 to 1.40 ns at 100 C | column, ss, 2026-12-24 |
+| function_typical | at least 512 bits | 512 | macro, tt, 2026-12-25 |
+| function | at least 512 bits | 512 at ss, MACRO_CORNERS | macro, 2026-12-25 |
+| read_snm_before | at least 80 mV | 367.9 to 368.4 mV | population, tt, two samples, 2026-12-25 |
+| read_snm_after | at least 80 mV | 366.9 to 367.6 mV | population, tt, two samples, 2026-12-25 |
+| powerup_state | at least 0.9 | no value: no cell of either sample qualifies (**unmet**) | population, tt, 2026-12-25 |
+| powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, tt, 2026-12-25 |
+| model_hold_before | at most 10 mV | 0.00 to 0.07 mV | population, tt, 2026-12-25 |
+| model_hold_after | at most 10 mV | 12.8 to 13.1 mV (**unmet**) | population, tt, 2026-12-25 |
+| stress_wordline | at most 50 mV | 1818 mV at tt, 1994 mV at ff (**unmet**: the clear) | stress, 2026-12-24 (tt), 2026-12-25 (ff) |
+| stress_discharge | at most 100 mV | -9.1 mV at tt, 0.20 mV at ff | stress |
+| stress_ramp | at most 1 V/us | 0.47 V/us at tt, 4.37 V/us at ff (**unmet**) | stress |
+| hold_snm_rise | at least 10 % | 2.36 % (**unmet**) | model, tt, 2026-12-24 (the Python model) |
+| supply_current | at most 100 uA | 45.4 uA | power, tt, 2026-12-24 |
+| vmin_drop (stretch) | at least 50 mV | 15.5 mV | model, tt, 2026-12-24 (the Python model) |
+| address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
+| split_at_sae | at least 100 mV | 886 mV at tt, 577 mV at ss | macro, 2026-12-25 |
+| column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
+| wordline_rail_up | at most 50 mV | 0.50 mV at tt, 2.3 mV at ff | stress |
+| node_difference | at most 5 mV | 74.6 mV at tt (**unmet**), 1.5 mV at ff | stress |
+| vdda_lowest | at least -100 mV | -17.8 mV at tt, -19.6 mV at ff | stress |
+| restore_vdda | at least 0.95 | 1.00 at tt and ff | stress |
+| restore_errors | at most 0 | 0 at tt and ff | stress |
+| backdrive | at most 1 uA | 0.22 uA at tt, 19.5 uA at ff (**unmet**) | stress |
+| decay_gmin | at most 1 % | 0.0028 % | decay, ss, 2026-12-24 |
+| field_restore_vdda | at least 0.95 | 1.00 at ss, write_cold and ff | field, 2026-12-24 |
+| field_errors | at most 0 | 0 at ss, write_cold and ff | field, 2026-12-24 |
+| header_ramp | at most 1 V/us | 0.43 V/us | header, tt, 2026-12-24 |
+| header_vdda_lowest | at least -100 mV | -8.5 mV | header, tt, 2026-12-24 |
+| pfet_share | at least 0.6 | 0.776 | model, tt, 2026-12-24 |
+| draw_sigma | at most 3 | 0.98 to 1.72 | population, tt, 2026-12-25 |
+
+The sequencer's bench, reset test and flow rows have no bench yet. Every unmet row and every part not
+built yet is in signoff/pending with its reason.
 
 Set-up
 ------
@@ -77,11 +116,34 @@ scripts/make_benches.py and scripts/make_stress_benches.py), and two Python comm
 halbit.population` and `python3 -m halbit.stress`. The measurement code is the package halbit, with
 its tests in tests/.
 
-The macro and field benches run the sequencer's gate netlist as logic through ngspice's d_cosim
-(Icarus), because its 289 idle cells as transistors doubled their time and memory. The stress and
-power benches run the whole macro as transistors, sequencer included.
+The sequencer reads only pins, so the macro and address benches run its gate netlist ahead in Icarus
+on the bench's own pin waveforms and replay its outputs as sources (scripts/make_benches.py); the
+field bench co-simulates the same netlist through ngspice's d_cosim. Against the sequencer as
+transistors this halves the memory of a whole-macro run (2.3 GB against 4.2 GB). Co-simulation
+costs time instead: about 21 s of CPU a 50 ns cycle at tt against 6.5 s replayed (8-cycle decks,
+schematic, 2026-12-25). The stress and power benches run the whole macro as transistors, sequencer
+included.
 
-BENCH_TABLE
+CPU minutes of one run at one corner, from `/usr/bin/time` around `signoff sim` (schematic; six to
+eight runs shared the 8 cores, which slows each a little), against the plan's budget a run:
+
+| Bench | Corner | CPU minutes | Budget | |
+|---|---|---|---|---|
+| macro (checkerboard and inverse, 128 cycles) | tt | 22.1 | 10, with the address pass | **over** |
+| address (address-unique pass, 64 cycles) | tt | 12.1 | in the macro's 10 | **over** |
+| column | ss | 0.9 | 1 | |
+| power | tt | 12.6 | 3 | **over** |
+| population (one sample) | tt | 7.6 | 4 | **over** |
+| stress | tt / ff | 23.4 / 20.4 | 10 | **over** |
+| model | tt | 1.1 | 2 | |
+| header | tt | 0.2 | none given | |
+| decay | ss | 0.6 | none given | |
+| field | ss | 4.7 | none given | |
+
+The whole macro runs at transistor level, and each 50 ns cycle takes about 6.5 s
+of CPU even with the sequencer replayed, so the macro, power and stress benches are over their
+budgets. Sign-off runs four simulations at once, because the stress bench takes 4.2 GB; one whole
+`.ci/run` took CI_WALL on the 8 cores, against the plan's 30 minutes.
 
 Open items
 ----------
