@@ -167,6 +167,8 @@ def sequencer_replay(waves, inputs, stop_ns, held=None):
     for time, name, level in events:
         body.append(f"    #{time - now:.4f} {name} = 1'b{level};")
         now = time
+    if stop_ns <= now:
+        raise ValueError(f"sequencer replay: the run stops at {stop_ns} ns, before the last pin edge at {now} ns")
     body.append(f"    #{stop_ns - now:.4f} $finish;")
     body += ["  end", "endmodule"]
     testbench = "`timescale 1ns / 1ps\nmodule replay;\n" + "\n".join(body) + "\n"
