@@ -68,6 +68,13 @@ Bitlines released before the word lines fell
    A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
    Fix: the bitlines stay at 0 about 1 ns longer than the word lines.
 
+Stress run at write_cold never ends
+   At write_cold the whole-macro stress run raises stress_busy at the start but never raises
+   stress_done within the simulated 420 us, so the bench's measures find nothing and every stress row
+   has no value there (schematic, ``signoff sim signoff/halbit.toml stress --corner write_cold``,
+   2026-12-25). The same run ends at tt, ss, ff and read_hot. The cause is not found yet. Open, in
+   signoff/pending.
+
 Node difference left after the clear in the whole macro
    The whole-macro stress run at tt leaves 74.6 mV between the two nodes of a cell at the start of a
    ramp, against the project's 5 mV (schematic, ``signoff sim signoff/halbit.toml stress --corner tt``).
@@ -130,6 +137,14 @@ Ramps stopped at ss with cells at the metastable point
    with its crowbar current on the rail. Tried: damped sines in place of the piecewise-linear noise,
    and a 10 MHz pacing source that keeps the steps near 5 ns. With both, one of the two ss
    samples completes and the other still stops. Open: the rows of that bench stand in signoff/pending.
+
+Re-power-up not decided by mismatch
+   After the two aging steps about 130 of the 200 cells change state at the last re-power-up, and
+   the transistors' hold SNM mean-3sigma at 0.6 V falls (204.3 to 195.7 mV at tt) where the model's
+   rises (204.3 to 208.5 mV), so model_hold_after misses by 12.8 to 20.7 mV at tt and read_hot
+   (population bench, schematic, 2026-12-25). With the default sparse solver in place of KLU the same
+   tt samples gave 4.3 to 6.0 mV, so the outcome of a near-balanced cell is set by the noise and the
+   integration rather than by its threshold difference. Open, in signoff/pending.
 
 Bitcell
 -------

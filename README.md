@@ -60,38 +60,39 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 |---|---|---|---|
 | read_access | at most 5 ns | 1.52 ns at -40 C, 1.35 to 1.40 ns at 100 C | column, ss, 2026-12-24 |
 | function_typical | at least 512 bits | 512 | macro, tt, 2026-12-25 |
-| function | at least 512 bits | 512 at ss, MACRO_CORNERS | macro, 2026-12-25 |
-| read_snm_before | at least 80 mV | 367.9 to 368.4 mV | population, tt, two samples, 2026-12-25 |
-| read_snm_after | at least 80 mV | 366.9 to 367.6 mV | population, tt, two samples, 2026-12-25 |
-| powerup_state | at least 0.9 | no value: no cell of either sample qualifies (**unmet**) | population, tt, 2026-12-25 |
-| powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, tt, 2026-12-25 |
-| model_hold_before | at most 10 mV | 0.00 to 0.07 mV | population, tt, 2026-12-25 |
-| model_hold_after | at most 10 mV | 12.8 to 13.1 mV (**unmet**) | population, tt, 2026-12-25 |
-| stress_wordline | at most 50 mV | 1818 mV at tt, 1994 mV at ff (**unmet**: the clear) | stress, 2026-12-24 (tt), 2026-12-25 (ff) |
-| stress_discharge | at most 100 mV | -9.1 mV at tt, 0.20 mV at ff | stress |
-| stress_ramp | at most 1 V/us | 0.47 V/us at tt, 4.37 V/us at ff (**unmet**) | stress |
-| hold_snm_rise | at least 10 % | 2.36 % (**unmet**) | model, tt, 2026-12-24 (the Python model) |
+| function | at least 512 bits | 512 at each of tt, ss, ff, write_cold and read_hot | macro, 2026-12-25 |
+| read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
+| read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
+| powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
+| powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, as above |
+| model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
+| model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
+| stress_wordline | at most 50 mV | 1625 to 1994 mV (**unmet**: the clear) | stress at tt (2026-12-24), ss, ff and read_hot (2026-12-25) |
+| stress_discharge | at most 100 mV | -9.1 to 27.7 mV | stress, as above |
+| stress_ramp | at most 1 V/us | 0.30 at ss, 0.47 at tt, 2.00 at read_hot, 4.37 V/us at ff (**unmet**) | stress, as above |
+| hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
 | supply_current | at most 100 uA | 45.4 uA | power, tt, 2026-12-24 |
-| vmin_drop (stretch) | at least 50 mV | 15.5 mV | model, tt, 2026-12-24 (the Python model) |
+| vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 886 mV at tt, 577 mV at ss | macro, 2026-12-25 |
+| split_at_sae | at least 100 mV | 577 (ss) to 1131 mV (ff) | macro, 2026-12-25 |
 | column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
-| wordline_rail_up | at most 50 mV | 0.50 mV at tt, 2.3 mV at ff | stress |
-| node_difference | at most 5 mV | 74.6 mV at tt (**unmet**), 1.5 mV at ff | stress |
-| vdda_lowest | at least -100 mV | -17.8 mV at tt, -19.6 mV at ff | stress |
-| restore_vdda | at least 0.95 | 1.00 at tt and ff | stress |
-| restore_errors | at most 0 | 0 at tt and ff | stress |
-| backdrive | at most 1 uA | 0.22 uA at tt, 19.5 uA at ff (**unmet**) | stress |
-| decay_gmin | at most 1 % | 0.0028 % | decay, ss, 2026-12-24 |
+| wordline_rail_up | at most 50 mV | 0.31 to 2.3 mV | stress, as above |
+| node_difference | at most 5 mV | 1.0 at ss, 1.5 at ff, 8.1 at read_hot, 74.6 mV at tt (**unmet**) | stress, as above |
+| vdda_lowest | at least -100 mV | -19.6 to -9.4 mV | stress, as above |
+| restore_vdda | at least 0.95 | 1.00 | stress, as above |
+| restore_errors | at most 0 | 0 | stress, as above |
+| backdrive | at most 1 uA | 0.22 at tt and ss, 19.5 at ff, 22.4 uA at read_hot (**unmet**) | stress, as above |
+| decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
 | field_restore_vdda | at least 0.95 | 1.00 at ss, write_cold and ff | field, 2026-12-24 |
 | field_errors | at most 0 | 0 at ss, write_cold and ff | field, 2026-12-24 |
-| header_ramp | at most 1 V/us | 0.43 V/us | header, tt, 2026-12-24 |
-| header_vdda_lowest | at least -100 mV | -8.5 mV | header, tt, 2026-12-24 |
-| pfet_share | at least 0.6 | 0.776 | model, tt, 2026-12-24 |
-| draw_sigma | at most 3 | 0.98 to 1.72 | population, tt, 2026-12-25 |
+| header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
+| header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
+| pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
+| draw_sigma | at most 3 | 0.98 to 1.72; no value from one ss sample (**unmet**) | population, as above |
 
-The sequencer's bench, reset test and flow rows have no bench yet. Every unmet row and every part not
-built yet is in signoff/pending with its reason.
+The stress bench gives no value at write_cold: its run never raises stress_done within the simulated
+420 us, so every stress row is unmet there. The sequencer's bench, reset test and flow rows have no
+bench yet. Every unmet row and every part not built yet is in signoff/pending with its reason.
 
 Set-up
 ------
@@ -129,12 +130,12 @@ eight runs shared the 8 cores, which slows each a little), against the plan's bu
 
 | Bench | Corner | CPU minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles) | tt | 22.1 | 10, with the address pass | **over** |
+| macro (checkerboard and inverse, 128 cycles) | tt (ss, ff, write_cold, read_hot) | 22.1 (21.9, 18.9, 21.1, 17.7) | 10, with the address pass | **over** |
 | address (address-unique pass, 64 cycles) | tt | 12.1 | in the macro's 10 | **over** |
 | column | ss | 0.9 | 1 | |
 | power | tt | 12.6 | 3 | **over** |
-| population (one sample) | tt | 7.6 | 4 | **over** |
-| stress | tt / ff | 23.4 / 20.4 | 10 | **over** |
+| population (one sample) | tt (other corners) | 7.6 (9.1 to 10.5) | 4 | **over** |
+| stress | tt (ss, ff, write_cold, read_hot) | 23.4 (25.6, 20.4, 30.0, 21.0) | 10 | **over** |
 | model | tt | 1.1 | 2 | |
 | header | tt | 0.2 | none given | |
 | decay | ss | 0.6 | none given | |
@@ -142,8 +143,9 @@ eight runs shared the 8 cores, which slows each a little), against the plan's bu
 
 The whole macro runs at transistor level, and each 50 ns cycle takes about 6.5 s
 of CPU even with the sequencer replayed, so the macro, power and stress benches are over their
-budgets. Sign-off runs four simulations at once, because the stress bench takes 4.2 GB; one whole
-`.ci/run` took CI_WALL on the 8 cores, against the plan's 30 minutes.
+budgets. Sign-off runs four simulations at once, because the stress bench takes 4.2 GB. From the
+figures above a whole `.ci/run` needs about 370 CPU minutes, over an hour and a half on the 8 cores
+against the plan's 30 minutes; CI prints its own wall time as its last line.
 
 Open items
 ----------
