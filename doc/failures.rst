@@ -43,8 +43,10 @@ Sense-enable search counted the restore cycles
 
 Macro reads depend on the solver tolerance
    At reltol 3e-3 the 8-cycle macro deck read 6 of 32 bits right at tt, against 32 of 32 at the
-   default 1e-3 (schematic, 2026-12-25). The cause is not found yet; every bench keeps the default
-   tolerance, and the case stays open until a read path that does not depend on it is shown.
+   default 1e-3 (schematic, 2026-12-25). The cause is not found yet; the control's flip-flops may
+   cross their transitions in too few steps, as the sequencer's do under loose settings (Stress run
+   at write_cold never ends), but that was not run. Every bench keeps the default tolerance, and the
+   case stays open until a read path that does not depend on it is shown.
 
 Storage-node discharge
 ----------------------
@@ -72,8 +74,14 @@ Stress run at write_cold never ends
    At write_cold the whole-macro stress run raises stress_busy at the start but never raises
    stress_done within the simulated 420 us, so the bench's measures find nothing and every stress row
    has no value there (schematic, ``signoff sim signoff/halbit.toml stress --corner write_cold``,
-   2026-12-25). The same run ends at tt, ss, ff and read_hot. The cause is not found yet. Open, in
-   signoff/pending.
+   2026-12-25). The same run ends at tt, ss, ff and read_hot. Cause, found on the sequencer alone:
+   the stress bench integrates the sequencer's transistors with the default trapezoidal rule and
+   steps of up to 100 ns, and with those settings the sequencer's own transient deck at write_cold
+   (fs, 1.62 V, -40 C, 10 MHz) stops in DISCHARGE after the first interval; with gear, trtol=1 and
+   a 10 ns step limit, the settings of the sequencer's pytest deck, the same deck runs the whole
+   sequence (both runs 2026-12-25, outside sign-off). Fix, not yet made: the same integration
+   settings in the stress bench, whose run time they raise. Until then every stress figure may carry
+   the same error. Open, in signoff/pending.
 
 Node difference left after the clear in the whole macro
    The whole-macro stress run at tt leaves 74.6 mV between the two nodes of a cell at the start of a
