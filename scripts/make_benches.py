@@ -73,6 +73,17 @@ class Waves:
         return f"v{name} {name}_drive 0 pwl({text})"
 
 
+def reset_clocks(waves, time, period_ns, cycles_low, cycles_high):
+    """rst_n low for cycles_low clocks, released a quarter period into the next, then clocks on; returns the end time."""
+    for cycle in range(cycles_low + cycles_high):
+        if cycle == cycles_low:
+            waves.set("rst_n", time + period_ns / 4, 1)
+        waves.set("clk", time + period_ns / 2, 1)
+        waves.set("clk", time + period_ns, 0)
+        time += period_ns
+    return time
+
+
 def stimulus(cycles):
     """Pin waveforms, the start of normal mode, and each cycle's rising edge."""
     pins = ["clk", "rst_n", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)]
@@ -80,12 +91,7 @@ def stimulus(cycles):
     time = 0.0
 
     # reset, then RESTORE
-    for cycle in range(RESET_CYCLES + RESTORE_CYCLES):
-        if cycle == RESET_CYCLES:
-            waves.set("rst_n", time + RESET_PERIOD_NS / 4, 1)
-        waves.set("clk", time + RESET_PERIOD_NS / 2, 1)
-        waves.set("clk", time + RESET_PERIOD_NS, 0)
-        time += RESET_PERIOD_NS
+    time = reset_clocks(waves, time, RESET_PERIOD_NS, RESET_CYCLES, RESTORE_CYCLES)
 
     normal_start = time
     edges = []

@@ -18,13 +18,7 @@ PERIOD_NS = 2000.0
 def reset_and_clock(cycles_low, cycles_high):
     """rst_n low for cycles_low clocks, released a quarter period into the next, then clocks on."""
     waves = make_benches.Waves(["clk", "rst_n"])
-    time = 0.0
-    for cycle in range(cycles_low + cycles_high):
-        if cycle == cycles_low:
-            waves.set("rst_n", time + PERIOD_NS / 4, 1)
-        waves.set("clk", time + PERIOD_NS / 2, 1)
-        waves.set("clk", time + PERIOD_NS, 0)
-        time += PERIOD_NS
+    time = make_benches.reset_clocks(waves, 0.0, PERIOD_NS, cycles_low, cycles_high)
     return waves, time + PERIOD_NS
 
 
