@@ -144,10 +144,10 @@ eight runs shared the 8 cores, which slows each a little), against the plan's bu
 The whole macro runs at transistor level, and each 50 ns cycle takes about 6.5 s
 of CPU even with the sequencer replayed, so the macro, power and stress benches are over their
 budgets. Sign-off runs four simulations at once, because the stress bench takes 4.2 GB. One whole
-`.ci/run` on a clean clone with an empty HOME (2026-12-25, commit "Cause of the stress run's stop
-at write_cold found on the sequencer alone") took 5073 s of wall time, 84.5 minutes, and 341 CPU
-minutes on the 8 cores, with pytest (126 tests, 7.7 minutes) beside sign-off: **over** the plan's
-30 minutes. CI prints its own wall time as its last line.
+`.ci/run` on a clean clone with an empty HOME (2026-12-25, commit "One reset-and-clock helper for
+the benches and the replay tests") took 5188 s of wall time, 86.5 minutes, and 349 CPU minutes on
+the 8 cores, with pytest (126 tests, 6.8 minutes) beside sign-off: **over** the plan's 30 minutes.
+The run before it, one commit earlier with the same benches, took 5073 s. CI prints its own wall time as its last line.
 
 Open items
 ----------
