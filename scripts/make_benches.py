@@ -73,10 +73,12 @@ class Waves:
         return f"v{name} {name}_drive 0 pwl({text})"
 
 
-def reset_clocks(waves, time, period_ns, cycles_low, cycles_high):
-    """rst_n low for cycles_low clocks, released a quarter period into the next, then clocks on; returns the end time."""
-    for cycle in range(cycles_low + cycles_high):
-        if cycle == cycles_low:
+def slow_clocks(waves, time, period_ns, cycles, release_reset_at=None):
+    """cycles clock periods from time; rst_n rises a quarter period into cycle release_reset_at, if given.
+
+    Returns the end time."""
+    for cycle in range(cycles):
+        if cycle == release_reset_at:
             waves.set("rst_n", time + period_ns / 4, 1)
         waves.set("clk", time + period_ns / 2, 1)
         waves.set("clk", time + period_ns, 0)
@@ -91,7 +93,7 @@ def stimulus(cycles):
     time = 0.0
 
     # reset, then RESTORE
-    time = reset_clocks(waves, time, RESET_PERIOD_NS, RESET_CYCLES, RESTORE_CYCLES)
+    time = slow_clocks(waves, time, RESET_PERIOD_NS, RESET_CYCLES + RESTORE_CYCLES, release_reset_at=RESET_CYCLES)
 
     normal_start = time
     edges = []

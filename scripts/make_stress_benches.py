@@ -6,7 +6,7 @@ import random
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from make_benches import BITS, EDGE_NS, Waves, core_instance  # noqa: E402
+from make_benches import BITS, EDGE_NS, Waves, core_instance, slow_clocks  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROWS = 16
@@ -46,12 +46,7 @@ class Schedule:
         self.time = start_ns
 
     def slow(self, cycles, release_reset_at=None):
-        for cycle in range(cycles):
-            if cycle == release_reset_at:
-                self.waves.set("rst_n", self.time + TESTER_PERIOD_NS / 4, 1)
-            self.waves.set("clk", self.time + TESTER_PERIOD_NS / 2, 1)
-            self.waves.set("clk", self.time + TESTER_PERIOD_NS, 0)
-            self.time += TESTER_PERIOD_NS
+        self.time = slow_clocks(self.waves, self.time, TESTER_PERIOD_NS, cycles, release_reset_at)
 
     def fast(self, write=None, address=0, data=0, stress_en=None):
         """One 20 MHz cycle; returns its rising edge."""

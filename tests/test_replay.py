@@ -18,7 +18,7 @@ PERIOD_NS = 2000.0
 def reset_and_clock(cycles_low, cycles_high):
     """rst_n low for cycles_low clocks, released a quarter period into the next, then clocks on."""
     waves = make_benches.Waves(["clk", "rst_n"])
-    time = make_benches.reset_clocks(waves, 0.0, PERIOD_NS, cycles_low, cycles_high)
+    time = make_benches.slow_clocks(waves, 0.0, PERIOD_NS, cycles_low + cycles_high, release_reset_at=cycles_low)
     return waves, time + PERIOD_NS
 
 
