@@ -147,7 +147,8 @@ budgets. Sign-off runs four simulations at once, because the stress bench takes 
 `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit "One reset-and-clock helper for
 the benches and the replay tests") took 5188 s of wall time, 86.5 minutes, and 349 CPU minutes on
 the 8 cores, with pytest (126 tests, 6.8 minutes) beside sign-off: **over** the plan's 30 minutes.
-The run before it, one commit earlier with the same benches, took 5073 s. CI prints its own wall time as its last line.
+The run before it, one commit earlier with the same benches, took 5073 s. CI prints its own wall
+time as its last line.
 
 Open items
 ----------
