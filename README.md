@@ -148,7 +148,8 @@ budgets. Sign-off runs four simulations at once, because the stress bench takes 
 the benches and the replay tests") took 5188 s of wall time, 86.5 minutes, and 349 CPU minutes on
 the 8 cores, with pytest (126 tests, 6.8 minutes) beside sign-off: **over** the plan's 30 minutes.
 The run before it, one commit earlier with the same benches, took 5073 s. CI prints its own wall
-time as its last line.
+time as its last line. The last line of sign-off in both runs was `SIGNOFF OPEN halbit (not signed
+off)`: the macro is not signed off, and every row that fails stands in signoff/pending.
 
 Open items
 ----------
