@@ -7,7 +7,7 @@ module sequencer_cosim (
   input  repowers0, repowers1, repowers2, repowers3,
   input  interval_log2_0, interval_log2_1, interval_log2_2, interval_log2_3, interval_log2_4,
   input  discharge_log2_0, discharge_log2_1, discharge_log2_2, discharge_log2_3, discharge_log2_4,
-  output op_on, stress_on, discharge_on, wl_off, stress_busy, stress_done, ctl_clk_en, clear
+  output op_on, stress_on, discharge_on, wl_off, stress_busy, stress_done, ctl_clk_en, bl_hold
 );
   sequencer gates (
     .clk(clk), .rst_n(rst_n), .stress_en(stress_en),
@@ -15,6 +15,6 @@ module sequencer_cosim (
     .interval_log2({interval_log2_4, interval_log2_3, interval_log2_2, interval_log2_1, interval_log2_0}),
     .discharge_log2({discharge_log2_4, discharge_log2_3, discharge_log2_2, discharge_log2_1, discharge_log2_0}),
     .op_on(op_on), .stress_on(stress_on), .discharge_on(discharge_on), .wl_off(wl_off),
-    .stress_busy(stress_busy), .stress_done(stress_done), .ctl_clk_en(ctl_clk_en), .clear(clear)
+    .stress_busy(stress_busy), .stress_done(stress_done), .ctl_clk_en(ctl_clk_en), .bl_hold(bl_hold)
   );
 endmodule

@@ -1,6 +1,6 @@
 * halbit control: input flops, self-timed access pulse, column select
-.subckt control clk ctl_clk_en clear addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
-+ ra0 ra1 ra2 ra3 sel0 sel1 sel0_b sel1_b d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_b sae wen lat_g clear_bitlines vdd vss
+.subckt control clk ctl_clk_en bl_hold addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
++ ra0 ra1 ra2 ra3 sel0 sel1 sel0_b sel1_b d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_b sae wen lat_g bitline_hold vdd vss
 
 * clock gate, closed by the sequencer outside normal mode
 xgate clk ctl_clk_en vss vss vdd vdd gclk_raw sky130_fd_sc_hd__dlclkp_1
@@ -22,11 +22,16 @@ xflop_d6 gclk din6 vss vss vdd vdd d6 sky130_fd_sc_hd__dfxtp_1
 xflop_d7 gclk din7 vss vss vdd vdd d7 sky130_fd_sc_hd__dfxtp_1
 xflop_we gclk we vss vss vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
 
-* column select, read mux active low, write driver active high and both on during clear
-xsel1 aq0 clear_bitlines vss vss vdd vdd sel1 sky130_fd_sc_hd__or2_4
-xsel0 clear_bitlines aq0 vss vss vdd vdd sel0 sky130_fd_sc_hd__or2b_4
-xsel0_b aq0 vss vss vdd vdd sel0_b sky130_fd_sc_hd__buf_4
-xsel1_b aq0 vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_4
+* bitline hold from the sequencer, for the eight slices and the gates below
+xhold_buf bl_hold vss vss vdd vdd bitline_hold sky130_fd_sc_hd__buf_4
+
+* column select
+* While the bitlines are held both write-driver legs are on and both read-mux columns are off,
+* because a sense amplifier left on a bitline feeds it from vdd through its latch pFETs.
+xsel1 aq0 bitline_hold vss vss vdd vdd sel1 sky130_fd_sc_hd__or2_4
+xsel0 bitline_hold aq0 vss vss vdd vdd sel0 sky130_fd_sc_hd__or2b_4
+xsel0_b aq0 bitline_hold vss vss vdd vdd sel0_b sky130_fd_sc_hd__or2_4
+xsel1_b bitline_hold aq0 vss vss vdd vdd sel1_b sky130_fd_sc_hd__or2b_4
 
 * delay chain from the gated clock, about 0.38 ns a stage at tt
 xchain1 gclk vss vss vdd vdd c1 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -46,7 +51,7 @@ xchain14 c13 vss vss vdd vdd c14 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * precharge off from the clock edge until the word line has fallen
 xpre c14 gclk vss vss vdd vdd pre_access sky130_fd_sc_hd__and2b_1
-xpre_clear pre_access clear_bitlines vss vss vdd vdd pre_raw sky130_fd_sc_hd__or2_1
+xpre_hold pre_access bitline_hold vss vss vdd vdd pre_raw sky130_fd_sc_hd__or2_1
 xpre_buf pre_raw vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_8
 
 * word-line enable, after the row address has settled, about 4 ns at tt
@@ -64,14 +69,7 @@ xlat_buf lat_raw vss vss vdd vdd lat_g sky130_fd_sc_hd__buf_2
 
 * write enable for the word-line pulse
 xwen wl_raw we_q vss vss vdd vdd wen_access sky130_fd_sc_hd__and2_1
-xwen_clear wen_access clear_bitlines vss vss vdd vdd wen_raw sky130_fd_sc_hd__or2_1
+xwen_hold wen_access bitline_hold vss vss vdd vdd wen_raw sky130_fd_sc_hd__or2_1
 xwen_buf wen_raw vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 
-* clear holds the bitlines at 0 for about 1 ns after it ends, so the word lines fall first.
-* Every part of the write path (select, data, enable) takes this late copy, because a driver
-* released with the word lines still up lets a bitline float and the cell keep a difference.
-xclear_delay1 clear vss vss vdd vdd clear_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xclear_delay2 clear_d1 vss vss vdd vdd clear_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xclear_delay3 clear_d2 vss vss vdd vdd clear_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xclear_hold clear clear_d3 vss vss vdd vdd clear_bitlines sky130_fd_sc_hd__or2_1
 .ends control

@@ -1,31 +1,19 @@
 * halbit row decoder and word-line drivers
-.subckt decoder a0 a1 a2 a3 wl_en wl_off clear wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt decoder a0 a1 a2 a3 wl_en wl_off wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * enable, forced low by wl_off
-xenable wl_off wl_en vss vss vdd vdd enable_access sky130_fd_sc_hd__and2b_1
-
-* clear raises every word line while the array rail and the bitlines are at 0
-xenable_clear enable_access clear vss vss vdd vdd enable_raw sky130_fd_sc_hd__or2_1
+xenable wl_off wl_en vss vss vdd vdd enable_raw sky130_fd_sc_hd__and2b_1
 xenable_buf enable_raw vss vss vdd vdd enable sky130_fd_sc_hd__buf_4
 
 * predecode
-xpre_low0 a0 a1 vss vss vdd vdd p_low0_decode sky130_fd_sc_hd__nor2_1
-xpre_low1 a1 a0 vss vss vdd vdd p_low1_decode sky130_fd_sc_hd__and2b_1
-xpre_low2 a0 a1 vss vss vdd vdd p_low2_decode sky130_fd_sc_hd__and2b_1
-xpre_low3 a0 a1 vss vss vdd vdd p_low3_decode sky130_fd_sc_hd__and2_1
-xpre_high0 a2 a3 vss vss vdd vdd p_high0_decode sky130_fd_sc_hd__nor2_1
-xpre_high1 a3 a2 vss vss vdd vdd p_high1_decode sky130_fd_sc_hd__and2b_1
-xpre_high2 a2 a3 vss vss vdd vdd p_high2_decode sky130_fd_sc_hd__and2b_1
-xpre_high3 a2 a3 vss vss vdd vdd p_high3_decode sky130_fd_sc_hd__and2_1
-* predecode lines, all high during clear
-xall_low0 p_low0_decode clear vss vss vdd vdd p_low0 sky130_fd_sc_hd__or2_1
-xall_low1 p_low1_decode clear vss vss vdd vdd p_low1 sky130_fd_sc_hd__or2_1
-xall_low2 p_low2_decode clear vss vss vdd vdd p_low2 sky130_fd_sc_hd__or2_1
-xall_low3 p_low3_decode clear vss vss vdd vdd p_low3 sky130_fd_sc_hd__or2_1
-xall_high0 p_high0_decode clear vss vss vdd vdd p_high0 sky130_fd_sc_hd__or2_1
-xall_high1 p_high1_decode clear vss vss vdd vdd p_high1 sky130_fd_sc_hd__or2_1
-xall_high2 p_high2_decode clear vss vss vdd vdd p_high2 sky130_fd_sc_hd__or2_1
-xall_high3 p_high3_decode clear vss vss vdd vdd p_high3 sky130_fd_sc_hd__or2_1
+xpre_low0 a0 a1 vss vss vdd vdd p_low0 sky130_fd_sc_hd__nor2_1
+xpre_low1 a1 a0 vss vss vdd vdd p_low1 sky130_fd_sc_hd__and2b_1
+xpre_low2 a0 a1 vss vss vdd vdd p_low2 sky130_fd_sc_hd__and2b_1
+xpre_low3 a0 a1 vss vss vdd vdd p_low3 sky130_fd_sc_hd__and2_1
+xpre_high0 a2 a3 vss vss vdd vdd p_high0 sky130_fd_sc_hd__nor2_1
+xpre_high1 a3 a2 vss vss vdd vdd p_high1 sky130_fd_sc_hd__and2b_1
+xpre_high2 a2 a3 vss vss vdd vdd p_high2 sky130_fd_sc_hd__and2b_1
+xpre_high3 a2 a3 vss vss vdd vdd p_high3 sky130_fd_sc_hd__and2_1
 
 * word-line drivers, drive 4 for a rise under 200 ps at ss
 xdrive0 p_high0 p_low0 enable vss vss vdd vdd wl0 sky130_fd_sc_hd__and3_4

@@ -12,7 +12,7 @@ module sequencer (
   output logic       stress_busy,
   output logic       stress_done,
   output logic       ctl_clk_en,
-  output logic       clear
+  output logic       bl_hold
 );
 
   typedef enum logic [2:0] {
@@ -130,9 +130,11 @@ module sequencer (
 
   // registered outputs
   // The outputs are decoded from the next state and registered, so the header
-  // never sees a decode glitch. The reset values are those of SAFE. clear
-  // follows the first DISCHARGE cycle, once the rail is down, and raises every
-  // word line onto grounded bitlines so both storage nodes are emptied.
+  // never sees a decode glitch. The reset values are those of SAFE. bl_hold
+  // keeps every bitline at 0 while the rail is discharged and through the gap,
+  // so the storage nodes leak out through the access devices as well as their
+  // own pull-ups. Releasing the bitlines at the start of GAP lets a residue
+  // return before the next ramp.
   always_ff @(posedge gated_clk or negedge reset_sync)
     if (!reset_sync) begin
       op_on        <= 1'b0;
@@ -142,7 +144,7 @@ module sequencer (
       stress_busy  <= 1'b1;
       stress_done  <= 1'b0;
       ctl_clk_en   <= 1'b0;
-      clear        <= 1'b0;
+      bl_hold      <= 1'b1;
     end else begin
       op_on        <= state_next == NORMAL || state_next == RESTORE;
       stress_on    <= state_next == STRESS;
@@ -151,7 +153,7 @@ module sequencer (
       stress_busy  <= state_next != NORMAL;
       stress_done  <= done_next;
       ctl_clk_en   <= state_next == NORMAL;
-      clear        <= state_next == DISCHARGE && state == DISCHARGE;
+      bl_hold      <= state_next == DISCHARGE || state_next == GAP;
     end
 
 endmodule

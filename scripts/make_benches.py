@@ -113,7 +113,7 @@ def stimulus(cycles):
     return waves, pins, normal_start, edges, time + PERIOD_NS
 
 
-SEQUENCER_OUTPUTS = ["op_on", "stress_on", "discharge_on", "wl_off", "stress_busy", "stress_done", "ctl_clk_en", "clear"]
+SEQUENCER_OUTPUTS = ["op_on", "stress_on", "discharge_on", "wl_off", "stress_busy", "stress_done", "ctl_clk_en", "bl_hold"]
 
 
 def sequencer_logic(inputs):
@@ -226,7 +226,7 @@ def core_instance(inputs, stress_node="vstress", sequencer=True):
     """halbit_core, with the d_cosim sequencer unless the bench replays it."""
     return [
         "xdut clk addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{i}" for i in range(BITS)) + " we",
-        "+ " + " ".join(f"dout{i}" for i in range(BITS)) + " op_on stress_on discharge_on wl_off ctl_clk_en clear",
+        "+ " + " ".join(f"dout{i}" for i in range(BITS)) + " op_on stress_on discharge_on wl_off ctl_clk_en bl_hold",
         f"+ vdda vdd {stress_node} 0 halbit_core",
         "",
         *(sequencer_logic(inputs) if sequencer else []),

@@ -16,7 +16,7 @@ TOP = "sequencer"
 PORT_ORDER = [
     "clk", "rst_n", "stress_en", "repowers", "interval_log2", "discharge_log2",
     "op_on", "stress_on", "discharge_on", "wl_off", "stress_busy", "stress_done",
-    "ctl_clk_en", "clear",
+    "ctl_clk_en", "bl_hold",
 ]
 SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 CONSTANTS = {"0": "vss", "1": "vdd"}

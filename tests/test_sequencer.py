@@ -24,7 +24,7 @@ SAFE = DISCHARGE
 STRESS = (0, 1, 0, 1)
 RESTORE = (1, 0, 0, 1)
 
-OUTPUTS = ["op_on", "stress_on", "discharge_on", "wl_off", "stress_busy", "stress_done", "ctl_clk_en", "clear"]
+OUTPUTS = ["op_on", "stress_on", "discharge_on", "wl_off", "stress_busy", "stress_done", "ctl_clk_en", "bl_hold"]
 
 
 def tool(name):
@@ -159,14 +159,15 @@ def test_spice_transient(tmp_path):
         assert (values >= 0).all(), f"{name} between the rails at sample {np.argmin(values)}"
 
     codes = [tuple(int(levels[name][k]) for name in OUTPUTS[:4]) for k in range(len(at))]
-    safe_end = next(k for k, code in enumerate(codes) if code != SAFE)
+    before = NORMAL
     for k, code in enumerate(codes):
         assert levels["stress_busy"][k] == (code != NORMAL), f"stress_busy at sample {k}"
         assert levels["ctl_clk_en"][k] == (code == NORMAL), f"ctl_clk_en at sample {k}"
-        # clear only once the rail has had a discharge cycle, never on the first;
-        # the reset state SAFE discharges without a clear, since no data is kept
-        in_discharge = k >= safe_end and code == DISCHARGE and codes[k - 1] == DISCHARGE
-        assert levels["clear"][k] == in_discharge, f"clear at sample {k}"
+        # bitlines held through SAFE, DISCHARGE and the GAP after it, not in BREAK
+        held = code == DISCHARGE or (code == OFF and before == DISCHARGE)
+        assert levels["bl_hold"][k] == held, f"bl_hold at sample {k}"
+        if code != OFF:
+            before = code
 
     # both switches on, at any time point
     both = (columns["v(op_on)"] > SUPPLY / 2) & (columns["v(stress_on)"] > SUPPLY / 2)

@@ -36,7 +36,7 @@ xsequencer clk rst_n stress_en
 + vdd vss vss vss
 + vss vdd vss vss vss
 + vdd vss vss vss vss
-+ op_on stress_on discharge_on wl_off stress_busy stress_done ctl_clk_en clear
++ op_on stress_on discharge_on wl_off stress_busy stress_done ctl_clk_en bl_hold
 + vdd vss sequencer
 
 * one hd input on every output
@@ -47,7 +47,7 @@ xload_wl wl_off vss vss vbench vbench load_wl sky130_fd_sc_hd__inv_1
 xload_busy stress_busy vss vss vbench vbench load_busy sky130_fd_sc_hd__inv_1
 xload_done stress_done vss vss vbench vbench load_done sky130_fd_sc_hd__inv_1
 xload_ctl ctl_clk_en vss vss vbench vbench load_ctl sky130_fd_sc_hd__inv_1
-xload_clear clear vss vss vbench vbench load_clear sky130_fd_sc_hd__inv_1
+xload_hold bl_hold vss vss vbench vbench load_hold sky130_fd_sc_hd__inv_1
 
 .tran 1n 5u 0 10n
 
@@ -57,11 +57,11 @@ xload_clear clear vss vss vbench vbench load_clear sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk rst_n stress_en op_on stress_on discharge_on wl_off stress_busy stress_done ctl_clk_en clear vdd#branch
+save clk rst_n stress_en op_on stress_on discharge_on wl_off stress_busy stress_done ctl_clk_en bl_hold vdd#branch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sequencer_tran.txt v(clk) v(rst_n) v(stress_en) v(op_on) v(stress_on) v(discharge_on) v(wl_off) v(stress_busy) v(stress_done) v(ctl_clk_en) v(clear)
+wrdata sequencer_tran.txt v(clk) v(rst_n) v(stress_en) v(op_on) v(stress_on) v(discharge_on) v(wl_off) v(stress_busy) v(stress_done) v(ctl_clk_en) v(bl_hold)
 quit
 .endc
 
