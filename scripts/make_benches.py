@@ -212,13 +212,16 @@ def sequencer_replay(waves, inputs, stop_ns, held=None):
                 points.append((time, points[-1][1]))
                 points.append((time + EDGE_NS, level))
     lines = ["* stress sequencer: its gate netlist run ahead in Icarus on these pin waveforms",
-             "* (scripts/make_benches.py), and its outputs replayed here with 100 ps edges"]
+             "* (scripts/make_benches.py), and its outputs replayed here with 100 ps edges",
+             "* Each output is driven through an hd buffer on the vdd node, as the sequencer's own",
+             "* flops are, so an output stays at 0 while vdd is down."]
     for name in SEQUENCER_OUTPUTS:
         points = sources[name]
         if points[0][1] is None:
             raise ValueError(f"sequencer replay: {name} never known")
         text = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in points)
-        lines.append(f"vseq_{name} {name} 0 pwl({text})")
+        lines.append(f"vseq_{name} {name}_replay 0 pwl({text})")
+        lines.append(f"xseq_{name} {name}_replay 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     return lines
 
 
