@@ -1,36 +1,85 @@
-halbit storage-node decay after a discharge, as the periphery stands and with an active clear
+halbit storage-node decay after a discharge, bitlines held at 0 by the slice
+.include ../cells/slice.spice
 
 * ngspice puts gmin across every junction, and the default 1e-12 S drains a node at 0.1 V with
-* 100 fA, more than the cold leakage that sets the decay; the run is repeated at a tenth of it
+* 100 fA, more than the cold leakage that sets the decay. The run is repeated at a tenth of it.
 .option gmin=1e-18
 
-* millisecond steps make the trapezoidal rule ring on the bitlines by several mV, and gear with
-* such steps runs the decay fast by 10 mV, so gear is used with a breakpoint grid of 20 points a
-* decade that keeps each step under 12 % of the elapsed time
+* gear with a breakpoint grid, 20 points a decade of the time after the discharge edge from 1 ns
+* The writes get a grid of 50 ns, because with longer steps a whole column once flipped with its
+* word lines low.
 .option method=gear
-vtime_grid time_grid 0 pwl(0 0
-+ 4e-05 0m 4.49e-05 1m 5.04e-05 0m 5.65e-05 1m 6.34e-05 0m 7.11e-05 1m 7.98e-05 0m 8.95e-05 1m
-+ 0.0001 0m 0.000113 1m 0.000126 0m 0.000142 1m 0.000159 0m 0.000179 1m 0.0002 0m 0.000225 1m
-+ 0.000252 0m 0.000283 1m 0.000318 0m 0.000357 1m 0.0004 0m 0.000449 1m 0.000504 0m 0.000565 1m
-+ 0.000634 0m 0.000711 1m 0.000798 0m 0.000895 1m 0.001 0m 0.00113 1m 0.00126 0m 0.00142 1m
-+ 0.00159 0m 0.00179 1m 0.002 0m 0.00225 1m 0.00252 0m 0.00283 1m 0.00318 0m 0.00357 1m
-+ 0.004 0m 0.00449 1m 0.00504 0m 0.00565 1m 0.00634 0m 0.00711 1m 0.00798 0m 0.00895 1m
-+ 0.01 0m 0.0113 1m 0.0126 0m 0.0142 1m 0.0159 0m 0.0179 1m 0.02 0m 0.0225 1m
-+ 0.0252 0m 0.0283 1m 0.0318 0m 0.0357 1m 0.04 0m 0.0449 1m 0.0504 0m 0.0565 1m
-+ 0.0634 0m 0.0711 1m 0.0798 0m 0.0895 1m 0.1 0m 0.113 1m 0.126 0m 0.142 1m
-+ 0.159 0m 0.179 1m 0.2 0m 0.225 1m 0.252 0m 0.283 1m 0.318 0m 0.357 1m
-+ 0.4 0m 0.449 1m 0.504 0m 0.565 1m 0.634 0m 0.711 1m 0.798 0m 0.895 1m
-+ 1 0m 1.13 1m 1.26 0m 1.42 1m 1.59 0m 1.79 1m 2 0m 2.25 1m
-+ 2.52 0m 2.83 1m 3.18 0m 3.57 1m 4 0m)
+vtime_grid time_grid 0 pwl(
++ 0 0 19.5u 0m 19.55u 1m 19.6u 0m 19.65u 1m 19.7u 0m 19.75u 1m 19.8u 0m
++ 19.85u 1m 19.9u 0m 19.95u 1m 20u 0m 20.05u 1m 20.1u 0m 20.15u 1m 20.2u 0m
++ 20.25u 1m 20.3u 0m 20.35u 1m 20.4u 0m 20.45u 1m 20.5u 0m 20.55u 1m 20.6u 0m
++ 20.65u 1m 20.7u 0m 20.75u 1m 20.8u 0m 20.85u 1m 20.9u 0m 20.95u 1m 21u 0m
++ 21.05u 1m 21.1u 0m 21.15u 1m 21.2u 0m 21.25u 1m 21.3u 0m 21.35u 1m 21.4u 0m
++ 21.45u 1m 21.5u 0m 21.55u 1m 21.6u 0m 21.65u 1m 21.7u 0m 21.75u 1m 21.8u 0m
++ 21.85u 1m 21.9u 0m 21.95u 1m 22u 0m 22.05u 1m 22.1u 0m 22.15u 1m 22.2u 0m
++ 22.25u 1m 22.3u 0m 22.35u 1m 22.4u 0m 22.45u 1m 22.5u 0m 22.55u 1m 22.6u 0m
++ 22.65u 1m 22.7u 0m 22.75u 1m 22.8u 0m 22.85u 1m 22.9u 0m 22.95u 1m 23u 0m
++ 23.05u 1m 23.1u 0m 23.15u 1m 23.2u 0m 23.25u 1m 23.3u 0m 23.35u 1m 23.4u 0m
++ 23.45u 1m 23.5u 0m 23.55u 1m 23.6u 0m 23.65u 1m 23.7u 0m 23.75u 1m 23.8u 0m
++ 23.85u 1m 23.9u 0m 23.95u 1m 24u 0m 24.05u 1m 24.1u 0m 24.15u 1m 24.2u 0m
++ 24.25u 1m 24.3u 0m 24.35u 1m 24.4u 0m 24.45u 1m 24.5u 0m 24.55u 1m 24.6u 0m
++ 24.65u 1m 24.7u 0m 24.75u 1m 24.8u 0m 24.85u 1m 24.9u 0m 24.95u 1m 25u 0m
++ 25.05u 1m 25.1u 0m 25.15u 1m 25.2u 0m 25.25u 1m 25.3u 0m 25.35u 1m 25.4u 0m
++ 25.45u 1m 25.5u 0m 25.55u 1m 25.6u 0m 25.65u 1m 25.7u 0m 25.75u 1m 25.8u 0m
++ 25.85u 1m 25.9u 0m 25.95u 1m 26u 0m 26.05u 1m 26.1u 0m 26.15u 1m 26.2u 0m
++ 26.25u 1m 26.3u 0m 26.35u 1m 26.4u 0m 26.45u 1m 26.5u 0m 26.55u 1m 26.6u 0m
++ 26.65u 1m 26.7u 0m 26.75u 1m 26.8u 0m 26.85u 1m 26.9u 0m 26.95u 1m 27u 0m
++ 27.05u 1m 27.1u 0m 27.15u 1m 27.2u 0m 27.25u 1m 27.3u 0m 27.35u 1m 27.4u 0m
++ 27.45u 1m 27.5u 0m 27.55u 1m 27.6u 0m 27.65u 1m 27.7u 0m 27.75u 1m 27.8u 0m
++ 27.85u 1m 27.9u 0m 27.95u 1m 28u 0m 28.05u 1m 28.1u 0m 28.15u 1m 28.2u 0m
++ 28.25u 1m 28.3u 0m 28.35u 1m 28.4u 0m 28.45u 1m 28.5u 0m 28.55u 1m 28.6u 0m
++ 28.65u 1m 28.7u 0m 28.75u 1m 28.8u 0m 28.85u 1m 28.9u 0m 28.95u 1m 29u 0m
++ 29.05u 1m 29.1u 0m 29.15u 1m 29.2u 0m 29.25u 1m 29.3u 0m 29.35u 1m 29.4u 0m
++ 29.45u 1m 29.5u 0m 29.55u 1m 29.6u 0m 29.65u 1m 29.7u 0m 29.75u 1m 29.8u 0m
++ 29.85u 1m 29.9u 0m 29.95u 1m 30u 0m 30.05u 1m 30.1u 0m 30.15u 1m 30.2u 0m
++ 30.25u 1m 30.3u 0m 30.35u 1m 30.4u 0m 30.45u 1m 30.5u 0m 30.55u 1m 30.6u 0m
++ 30.65u 1m 30.7u 0m 30.75u 1m 30.8u 0m 30.85u 1m 30.9u 0m 30.95u 1m 31u 0m
++ 31.05u 1m 31.1u 0m 31.15u 1m 31.2u 0m 31.25u 1m 31.3u 0m 31.35u 1m 31.4u 0m
++ 31.45u 1m 31.5u 0m 31.55u 1m 31.6u 0m 31.65u 1m 31.7u 0m 31.75u 1m 31.8u 0m
++ 31.85u 1m 31.9u 0m 31.95u 1m 32.001u 0m 32.0011u 1m 32.0013u 0m 32.0014u 1m 32.0016u 0m
++ 32.0018u 1m 32.002u 0m 32.0022u 1m 32.0025u 0m 32.0028u 1m 32.0032u 0m 32.0035u 1m 32.004u 0m
++ 32.0045u 1m 32.005u 0m 32.0056u 1m 32.0063u 0m 32.0071u 1m 32.0079u 0m 32.0089u 1m 32.01u 0m
++ 32.0112u 1m 32.0126u 0m 32.0141u 1m 32.0158u 0m 32.0178u 1m 32.02u 0m 32.0224u 1m 32.0251u 0m
++ 32.0282u 1m 32.0316u 0m 32.0355u 1m 32.0398u 0m 32.0447u 1m 32.0501u 0m 32.0562u 1m 32.0631u 0m
++ 32.0708u 1m 32.0794u 0m 32.0891u 1m 32.1u 0m 32.1122u 1m 32.1259u 0m 32.1413u 1m 32.1585u 0m
++ 32.1778u 1m 32.1995u 0m 32.2239u 1m 32.2512u 0m 32.2818u 1m 32.3162u 0m 32.3548u 1m 32.3981u 0m
++ 32.4467u 1m 32.5012u 0m 32.5623u 1m 32.631u 0m 32.7079u 1m 32.7943u 0m 32.8913u 1m 33u 0m
++ 33.122u 1m 33.2589u 0m 33.4125u 1m 33.5849u 0m 33.7783u 1m 33.9953u 0m 34.2387u 1m 34.5119u 0m
++ 34.8184u 1m 35.1623u 0m 35.5481u 1m 35.9811u 0m 36.4668u 1m 37.0119u 0m 37.6234u 1m 38.3096u 0m
++ 39.0795u 1m 39.9433u 0m 40.9125u 1m 42u 0m 43.2202u 1m 44.5893u 0m 46.1254u 1m 47.8489u 0m
++ 49.7828u 1m 51.9526u 0m 54.3872u 1m 57.1189u 0m 60.1838u 1m 63.6228u 0m 67.4813u 1m 71.8107u 0m
++ 76.6684u 1m 82.1187u 0m 88.2341u 1m 95.0957u 0m 102.795u 1m 111.433u 0m 121.125u 1m 132u 0m
++ 144.202u 1m 157.893u 0m 173.254u 1m 190.489u 0m 209.828u 1m 231.526u 0m 255.872u 1m 283.189u 0m
++ 313.838u 1m 348.228u 0m 386.813u 1m 430.107u 0m 478.684u 1m 533.187u 0m 594.341u 1m 662.957u 0m
++ 739.946u 1m 826.328u 0m 923.251u 1m 0.001032 0m 0.001154 1m 0.001291 0m 0.001445 1m 0.001617 0m
++ 0.00181 1m 0.002027 0m 0.002271 1m 0.002544 0m 0.00285 1m 0.003194 0m 0.00358 1m 0.004013 0m
++ 0.004499 1m 0.005044 0m 0.005655 1m 0.006342 0m 0.007111 1m 0.007975 0m 0.008945 1m 0.01003 0m
++ 0.01125 1m 0.01262 0m 0.01416 1m 0.01588 0m 0.01781 1m 0.01998 0m 0.02242 1m 0.02515 0m
++ 0.02822 1m 0.03165 0m 0.03551 1m 0.03984 0m 0.0447 1m 0.05015 0m 0.05627 1m 0.06313 0m
++ 0.07083 1m 0.07946 0m 0.08916 1m 0.1 0m 0.1122 1m 0.1259 0m 0.1413 1m 0.1585 0m
++ 0.1779 1m 0.1996 0m 0.2239 1m 0.2512 0m 0.2819 1m 0.3163 0m 0.3548 1m 0.3981 0m
++ 0.4467 1m 0.5012 0m 0.5624 1m 0.631 0m 0.708 1m 0.7944 0m 0.8913 1m 1 0m
++ 1.122 1m 1.259 0m 1.413 1m 1.585 0m 1.778 1m 1.995 0m 2.239 1m 2.512 0m
++ 2.818 1m 3.162 0m 3.548 1m 3.981 0m 4.467 1m 5.012 0m 5.623 1m 6.31 0m
++ 7.079 1m 7.943 0m 8.913 1m 10 0m 11.22 1m 12.59 0m 14.13 1m 15.85 0m
++ 17.78 1m 19.95 0m 22.39 1m 25.12 0m 28.18 1m 31.62 0m 35.48 1m 39.81 0m
++ 40 1m
++ )
 rtime_grid time_grid 0 1meg
 
 * supplies
 vstress_supply vstress 0 pwl(0 0 1u {vstress})
 vdd_supply vdd 0 pwl(0 0 1u 0 2u {vdd})
 
-* sequencer outputs: safe, restore, writes, break, then one discharge held to the end
+* sequencer outputs: safe, normal mode with the writes, break, then one discharge held to the end
 vdischarge_source discharge_source 0 pwl(0 0 1u 0 2u {vdd} 4u {vdd} 4.0001u 0 32u 0 32.0001u {vdd})
 vop_source op_source 0 pwl(0 0 5u 0 5.0001u {vdd} 30u {vdd} 30.0001u 0)
+vhold_source hold_source 0 pwl(0 0 32u 0 32.0001u {vdd})
 rdischarge_source discharge_source discharge_on 1k
 rop_source op_source op_on 1k
 xheader vdd vstress vdda op_on 0 discharge_on 0 header
@@ -38,198 +87,190 @@ xheader vdd vstress vdda op_on 0 discharge_on 0 header
 * the other 224 cells of the array as their share of its measured 1.5 pF
 xarray_rest vdda 0 sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
+* control outputs through the control block's output buffers
+* Both columns are selected for the writes, so a word-line pulse writes its two cells. From the
+* discharge edge the outputs are those of bitline_hold: precharge and read mux off, both
+* write-driver legs on. Between the writes the column address is 0.
+vpre_source pre_source 0 pwl(0 0 19.5u 0 19.5001u {vdd} 28.5u {vdd} 28.5001u 0 32u 0 32.0001u {vdd})
+vwen_source wen_source 0 pwl(0 0 19.6u 0 19.6001u {vdd} 28.4u {vdd} 28.4001u 0 32u 0 32.0001u {vdd})
+vselect_source select_source 0 pwl(0 0 19.6u 0 19.6001u {vdd} 28.4u {vdd} 28.4001u 0 32u 0
++ 32.0001u {vdd})
+xpre_buf pre_source 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_8
+xwen_buf wen_source 0 0 vdd vdd wen sky130_fd_sc_hd__buf_4
+xhold_buf hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
+xsel0 hold_source vdd 0 0 vdd vdd sel0 sky130_fd_sc_hd__or2_4
+xsel1 select_source hold_source 0 0 vdd vdd sel1 sky130_fd_sc_hd__or2_4
+xsel0_b hold_source 0 0 0 vdd vdd sel0_b sky130_fd_sc_hd__or2_4
+xsel1_b hold_source vdd 0 0 vdd vdd sel1_b sky130_fd_sc_hd__or2_4
+xsae_buf 0 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
+xlat_buf 0 0 0 vdd vdd lat_g sky130_fd_sc_hd__buf_2
+
 * row k is written with k mod 2
-vdata data_source 0 pwl(0 0 20.5u 0 20.5001u {vdd} 21u {vdd} 21.0001u 0 21.5u 0 21.5001u {vdd} 22u {vdd} 22.0001u 0 22.5u 0 22.5001u {vdd} 23u {vdd} 23.0001u 0 23.5u 0 23.5001u {vdd} 24u {vdd} 24.0001u 0 24.5u 0 24.5001u {vdd} 25u {vdd} 25.0001u 0 25.5u 0 25.5001u {vdd} 26u {vdd} 26.0001u 0 26.5u 0 26.5001u {vdd} 27u {vdd} 27.0001u 0 27.5u 0 27.5001u {vdd})
-rdata data_source data 1k
-xdata_inverter data 0 0 vdd vdd data_b sky130_fd_sc_hd__inv_1
-vrow0 row0_source 0 pwl(0 0 20.25u 0 20.2501u {vdd} 20.3u {vdd} 20.3001u 0)
-vrow1 row1_source 0 pwl(0 0 20.75u 0 20.7501u {vdd} 20.8u {vdd} 20.8001u 0)
-vrow2 row2_source 0 pwl(0 0 21.25u 0 21.2501u {vdd} 21.3u {vdd} 21.3001u 0)
-vrow3 row3_source 0 pwl(0 0 21.75u 0 21.7501u {vdd} 21.8u {vdd} 21.8001u 0)
-vrow4 row4_source 0 pwl(0 0 22.25u 0 22.2501u {vdd} 22.3u {vdd} 22.3001u 0)
-vrow5 row5_source 0 pwl(0 0 22.75u 0 22.7501u {vdd} 22.8u {vdd} 22.8001u 0)
-vrow6 row6_source 0 pwl(0 0 23.25u 0 23.2501u {vdd} 23.3u {vdd} 23.3001u 0)
-vrow7 row7_source 0 pwl(0 0 23.75u 0 23.7501u {vdd} 23.8u {vdd} 23.8001u 0)
-vrow8 row8_source 0 pwl(0 0 24.25u 0 24.2501u {vdd} 24.3u {vdd} 24.3001u 0)
-vrow9 row9_source 0 pwl(0 0 24.75u 0 24.7501u {vdd} 24.8u {vdd} 24.8001u 0)
-vrow10 row10_source 0 pwl(0 0 25.25u 0 25.2501u {vdd} 25.3u {vdd} 25.3001u 0)
-vrow11 row11_source 0 pwl(0 0 25.75u 0 25.7501u {vdd} 25.8u {vdd} 25.8001u 0)
-vrow12 row12_source 0 pwl(0 0 26.25u 0 26.2501u {vdd} 26.3u {vdd} 26.3001u 0)
-vrow13 row13_source 0 pwl(0 0 26.75u 0 26.7501u {vdd} 26.8u {vdd} 26.8001u 0)
-vrow14 row14_source 0 pwl(0 0 27.25u 0 27.2501u {vdd} 27.3u {vdd} 27.3001u 0)
-vrow15 row15_source 0 pwl(0 0 27.75u 0 27.7501u {vdd} 27.8u {vdd} 27.8001u 0)
-rrow0 row0_source row0 1k
-rrow1 row1_source row1 1k
-rrow2 row2_source row2 1k
-rrow3 row3_source row3 1k
-rrow4 row4_source row4 1k
-rrow5 row5_source row5 1k
-rrow6 row6_source row6 1k
-rrow7 row7_source row7 1k
-rrow8 row8_source row8 1k
-rrow9 row9_source row9 1k
-rrow10 row10_source row10 1k
-rrow11 row11_source row11 1k
-rrow12 row12_source row12 1k
-rrow13 row13_source row13 1k
-rrow14 row14_source row14 1k
-rrow15 row15_source row15 1k
+vdata data_source 0 pwl(0 0 20.5u 0 20.5001u {vdd} 21u {vdd} 21.0001u 0 21.5u 0 21.5001u {vdd}
++ 22u {vdd} 22.0001u 0 22.5u 0 22.5001u {vdd} 23u {vdd} 23.0001u 0 23.5u 0 23.5001u {vdd} 24u {vdd}
++ 24.0001u 0 24.5u 0 24.5001u {vdd} 25u {vdd} 25.0001u 0 25.5u 0 25.5001u {vdd} 26u {vdd} 26.0001u 0
++ 26.5u 0 26.5001u {vdd} 27u {vdd} 27.0001u 0 27.5u 0 27.5001u {vdd})
+xdata_buf data_source 0 0 vdd vdd data sky130_fd_sc_hd__buf_1
+xslice bl0 blb0 bl1 blb1 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g hold data dout vdd 0 slice
+xload dout 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
-* passive column, bitlines at vdd through the precharge as the clock-gated control leaves them
-vpassive_precharge passive_precharge_source 0 pwl(0 0 19.5u 0 19.5001u {vdd} 28.5u {vdd} 28.5001u 0)
-rpassive_precharge passive_precharge_source pre_b_passive 1k
-vpassive_enable passive_enable_source 0 pwl(0 {vdd} 19.6u {vdd} 19.6001u 0 28.4u 0 28.4001u {vdd})
-rpassive_enable passive_enable_source te_b_passive 1k
-xpassive_precharge bl_passive blb_passive bl_passive_spare blb_passive_spare pre_b_passive vdd vdd rbl_passive rblb_passive vdd precharge
-xpassive_write_bl data te_b_passive 0 0 vdd vdd bl_passive sky130_fd_sc_hd__ebufn_2
-xpassive_write_blb data_b te_b_passive 0 0 vdd vdd blb_passive sky130_fd_sc_hd__ebufn_2
-xpassive_driver0 row0 0 0 vdd vdd wl_passive0 sky130_fd_sc_hd__buf_2
-xpassive_driver1 row1 0 0 vdd vdd wl_passive1 sky130_fd_sc_hd__buf_2
-xpassive_driver2 row2 0 0 vdd vdd wl_passive2 sky130_fd_sc_hd__buf_2
-xpassive_driver3 row3 0 0 vdd vdd wl_passive3 sky130_fd_sc_hd__buf_2
-xpassive_driver4 row4 0 0 vdd vdd wl_passive4 sky130_fd_sc_hd__buf_2
-xpassive_driver5 row5 0 0 vdd vdd wl_passive5 sky130_fd_sc_hd__buf_2
-xpassive_driver6 row6 0 0 vdd vdd wl_passive6 sky130_fd_sc_hd__buf_2
-xpassive_driver7 row7 0 0 vdd vdd wl_passive7 sky130_fd_sc_hd__buf_2
-xpassive_driver8 row8 0 0 vdd vdd wl_passive8 sky130_fd_sc_hd__buf_2
-xpassive_driver9 row9 0 0 vdd vdd wl_passive9 sky130_fd_sc_hd__buf_2
-xpassive_driver10 row10 0 0 vdd vdd wl_passive10 sky130_fd_sc_hd__buf_2
-xpassive_driver11 row11 0 0 vdd vdd wl_passive11 sky130_fd_sc_hd__buf_2
-xpassive_driver12 row12 0 0 vdd vdd wl_passive12 sky130_fd_sc_hd__buf_2
-xpassive_driver13 row13 0 0 vdd vdd wl_passive13 sky130_fd_sc_hd__buf_2
-xpassive_driver14 row14 0 0 vdd vdd wl_passive14 sky130_fd_sc_hd__buf_2
-xpassive_driver15 row15 0 0 vdd vdd wl_passive15 sky130_fd_sc_hd__buf_2
-xpassive0 bl_passive blb_passive wl_passive0 vdda 0 bitcell
-xpassive1 bl_passive blb_passive wl_passive1 vdda 0 bitcell
-xpassive2 bl_passive blb_passive wl_passive2 vdda 0 bitcell
-xpassive3 bl_passive blb_passive wl_passive3 vdda 0 bitcell
-xpassive4 bl_passive blb_passive wl_passive4 vdda 0 bitcell
-xpassive5 bl_passive blb_passive wl_passive5 vdda 0 bitcell
-xpassive6 bl_passive blb_passive wl_passive6 vdda 0 bitcell
-xpassive7 bl_passive blb_passive wl_passive7 vdda 0 bitcell
-xpassive8 bl_passive blb_passive wl_passive8 vdda 0 bitcell
-xpassive9 bl_passive blb_passive wl_passive9 vdda 0 bitcell
-xpassive10 bl_passive blb_passive wl_passive10 vdda 0 bitcell
-xpassive11 bl_passive blb_passive wl_passive11 vdda 0 bitcell
-xpassive12 bl_passive blb_passive wl_passive12 vdda 0 bitcell
-xpassive13 bl_passive blb_passive wl_passive13 vdda 0 bitcell
-xpassive14 bl_passive blb_passive wl_passive14 vdda 0 bitcell
-xpassive15 bl_passive blb_passive wl_passive15 vdda 0 bitcell
+* word lines, driven low from vdd through the decoder's drivers
+vrow0 row0 0 pwl(0 0 20.25u 0 20.2501u {vdd} 20.3u {vdd} 20.3001u 0)
+vrow1 row1 0 pwl(0 0 20.75u 0 20.7501u {vdd} 20.8u {vdd} 20.8001u 0)
+vrow2 row2 0 pwl(0 0 21.25u 0 21.2501u {vdd} 21.3u {vdd} 21.3001u 0)
+vrow3 row3 0 pwl(0 0 21.75u 0 21.7501u {vdd} 21.8u {vdd} 21.8001u 0)
+vrow4 row4 0 pwl(0 0 22.25u 0 22.2501u {vdd} 22.3u {vdd} 22.3001u 0)
+vrow5 row5 0 pwl(0 0 22.75u 0 22.7501u {vdd} 22.8u {vdd} 22.8001u 0)
+vrow6 row6 0 pwl(0 0 23.25u 0 23.2501u {vdd} 23.3u {vdd} 23.3001u 0)
+vrow7 row7 0 pwl(0 0 23.75u 0 23.7501u {vdd} 23.8u {vdd} 23.8001u 0)
+vrow8 row8 0 pwl(0 0 24.25u 0 24.2501u {vdd} 24.3u {vdd} 24.3001u 0)
+vrow9 row9 0 pwl(0 0 24.75u 0 24.7501u {vdd} 24.8u {vdd} 24.8001u 0)
+vrow10 row10 0 pwl(0 0 25.25u 0 25.2501u {vdd} 25.3u {vdd} 25.3001u 0)
+vrow11 row11 0 pwl(0 0 25.75u 0 25.7501u {vdd} 25.8u {vdd} 25.8001u 0)
+vrow12 row12 0 pwl(0 0 26.25u 0 26.2501u {vdd} 26.3u {vdd} 26.3001u 0)
+vrow13 row13 0 pwl(0 0 26.75u 0 26.7501u {vdd} 26.8u {vdd} 26.8001u 0)
+vrow14 row14 0 pwl(0 0 27.25u 0 27.2501u {vdd} 27.3u {vdd} 27.3001u 0)
+vrow15 row15 0 pwl(0 0 27.75u 0 27.7501u {vdd} 27.8u {vdd} 27.8001u 0)
+xdriver0 row0 vdd vdd 0 0 vdd vdd wl0 sky130_fd_sc_hd__and3_4
+xdriver1 row1 vdd vdd 0 0 vdd vdd wl1 sky130_fd_sc_hd__and3_4
+xdriver2 row2 vdd vdd 0 0 vdd vdd wl2 sky130_fd_sc_hd__and3_4
+xdriver3 row3 vdd vdd 0 0 vdd vdd wl3 sky130_fd_sc_hd__and3_4
+xdriver4 row4 vdd vdd 0 0 vdd vdd wl4 sky130_fd_sc_hd__and3_4
+xdriver5 row5 vdd vdd 0 0 vdd vdd wl5 sky130_fd_sc_hd__and3_4
+xdriver6 row6 vdd vdd 0 0 vdd vdd wl6 sky130_fd_sc_hd__and3_4
+xdriver7 row7 vdd vdd 0 0 vdd vdd wl7 sky130_fd_sc_hd__and3_4
+xdriver8 row8 vdd vdd 0 0 vdd vdd wl8 sky130_fd_sc_hd__and3_4
+xdriver9 row9 vdd vdd 0 0 vdd vdd wl9 sky130_fd_sc_hd__and3_4
+xdriver10 row10 vdd vdd 0 0 vdd vdd wl10 sky130_fd_sc_hd__and3_4
+xdriver11 row11 vdd vdd 0 0 vdd vdd wl11 sky130_fd_sc_hd__and3_4
+xdriver12 row12 vdd vdd 0 0 vdd vdd wl12 sky130_fd_sc_hd__and3_4
+xdriver13 row13 vdd vdd 0 0 vdd vdd wl13 sky130_fd_sc_hd__and3_4
+xdriver14 row14 vdd vdd 0 0 vdd vdd wl14 sky130_fd_sc_hd__and3_4
+xdriver15 row15 vdd vdd 0 0 vdd vdd wl15 sky130_fd_sc_hd__and3_4
 
-* cleared column: from 1 us into the discharge, with the rail below 100 mV, until the second
-* tester cycle ends, both bitlines are pulled to 0 and every word line is raised, so the access
-* devices empty both storage nodes
-vclear clear_source 0 pwl(0 0 33u 0 33.0001u {vdd} 52u {vdd} 52.0001u 0)
-rclear clear_source clear 1k
-vbitline_clear bitline_clear_source 0 pwl(0 0 32.5u 0 32.5001u {vdd})
-rbitline_clear bitline_clear_source bitline_clear 1k
-vcleared_precharge cleared_precharge_source 0 pwl(0 0 19.5u 0 19.5001u {vdd} 28.5u {vdd} 28.5001u 0 32.5u 0 32.5001u {vdd} 52.6u {vdd} 52.6001u 0)
-rcleared_precharge cleared_precharge_source pre_b_cleared 1k
-vcleared_enable cleared_enable_source 0 pwl(0 {vdd} 19.6u {vdd} 19.6001u 0 28.4u 0 28.4001u {vdd} 32.6u {vdd} 32.6001u 0 52.4u 0 52.4001u {vdd})
-rcleared_enable cleared_enable_source te_b_cleared 1k
-xcleared_data_bl data_b bitline_clear 0 0 vdd vdd bl_cleared_data sky130_fd_sc_hd__nor2_1
-xcleared_data_blb data bitline_clear 0 0 vdd vdd blb_cleared_data sky130_fd_sc_hd__nor2_1
-xcleared_precharge bl_cleared blb_cleared bl_cleared_spare blb_cleared_spare pre_b_cleared vdd vdd rbl_cleared rblb_cleared vdd precharge
-xcleared_write_bl bl_cleared_data te_b_cleared 0 0 vdd vdd bl_cleared sky130_fd_sc_hd__ebufn_2
-xcleared_write_blb blb_cleared_data te_b_cleared 0 0 vdd vdd blb_cleared sky130_fd_sc_hd__ebufn_2
-xcleared_driver0 row0 clear 0 0 vdd vdd wl_cleared0 sky130_fd_sc_hd__or2_2
-xcleared_driver1 row1 clear 0 0 vdd vdd wl_cleared1 sky130_fd_sc_hd__or2_2
-xcleared_driver2 row2 clear 0 0 vdd vdd wl_cleared2 sky130_fd_sc_hd__or2_2
-xcleared_driver3 row3 clear 0 0 vdd vdd wl_cleared3 sky130_fd_sc_hd__or2_2
-xcleared_driver4 row4 clear 0 0 vdd vdd wl_cleared4 sky130_fd_sc_hd__or2_2
-xcleared_driver5 row5 clear 0 0 vdd vdd wl_cleared5 sky130_fd_sc_hd__or2_2
-xcleared_driver6 row6 clear 0 0 vdd vdd wl_cleared6 sky130_fd_sc_hd__or2_2
-xcleared_driver7 row7 clear 0 0 vdd vdd wl_cleared7 sky130_fd_sc_hd__or2_2
-xcleared_driver8 row8 clear 0 0 vdd vdd wl_cleared8 sky130_fd_sc_hd__or2_2
-xcleared_driver9 row9 clear 0 0 vdd vdd wl_cleared9 sky130_fd_sc_hd__or2_2
-xcleared_driver10 row10 clear 0 0 vdd vdd wl_cleared10 sky130_fd_sc_hd__or2_2
-xcleared_driver11 row11 clear 0 0 vdd vdd wl_cleared11 sky130_fd_sc_hd__or2_2
-xcleared_driver12 row12 clear 0 0 vdd vdd wl_cleared12 sky130_fd_sc_hd__or2_2
-xcleared_driver13 row13 clear 0 0 vdd vdd wl_cleared13 sky130_fd_sc_hd__or2_2
-xcleared_driver14 row14 clear 0 0 vdd vdd wl_cleared14 sky130_fd_sc_hd__or2_2
-xcleared_driver15 row15 clear 0 0 vdd vdd wl_cleared15 sky130_fd_sc_hd__or2_2
-xcleared0 bl_cleared blb_cleared wl_cleared0 vdda 0 bitcell
-xcleared1 bl_cleared blb_cleared wl_cleared1 vdda 0 bitcell
-xcleared2 bl_cleared blb_cleared wl_cleared2 vdda 0 bitcell
-xcleared3 bl_cleared blb_cleared wl_cleared3 vdda 0 bitcell
-xcleared4 bl_cleared blb_cleared wl_cleared4 vdda 0 bitcell
-xcleared5 bl_cleared blb_cleared wl_cleared5 vdda 0 bitcell
-xcleared6 bl_cleared blb_cleared wl_cleared6 vdda 0 bitcell
-xcleared7 bl_cleared blb_cleared wl_cleared7 vdda 0 bitcell
-xcleared8 bl_cleared blb_cleared wl_cleared8 vdda 0 bitcell
-xcleared9 bl_cleared blb_cleared wl_cleared9 vdda 0 bitcell
-xcleared10 bl_cleared blb_cleared wl_cleared10 vdda 0 bitcell
-xcleared11 bl_cleared blb_cleared wl_cleared11 vdda 0 bitcell
-xcleared12 bl_cleared blb_cleared wl_cleared12 vdda 0 bitcell
-xcleared13 bl_cleared blb_cleared wl_cleared13 vdda 0 bitcell
-xcleared14 bl_cleared blb_cleared wl_cleared14 vdda 0 bitcell
-xcleared15 bl_cleared blb_cleared wl_cleared15 vdda 0 bitcell
+* the slice's two columns
+xcell0_0 bl0 blb0 wl0 vdda 0 bitcell
+xcell1_0 bl1 blb1 wl0 vdda 0 bitcell
+xcell0_1 bl0 blb0 wl1 vdda 0 bitcell
+xcell1_1 bl1 blb1 wl1 vdda 0 bitcell
+xcell0_2 bl0 blb0 wl2 vdda 0 bitcell
+xcell1_2 bl1 blb1 wl2 vdda 0 bitcell
+xcell0_3 bl0 blb0 wl3 vdda 0 bitcell
+xcell1_3 bl1 blb1 wl3 vdda 0 bitcell
+xcell0_4 bl0 blb0 wl4 vdda 0 bitcell
+xcell1_4 bl1 blb1 wl4 vdda 0 bitcell
+xcell0_5 bl0 blb0 wl5 vdda 0 bitcell
+xcell1_5 bl1 blb1 wl5 vdda 0 bitcell
+xcell0_6 bl0 blb0 wl6 vdda 0 bitcell
+xcell1_6 bl1 blb1 wl6 vdda 0 bitcell
+xcell0_7 bl0 blb0 wl7 vdda 0 bitcell
+xcell1_7 bl1 blb1 wl7 vdda 0 bitcell
+xcell0_8 bl0 blb0 wl8 vdda 0 bitcell
+xcell1_8 bl1 blb1 wl8 vdda 0 bitcell
+xcell0_9 bl0 blb0 wl9 vdda 0 bitcell
+xcell1_9 bl1 blb1 wl9 vdda 0 bitcell
+xcell0_10 bl0 blb0 wl10 vdda 0 bitcell
+xcell1_10 bl1 blb1 wl10 vdda 0 bitcell
+xcell0_11 bl0 blb0 wl11 vdda 0 bitcell
+xcell1_11 bl1 blb1 wl11 vdda 0 bitcell
+xcell0_12 bl0 blb0 wl12 vdda 0 bitcell
+xcell1_12 bl1 blb1 wl12 vdda 0 bitcell
+xcell0_13 bl0 blb0 wl13 vdda 0 bitcell
+xcell1_13 bl1 blb1 wl13 vdda 0 bitcell
+xcell0_14 bl0 blb0 wl14 vdda 0 bitcell
+xcell1_14 bl1 blb1 wl14 vdda 0 bitcell
+xcell0_15 bl0 blb0 wl15 vdda 0 bitcell
+xcell1_15 bl1 blb1 wl15 vdda 0 bitcell
 
 .control
-save v(vdda)
+save v(vdda) v(bl0) v(blb0) v(bl1) v(blb1)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xpassive{$row}.q) v(xpassive{$row}.qb) v(xcleared{$row}.q) v(xcleared{$row}.qb)
+  save v(xcell0_{$row}.q) v(xcell0_{$row}.qb) v(xcell1_{$row}.q) v(xcell1_{$row}.qb)
 end
+
+* worst-case pull-ups
+* The pull-up of each cell's node at 1 is drawn 3 sigma (3 x 23 mV) slow and aged by 40 mV.
+* alter replaces the kit's delvto, which holds the corner shift and the mismatch draw, so each
+* device's own value is read back and added to. A negative delvto raises the pFET's |Vth|.
+let pullup_shift = -(3*0.023 + 0.040)
+foreach column 0 1
+  foreach row 0 2 4 6 8 10 12 14
+    let kit = @m.xcell{$column}_{$row}.xpullup_qb.msky130_fd_pr__pfet_01v8[delvto]
+    alter @m.xcell{$column}_{$row}.xpullup_qb.msky130_fd_pr__pfet_01v8[delvto] = kit + pullup_shift
+  end
+  foreach row 1 3 5 7 9 11 13 15
+    let kit = @m.xcell{$column}_{$row}.xpullup_q.msky130_fd_pr__pfet_01v8[delvto]
+    alter @m.xcell{$column}_{$row}.xpullup_q.msky130_fd_pr__pfet_01v8[delvto] = kit + pullup_shift
+  end
+end
+
 set sensitivity_runs = ( 1e-18 1e-19 )
 set decay_results = ( )
+set error_results = ( )
 foreach gmin_value $sensitivity_runs
   option gmin=$gmin_value
-  tran 10n 4 0 10m
+* 40 s holds the legal discharge at ss, 10.5 s, with a factor of almost four in hand
+  tran 10n 40 0 1
 
-* highest node and largest node difference of each column
-  let highest_passive = -1 + 0*v(vdda)
-  let difference_passive = 0*v(vdda)
-  let highest_cleared = -1 + 0*v(vdda)
-  let difference_cleared = 0*v(vdda)
-  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let node = v(xpassive{$row}.q)
-    let node_b = v(xpassive{$row}.qb)
-    let highest_passive = (highest_passive + node + abs(highest_passive - node))/2
-    let highest_passive = (highest_passive + node_b + abs(highest_passive - node_b))/2
-    let split = abs(node - node_b)
-    let difference_passive = (difference_passive + split + abs(difference_passive - split))/2
-    let node = v(xcleared{$row}.q)
-    let node_b = v(xcleared{$row}.qb)
-    let highest_cleared = (highest_cleared + node + abs(highest_cleared - node))/2
-    let highest_cleared = (highest_cleared + node_b + abs(highest_cleared - node_b))/2
-    let split = abs(node - node_b)
-    let difference_cleared = (difference_cleared + split + abs(difference_cleared - split))/2
+* highest node and largest node difference
+  let highest = -1 + 0*v(vdda)
+  let difference = 0*v(vdda)
+  foreach column 0 1
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let node = v(xcell{$column}_{$row}.q)
+      let node_b = v(xcell{$column}_{$row}.qb)
+      let highest = (highest + node + abs(highest - node))/2
+      let highest = (highest + node_b + abs(highest - node_b))/2
+      let split = abs(node - node_b)
+      let difference = (difference + split + abs(difference - split))/2
+    end
   end
 
 * a node difference of 5 mV is an eighth of the 40 mV lobe difference that qualifies a cell
 * for the power-up row, so the next ramp is decided by the cell and not by its old data
-  meas tran passive_below when highest_passive=0.1 fall=last
-  meas tran passive_equal when difference_passive=0.005 fall=last
-  let decay_s = (passive_below + passive_equal + abs(passive_below - passive_equal))/2 - 32e-6
+  meas tran node_below when highest=0.1 fall=last from=32u
+  meas tran node_equal when difference=0.005 fall=last from=32u
+  let decay_s = (node_below + node_equal + abs(node_below - node_equal))/2 - 32e-6
   set decay_results = ( $decay_results $&decay_s )
+
+* written data, row k holds k mod 2
+  meas tran written_rail find v(vdda) at=31u
+  let run_errors = 0
+  foreach column 0 1
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran written find v(xcell{$column}_{$row}.q) at=31u
+      let run_errors = run_errors + abs((written gt written_rail/2) - ($row % 2))
+    end
+  end
+  set error_results = ( $error_results $&run_errors )
 end
 
-* the figures come from the run at gmin 1e-19, the first run is its check
+* the figures come from the run at 1e-19 S, and the run at 1e-18 S is its check
 let first_decay_s = $decay_results[1]
 let gmin_sensitivity_pct = 100*abs(decay_s - first_decay_s)/decay_s
 print gmin_sensitivity_pct
 
-* passive decay and the legal count at a 100 kHz tester clock
+let written_errors = $error_results[1] + $error_results[2]
+print written_errors
+
+* bitlines while held
+let bitline_highest = (v(bl0) + v(blb0) + abs(v(bl0) - v(blb0)))/2
+let bitline_highest = (bitline_highest + v(bl1) + abs(bitline_highest - v(bl1)))/2
+let bitline_highest = (bitline_highest + v(blb1) + abs(bitline_highest - v(blb1)))/2
+meas tran bitline_hold max bitline_highest from=33u
+let bitline_hold_mv = bitline_hold*1e3
+
+* decay and the legal count at a 100 kHz tester clock
+* The count is the smallest whose discharge lasts twice the decay.
 let decay_ms = decay_s*1e3
-let node_below_ms = (passive_below - 32e-6)*1e3
-meas tran difference_at_100mv find difference_passive at=$&passive_below
-let difference_at_100mv_mv = difference_at_100mv*1e3
-let discharge_log2 = ceil(ln(decay_s/10e-6)/ln(2))
+let node_below_ms = (node_below - 32e-6)*1e3
+let needed_log2 = ceil(ln(2*decay_s/10e-6)/ln(2))
+let discharge_log2 = (needed_log2 + abs(needed_log2))/2
 let legal_time = 32e-6 + 10e-6*2^discharge_log2
-meas tran difference_at_legal find difference_passive at=$&legal_time
-meas tran highest_at_legal find highest_passive at=$&legal_time
+meas tran difference_at_legal find difference at=$&legal_time
+meas tran highest_at_legal find highest at=$&legal_time
 let node_difference_mv = difference_at_legal*1e3
 let node_highest_mv = highest_at_legal*1e3
-print decay_ms node_below_ms difference_at_100mv_mv discharge_log2 node_difference_mv node_highest_mv
-
-* cleared column at the next ramp, two cycles of discharge and two of gap
-meas tran cleared_below when highest_cleared=0.1 fall=last
-meas tran cleared_equal when difference_cleared=0.005 fall=last
-let clear_decay_us = ((cleared_below + cleared_equal + abs(cleared_below - cleared_equal))/2 - 32e-6)*1e6
-meas tran cleared_difference find difference_cleared at=72u
-meas tran cleared_highest find highest_cleared at=72u
-let clear_node_difference_mv = cleared_difference*1e3
-let clear_node_highest_mv = cleared_highest*1e3
-print clear_decay_us clear_node_difference_mv clear_node_highest_mv
+print decay_ms node_below_ms discharge_log2 node_difference_mv node_highest_mv bitline_hold_mv
 .endc
 .end

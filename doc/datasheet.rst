@@ -44,7 +44,7 @@ Pins
      - Each stress interval and the final restore last 2^k cycles, ramp included.
    * - discharge_log2[4:0]
      - in
-     - Each discharge lasts 2^k cycles. Its second and later cycles clear the storage nodes.
+     - Each discharge lasts 2^k cycles, with the bitlines held at 0.
    * - stress_busy, stress_done
      - out
      - Status for the tester.
@@ -61,11 +61,55 @@ Pins
 Legal stress settings
 ---------------------
 
-The counts are cycles of the tester clock. At a 100 kHz tester clock the legal settings are
-discharge_log2 of 1 or more (the rail falls in about 100 ns and the clear needs about 1 us, both
-within the first two cycles) and interval_log2 of 2 or more (40 us, against a slowest ramp of about
-20 us at ss). Without the clear, the storage nodes of a cell would need about 1 s at ss to come within
-5 mV of each other (decay bench, ss, schematic).
+The counts are cycles of the tester clock. While the rail is discharged the bitlines are held at 0
+and the word lines stay low, so each storage node empties through the cell's own leakage. A
+discharge must last at least twice the decay time, the time from the discharge edge until every
+storage node is below 100 mV and the two nodes of every cell are within 5 mV of each other. The
+decay is timed with the pull-up of each cell's node at 1 drawn 3 sigma slow and aged by the full
+40 mV. One discharge costs 10 us x 2^discharge_log2 at a 100 kHz tester clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Decay time
+     - Legal discharge_log2 at 100 kHz
+     - Tester time of one discharge
+     - Run
+   * - tt
+     - 27 C
+     - 1.01 ms
+     - 8 or more
+     - 2.56 ms
+     - decay bench, tt, 2026-12-25, schematic
+   * - ss
+     - -40 C
+     - 3.95 s
+     - 20 or more
+     - 10.5 s
+     - decay bench, ss, 2026-12-25, schematic
+   * - ff
+     - 100 C
+     - 1.76 us
+     - 0 or more
+     - 10 us
+     - decay bench, ff, 2026-12-25, schematic
+   * - write_cold
+     - -40 C
+     - 12.0 ms
+     - 12 or more
+     - 41.0 ms
+     - decay bench, write_cold, 2026-12-25, schematic
+   * - read_hot
+     - 100 C
+     - 22.5 us
+     - 3 or more
+     - 80 us
+     - decay bench, read_hot, 2026-12-25, schematic
+
+A part of unknown corner needs the ss setting, discharge_log2 of 20, which costs 10.5 s a discharge
+at 100 kHz. interval_log2 must be 2 or more (40 us, against a slowest ramp of about 20 us at ss).
 
 After reset the macro is ready when stress_busy falls. Reset always passes through RESTORE, which
 lasts 2^interval_log2 cycles, so interval_log2 must also cover the operating switch's ramp at the
@@ -76,5 +120,5 @@ Stress sequence
 
 A run steps through BREAK (2 cycles), DISCHARGE (2^discharge_log2), GAP (2) and STRESS
 (2^interval_log2) once for each interval, then BREAK, DISCHARGE, GAP and RESTORE (2^interval_log2)
-before normal mode resumes with the array contents lost. The word lines are held low in every state
-but the clear, which raises them onto grounded bitlines while the array rail is at 0.
+before normal mode resumes with the array contents lost. The word lines are held low in every state,
+and the bitlines are held at 0 through DISCHARGE and GAP.

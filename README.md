@@ -138,7 +138,7 @@ eight runs shared the 8 cores, which slows each a little), against the plan's bu
 | stress | tt (ss, ff, write_cold, read_hot) | 23.4 (25.6, 20.4, 30.0, 21.0) | 10 | **over** |
 | model | tt | 1.1 | 2 | |
 | header | tt | 0.2 | none given | |
-| decay | ss | 0.6 | none given | |
+| decay (one slice held at 0, both gmin runs) | ss (tt, ff, write_cold, read_hot) | 0.9 (1.1, 1.2, 1.0, 0.9) | none given | |
 | field | ss | 4.7 | none given | |
 
 The whole macro runs at transistor level, and each 50 ns cycle takes about 6.5 s
