@@ -7,7 +7,8 @@ CONFIG := signoff/halbit.toml
 
 all: build
 
-build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/address.sp benches/stress.sp
+build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/address.sp \
+	benches/power.sp benches/stress.sp benches/stress_sequencer.sp benches/field.sp
 
 cells/array.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
@@ -26,7 +27,9 @@ build/sequencer/sequencer_cosim.vvp: build/sequencer/sequencer.v benches/sequenc
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer_cosim -o $@ \
 	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $^
 
-benches/stress.sp benches/field.sp: scripts/make_stress_benches.py scripts/make_benches.py
+# the stress benches replay the same netlist on each schedule's pins
+benches/stress.sp benches/stress_sequencer.sp benches/field.sp: scripts/make_stress_benches.py scripts/make_benches.py \
+	halbit/sequence.py build/sequencer/sequencer.v benches/sequencer_cosim.v
 	$(PYTHON) scripts/make_stress_benches.py
 
 typical: build
@@ -41,11 +44,14 @@ mc: build
 stress:
 	$(PYTHON) -m halbit.stress --shift 40mV --step 20mV
 
-# A whole-macro run with the sequencer as transistors takes 4.2 GB, so sign-off runs four
-# simulations at once, and pytest runs beside it on a fifth core.
-SIGNOFF_JOBS ?= 4
+# Sign-off runs one simulation a core, and no more than the free memory holds at 4.3 GB a run
+# (a whole-macro run with the sequencer as transistors; the replayed runs take 2.3 GB).
+CORES := $(shell nproc)
+MEMORY_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell jobs=$$(( $(MEMORY_MB) / 4400 )); [ $$jobs -gt $(CORES) ] && jobs=$(CORES); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
 test: build
+	@echo "make test: $(CORES) cores, $(MEMORY_MB) MB free, sign-off runs $(SIGNOFF_JOBS) at once"
 	@status=0; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	for config in signoff/*.toml; do \

@@ -57,16 +57,17 @@ def operations_power():
 
 
 class Waves:
-    """Piecewise-linear pin waveforms with 100 ps edges."""
+    """Piecewise-linear pin waveforms, with 100 ps edges unless told."""
 
-    def __init__(self, names):
+    def __init__(self, names, edge_ns=EDGE_NS):
         self.points = {name: [(0.0, 0)] for name in names}
+        self.edge_ns = edge_ns
 
     def set(self, name, time_ns, level):
         points = self.points[name]
         if points[-1][1] != level:
             points.append((time_ns, points[-1][1]))
-            points.append((time_ns + EDGE_NS, level))
+            points.append((time_ns + self.edge_ns, level))
 
     def source(self, name):
         text = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in self.points[name])
@@ -145,6 +146,11 @@ def sequencer_replay(waves, inputs, stop_ns, held=None):
     cost the macro bench 20 s of CPU a 50 ns cycle). Each output switches through 100 ps
     at the time that Icarus reports, unit flop delays included.
     """
+    return replay_lines(replay_outputs(waves, inputs, stop_ns, held))
+
+
+def replay_outputs(waves, inputs, stop_ns, held=None):
+    """Each sequencer output as (ns, level) corners of its replayed waveform, with the pins' edges."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     ports = ["clk", "rst_n", "stress_en"] + [f"repowers{i}" for i in range(4)] + [f"interval_log2_{i}" for i in range(5)] \
         + [f"discharge_log2_{i}" for i in range(5)]
@@ -162,7 +168,7 @@ def sequencer_replay(waves, inputs, stop_ns, held=None):
         else:
             raise ValueError(f"sequencer input {port} on {node}: neither a pin wave nor a constant")
     pins = [port for port in ports if driven[port] == port]
-    events = sorted((time + EDGE_NS / 2, name, level) for name in pins
+    events = sorted((time + waves.edge_ns / 2, name, level) for name in pins
                     for (time, level), (_, before) in zip(waves.points[name][1:], waves.points[name][:-1]) if level != before)
     body = [f"  reg {name} = 1'b{waves.points[name][0][1]};" for name in pins]
     body += [f"  wire {name};" for name in SEQUENCER_OUTPUTS]
@@ -210,7 +216,11 @@ def sequencer_replay(waves, inputs, stop_ns, held=None):
                 points[-1] = (0.0, level)
             elif points[-1][1] != level:
                 points.append((time, points[-1][1]))
-                points.append((time + EDGE_NS, level))
+                points.append((time + waves.edge_ns, level))
+    return sources
+
+
+def replay_lines(sources):
     lines = ["* stress sequencer: its gate netlist run ahead in Icarus on these pin waveforms",
              "* (scripts/make_benches.py), and its outputs replayed here with 100 ps edges",
              "* Each output is driven through an hd buffer on the vdd node, as the sequencer's own",

@@ -6,19 +6,25 @@ import random
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from make_benches import BITS, EDGE_NS, Waves, core_instance, slow_clocks  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from halbit.sequence import BENCH_COUNTS, LEGAL_DISCHARGE_LOG2  # noqa: E402
+from make_benches import BITS, SEQUENCER_OUTPUTS, Waves, core_instance, replay_lines, replay_outputs, slow_clocks  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROWS = 16
 COLUMNS = 16
 
-# tester clock and the lowest legal counts at 100 kHz
+# tester clock and the counts of the run
 TESTER_PERIOD_NS = 10000.0
-INTERVAL_LOG2 = 2
-DISCHARGE_LOG2 = 1
-REPOWERS = 1
+INTERVAL_LOG2 = BENCH_COUNTS.interval_log2
+DISCHARGE_LOG2 = BENCH_COUNTS.discharge_log2
+REPOWERS = BENCH_COUNTS.repowers
 RESET_CYCLES = 2
 MARGIN_CYCLES = 2
+
+# The run keeps DISCHARGE_LOG2 and stretches each discharge cycle so that a discharge lasts
+# the legal 10 us x 2^n of its temperature, and so adds no clock edges.
+SCHEDULES = ["room", "hot"]
 
 # normal operation at 20 MHz
 PERIOD_NS = 50.0
@@ -28,6 +34,20 @@ VSTRESS_RISE_NS = (0.0, 5000.0)
 VDD_RISE_NS = (10000.0, 15000.0)
 CLOCK_START_NS = 20000.0
 
+# ngspice merges breakpoints closer than 5e-5 of the step limit, so the 10 us limit needs
+# edges of 1 ns or more
+STEP_LIMIT_NS = 10000.0
+STRESS_EDGE_NS = 1.0
+
+# step pacing over each ramp of the rail, and the breakpoint grid of each discharge
+PACE_NS = 10.0
+PACE_WINDOW_NS = 15000.0
+GRID_PER_DECADE = 20
+GRID_START_NS = 1000.0
+
+# ngspice drops an alter vector of 1000 numbers or more without a word
+ALTER_POINTS = 400
+
 # pFET threshold sigma of the pull-up size, from the kit's mismatch expression
 PULLUP_SIGMA_V = 0.023
 SEED = 1
@@ -36,17 +56,37 @@ WRITES = [(0, 0xA5), (5, 0x3C), (22, 0x96), (31, 0x0F)]
 CHECK_WORD = (9, 0x5A)
 
 PINS = ["clk", "rst_n", "we", "stress_en"] + [f"addr{bit}" for bit in range(5)] + [f"din{bit}" for bit in range(BITS)]
+SEQUENCER_PORTS = ["clk", "rst_n", "stress_en"]
 
 
 class Schedule:
     """Clock and pin waveforms built cycle by cycle."""
 
-    def __init__(self, start_ns):
-        self.waves = Waves(PINS)
+    def __init__(self, start_ns, edge_ns=STRESS_EDGE_NS):
+        self.waves = Waves(PINS, edge_ns)
         self.time = start_ns
 
     def slow(self, cycles, release_reset_at=None):
         self.time = slow_clocks(self.waves, self.time, TESTER_PERIOD_NS, cycles, release_reset_at)
+
+    def run(self, discharge_ns):
+        """The stress run's tester cycles after the start edge, each discharge stretched.
+
+        Returns the (entry, exit) clock edges of every discharge."""
+        block = 2 + 2 ** DISCHARGE_LOG2 + 2 + 2 ** INTERVAL_LOG2
+        extra = discharge_ns / 2 ** DISCHARGE_LOG2 - TESTER_PERIOD_NS
+        if extra < 0:
+            raise ValueError(f"a {discharge_ns} ns discharge is shorter than {2 ** DISCHARGE_LOG2} tester cycles")
+        edges = []
+        for cycle in range(1, run_cycles() + 1):
+            position = (cycle - 1) % block + 1
+            stretched = cycle <= (REPOWERS + 2) * block and 3 <= position <= 2 + 2 ** DISCHARGE_LOG2
+            low = TESTER_PERIOD_NS / 2 + (extra if stretched else 0.0)
+            self.waves.set("clk", self.time + low, 1)
+            self.waves.set("clk", self.time + low + TESTER_PERIOD_NS / 2, 0)
+            edges.append(self.time + low)
+            self.time += low + TESTER_PERIOD_NS / 2
+        return [(edges[j * block + 1], edges[j * block + 1 + 2 ** DISCHARGE_LOG2]) for j in range(REPOWERS + 2)]
 
     def fast(self, write=None, address=0, data=0, stress_en=None):
         """One 20 MHz cycle; returns its rising edge."""
@@ -93,31 +133,22 @@ def instance(stress_node):
         "+ " + " ".join(f"dout{bit}" for bit in range(BITS)) + " rst_n stress_en " + " ".join(counts[:4]),
         "+ " + " ".join(counts[4:]),
         f"+ stress_busy stress_done vdda vdd {stress_node} 0 halbit",
-        "",
-        "* each output loaded by an hd input",
-        *[f"xload{bit} dout{bit} 0 0 vdd vdd load{bit} sky130_fd_sc_hd__inv_1" for bit in range(BITS)],
     ]
 
 
-def pin_sources(waves, pins):
-    lines = ["* pins, driven through 1 kohm"]
-    for name in pins:
-        lines.append(waves.source(name))
-        lines.append(f"r{name} {name}_drive {name} 1k")
-    return lines
+def loads():
+    return ["* each output loaded by an hd input",
+            *[f"xload{bit} dout{bit} 0 0 vdd vdd load{bit} sky130_fd_sc_hd__inv_1" for bit in range(BITS)]]
 
 
-def read_check(counter, edge, data):
+def read_check(counter, time, data):
+    """Counts wrong bits of dout at the control variable time."""
     lines = []
     for bit in range(BITS):
         good = "(level gt half)" if (data >> bit) & 1 else "(level lt half)"
-        lines.append(f"meas tran level find v(dout{bit}) at={edge + PERIOD_NS - 1:.3f}n")
+        lines.append(f"meas tran level find v(dout{bit}) at=$&{time}")
         lines.append(f"let {counter} = {counter} + 1 - {good}")
     return lines
-
-
-def cells():
-    return [f"xdut.xcore.xarray.xcell_r{row}_c{column}" for row in range(ROWS) for column in range(COLUMNS)]
 
 
 def nested(function, terms):
@@ -127,16 +158,16 @@ def nested(function, terms):
     return text
 
 
-def observers():
-    """Highest storage node and largest node difference, row by row.
+def observers(core):
+    """Highest storage node, largest node difference and highest bitline.
 
     Saving all 512 storage nodes over the whole run costs more memory than a run may
-    take, so behavioural sources reduce them to two waveforms. They drive only their
+    take, so behavioural sources reduce them to a few waveforms. They drive only their
     own nodes and load nothing.
     """
-    lines = ["* storage-node observers"]
+    lines = ["* storage-node and bitline observers"]
     for row in range(ROWS):
-        row_cells = [f"xdut.xcore.xarray.xcell_r{row}_c{column}" for column in range(COLUMNS)]
+        row_cells = [f"{core}xarray.xcell_r{row}_c{column}" for column in range(COLUMNS)]
         levels = [f"v({cell}.{node})" for cell in row_cells for node in ("q", "qb")]
         differences = [f"abs(v({cell}.q) - v({cell}.qb))" for cell in row_cells]
         lines.append(f"bstorage_row{row} storage_row{row} 0 v={nested('max', levels)}")
@@ -145,10 +176,12 @@ def observers():
     lines.append(f"bstorage_top storage_top 0 v={nested('max', rows + ['v(vdda)'])}")
     rows = [f"v(difference_row{row})" for row in range(ROWS)]
     lines.append(f"bdifference_top difference_top 0 v={nested('max', rows)}")
+    bitlines = [f"v({core}{side}{column})" for column in range(COLUMNS) for side in ("bl", "blb")]
+    lines.append(f"bbitline_top bitline_top 0 v={nested('max', bitlines)}")
     return lines
 
 
-def pullup_draws():
+def pullup_draws(core):
     """Control lines that add a fixed threshold draw to every pull-up.
 
     The corners carry no mismatch, so identical cells would ramp up metastable and draw
@@ -157,45 +190,146 @@ def pullup_draws():
     """
     draw = random.Random(SEED)
     lines = []
-    for cell in cells():
-        for device in ("xpullup_q", "xpullup_qb"):
-            path = f"@m.{cell}.{device}.msky130_fd_pr__pfet_01v8[delvto]"
-            lines.append(f"let kit_delvto = {path}")
-            lines.append(f"alter {path} = kit_delvto + ({draw.gauss(0.0, PULLUP_SIGMA_V):.5f})")
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            for device in ("xpullup_q", "xpullup_qb"):
+                path = f"@m.{core}xarray.xcell_r{row}_c{column}.{device}.msky130_fd_pr__pfet_01v8[delvto]"
+                lines.append(f"let kit_delvto = {path}")
+                lines.append(f"alter {path} = kit_delvto + ({draw.gauss(0.0, PULLUP_SIGMA_V):.5f})")
     return lines
 
 
-def stress_deck():
-    schedule = Schedule(CLOCK_START_NS)
+def grid(entry, exit_):
+    """Breakpoints about 20 a decade into a discharge, so that the long quiet hold is
+    stepped in proportion to its elapsed time without a global step limit."""
+    points = []
+    offset = GRID_START_NS
+    level = 0
+    while entry + offset < exit_ - GRID_START_NS:
+        points.append((entry + offset, level))
+        level ^= 1
+        offset *= 10 ** (1 / GRID_PER_DECADE)
+    return points
 
-    # reset and RESTORE from the tester clock
-    schedule.slow(RESET_CYCLES + restore_cycles(), release_reset_at=RESET_CYCLES)
 
-    # data in the array, then the stress_en edge
-    schedule.fast()
-    for address, data in WRITES:
-        schedule.fast(True, address, data)
-    start_edge = schedule.fast(stress_en=1)
-    schedule.settle()
+def rises(points):
+    return [time for (time, level), (_, before) in zip(points[1:], points[:-1]) if level and not before]
 
-    # the run from the tester clock
-    schedule.slow(run_cycles())
 
-    # one write and its read back
-    schedule.fast()
-    schedule.fast(True, *CHECK_WORD)
-    read_edge = schedule.fast(False, CHECK_WORD[0])
-    stop = schedule.fast() + PERIOD_NS
+def vector(points):
+    """(ns, level) corners as the numbers of a pwl, in seconds."""
+    return " ".join(f"{time * 1e-9:.9e} {level}" for time, level in [(0.0, points[0][1] if points else 0)] + points)
 
-    wordlines = [f"v(xdut.xcore.wl{row})" for row in range(ROWS)]
+
+class StressRun:
+    """One schedule of the stress bench: pins, replayed sequencer and the times it measures."""
+
+    def __init__(self, discharge_ns):
+        schedule = Schedule(CLOCK_START_NS)
+
+        # reset and RESTORE from the tester clock
+        schedule.slow(RESET_CYCLES + restore_cycles(), release_reset_at=RESET_CYCLES)
+
+        # data in the array, then the stress_en edge
+        schedule.fast()
+        for address, data in WRITES:
+            schedule.fast(True, address, data)
+        self.start_edge = schedule.fast(stress_en=1)
+        schedule.settle()
+
+        # the run, then one write and its read back
+        self.discharges = schedule.run(discharge_ns)
+        schedule.fast()
+        schedule.fast(True, *CHECK_WORD)
+        self.read_edge = schedule.fast(False, CHECK_WORD[0])
+        self.stop = schedule.fast() + PERIOD_NS
+        self.waves = schedule.waves
+        self.outputs = replay_outputs(self.waves, SEQUENCER_PORTS + count_pins(), self.stop)
+        self.ramps = sorted(rises(self.outputs["op_on"]) + rises(self.outputs["stress_on"]))
+
+    def levels(self, replay):
+        """Every 0/1 source of the schedule by name: pins, replayed outputs and time grids."""
+        sources = {name: self.waves.points[name][1:] for name in PINS}
+        if replay:
+            sources.update({f"seq_{name}": self.outputs[name][1:] for name in SEQUENCER_OUTPUTS})
+        for number, (entry, exit_) in enumerate(self.discharges):
+            sources[f"time_grid{number}"] = grid(entry, exit_)
+        return sources
+
+    def pace(self, number):
+        """pulse() values that set a breakpoint every PACE_NS over one ramp."""
+        start = self.ramps[number] * 1e-9
+        pulse = PACE_NS * 1e-9
+        return f"0 1 {start:.9e} {pulse:.3e} {pulse:.3e} {pulse:.3e} {4 * pulse:.3e} {int(PACE_WINDOW_NS / PACE_NS / 4)}"
+
+    def control(self, replay, default):
+        """Control lines that set this schedule over the default one, then its times."""
+        lines = []
+        if self is not default:
+            mine, theirs = self.levels(replay), default.levels(replay)
+            for name, points in mine.items():
+                if len(points) > ALTER_POINTS:
+                    raise ValueError(f"{name}: {len(points)} corners, more than alter takes")
+                if points != theirs[name]:
+                    lines.append(f"alter @v{name}[pwl] = [ {vector(points)} ]")
+            for number in range(len(self.ramps)):
+                lines.append(f"alter @vpace{number}[pulse] = [ {self.pace(number)} ]")
+        lines += [
+            f"let stop_time = {self.stop * 1e-9:.9e}",
+            f"let read_time = {(self.read_edge + PERIOD_NS - 1) * 1e-9:.9e}",
+        ]
+        return lines
+
+
+def stress_deck(replay=True):
+    """The stress bench; with replay False the sequencer runs as transistors at room temperature."""
+    runs = {name: StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[name]) for name in SCHEDULES}
+    room = runs["room"]
+    core = "xdut." if replay else "xdut.xcore."
+    wordlines = [f"v({core}wl{row})" for row in range(ROWS)]
+    header = f"{core}xheader."
+
+    # every schedule source switches between 0 and 1, and those that drive logic are
+    # scaled to vdd, so that the control block can set another schedule with alter
+    levels = room.levels(replay)
+    sources = [f"v{name} {name}_level 0 pwl({vector(points)})" for name, points in levels.items()]
+    sources += [f"e{name} {name}_drive 0 {name}_level 0 {{vdd}}" for name in PINS]
+    sources += [f"r{name} {name}_drive {name} 1k" for name in PINS]
+    sources += [f"rtime_grid{number} time_grid{number}_level 0 1meg" for number in range(len(room.discharges))]
+    sources += [f"vpace{number} pace{number} 0 pulse({room.pace(number)})" for number in range(len(room.ramps))]
+    sources += [f"rpace{number} pace{number} 0 1meg" for number in range(len(room.ramps))]
+
+    if replay:
+        title = "halbit stress mode: power sequence, reset, data, two stress intervals, restore and read back"
+        circuit = [
+            "* The sequencer's gate netlist runs ahead in Icarus on each schedule's pins, and its",
+            "* outputs are replayed through hd buffers on the vdd node, so they stay at 0 while vdd",
+            "* is down. The stress_sequencer bench runs its transistors.",
+            *core_instance(SEQUENCER_PORTS + count_pins(), sequencer=False),
+            *[f"eseq_{name} {name}_replay 0 seq_{name}_level 0 {{vdd}}" for name in SEQUENCER_OUTPUTS],
+            *[f"xseq_{name} {name}_replay 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in SEQUENCER_OUTPUTS],
+        ]
+    else:
+        title = "halbit stress mode with the sequencer as transistors: the stress bench's run at room temperature"
+        circuit = instance("vstress")
+
     lines = [
-        "halbit stress mode: power sequence, reset, data, two stress intervals, restore and read back",
+        title,
         "* generated by scripts/make_stress_benches.py, do not edit",
         ".include ../cells/halbit.spice",
         "* bypass skips devices whose terminals have not moved: a quarter off the run time",
         ".option klu bypass=1",
+        "* the discharges are timed by leakage, which the default gmin of 1e-12 S would swamp",
+        ".option gmin=1e-18",
+        "* gear, because trapezoidal steps ring where a large charge moves in one step",
+        ".option method=gear",
         "",
-        *pin_sources(schedule.waves, PINS),
+        "* Schedule at room temperature: pins, replayed sequencer outputs, a breakpoint grid in",
+        "* each discharge and a 10 ns breakpoint pacing over each ramp of the rail. The tester's",
+        "* discharge count depends on the temperature (datasheet, Legal stress settings), so the",
+        "* control block sets the cold or hot schedule with alter.",
+        *sources,
+        "",
         "vcounts_high count_high_drive 0 {vdd}",
         "rcounts_high count_high_drive count_high 1k",
         "",
@@ -203,40 +337,76 @@ def stress_deck():
         f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
         f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
         "",
-        *instance("vstress"),
+        *circuit,
         "",
-        *observers(),
+        *loads(),
+        "",
+        *observers(core),
         "",
         ".control",
-        "save v(vdd) v(vstress) v(vdda) i(vvdd) v(stress_en) v(stress_busy) v(stress_done) v(xdut.op_on) v(xdut.stress_on) "
-        + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+    ]
+    if replay:
+        lines += [
+            "* at -40 C the legal discharge is too long for one transient, so the room schedule",
+            "* runs and the figures that depend on the discharge are left out",
+            "let cold = 0",
+            "if $temp gt 60",
+            *["  " + line for line in runs["hot"].control(replay, room)],
+            "else",
+            *["  " + line for line in room.control(replay, room)],
+            "  if $temp lt 0",
+            "    let cold = 1",
+            "  end",
+            "end",
+        ]
+    else:
+        lines += ["let cold = 0", *room.control(replay, room)]
+    states = ["op_on", "stress_on", "discharge_on", "bl_hold", "stress_busy", "stress_done"]
+    state_nodes = " ".join(f"v({name})" if replay or name in ("stress_busy", "stress_done") else f"v(xdut.{name})" for name in states)
+    lines += [
+        f"save v(vdd) v(vstress) v(vdda) v(clk) i(vvdd) v(stress_en) {state_nodes}",
+        f"save v({header}vdd_low) v({header}discharge_en) v({header}op_gate) v({header}stress_gate)",
         "save " + " ".join(wordlines),
-        "save v(storage_top) v(difference_top)",
-        *pullup_draws(),
-        # 100 ns steps are short against every ramp, and the clock edges set their own breakpoints
-        f"tran 10n {stop:.1f}n 0 100n",
+        "save v(storage_top) v(difference_top) v(bitline_top) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+        *pullup_draws(core),
+        "",
+        f"tran 10n $&stop_time 0 {STEP_LIMIT_NS:.0f}n",
         f"meas tran vdd_level find v(vdd) at={CLOCK_START_NS:.1f}n",
         "let half = vdd_level / 2",
         "",
-        "* power sequence, while vdd is below its logic threshold with vstress up",
+        "* power sequence: vstress up, vdd still at 0",
         f"meas tran vstress_level find v(vstress) at={CLOCK_START_NS:.1f}n",
         "let stress_up = 0.9 * vstress_level",
         "meas tran vstress_up when v(vstress)=$&stress_up rise=1",
-        "meas tran vdd_logic when v(vdd)=0.81 rise=1",
-        "meas tran vdd_pin_outward max i(vvdd) from=$&vstress_up to=$&vdd_logic",
+        f"meas tran vdd_pin_outward max i(vvdd) from=$&vstress_up to={VDD_RISE_NS[0]:.1f}n",
         "let backdrive_ua = vdd_pin_outward * 1e6",
         "",
+        "* the override holds the discharge and both switches off until vdd is up",
+        "let override_half = vstress_level / 2",
+        f"meas tran override_end when v({header}vdd_low)=$&override_half fall=1",
+        f"let gate_drive = v(vstress) - v({header}op_gate)",
+        f"let other_drive = v(vstress) - v({header}stress_gate)",
+        "let gate_drive = (gate_drive + other_drive + abs(gate_drive - other_drive)) / 2",
+        f"let other_drive = v({header}discharge_en)",
+        "let switch_drive = (gate_drive + other_drive + abs(gate_drive - other_drive)) / 2",
+        "meas tran override_peak max switch_drive from=$&vstress_up to=$&override_end",
+        "let override_mv = override_peak * 1e3",
+        "",
         "* run boundaries",
-        f"meas tran run_start when v(stress_busy)=$&half rise=1 from={start_edge:.3f}n",
-        f"meas tran run_end when v(stress_done)=$&half rise=1 from={start_edge:.3f}n",
-        "meas tran ramp1 when v(xdut.stress_on)=$&half rise=1 from=$&run_start",
-        "meas tran ramp2 when v(xdut.stress_on)=$&half rise=2 from=$&run_start",
-        "meas tran ramp3 when v(xdut.op_on)=$&half rise=1 from=$&run_start",
+        f"let start_edge = {room.start_edge * 1e-9:.9e}",
+        "meas tran run_start when v(stress_busy)=$&half rise=1 td=$&start_edge",
+        "meas tran run_end when v(stress_done)=$&half rise=1 td=$&start_edge",
+        f"meas tran ramp1 when v({'stress_on' if replay else 'xdut.stress_on'})=$&half rise=1 td=$&run_start",
+        f"meas tran ramp2 when v({'stress_on' if replay else 'xdut.stress_on'})=$&half rise=2 td=$&run_start",
+        f"meas tran ramp3 when v({'op_on' if replay else 'xdut.op_on'})=$&half rise=1 td=$&run_start",
+        f"meas tran discharge_start when v({'discharge_on' if replay else 'xdut.discharge_on'})=$&half rise=1 td=$&run_start",
+        f"meas tran discharge_end when v({'discharge_on' if replay else 'xdut.discharge_on'})=$&half fall=1 td=$&run_start",
+        "let discharge_ms = (discharge_end - discharge_start) * 1e3",
         "",
         "* word lines over the run, and while the rail is up",
         "let rail_up = v(vdda) gt 0.1",
-        "let wordline_top = v(xdut.xcore.wl0)",
-        "let wordline_up_top = v(xdut.xcore.wl0) * rail_up",
+        f"let wordline_top = {wordlines[0]}",
+        f"let wordline_up_top = {wordlines[0]} * rail_up",
     ]
     for name in wordlines[1:]:
         lines += [
@@ -244,18 +414,14 @@ def stress_deck():
             f"let wordline_up = {name} * rail_up",
             "let wordline_up_top = (wordline_up_top gt wordline_up) * wordline_up_top + (wordline_up_top le wordline_up) * wordline_up",
         ]
+    hold = "v(bl_hold)" if replay else "v(xdut.bl_hold)"
     lines += [
         "meas tran wordline_peak max wordline_top from=$&run_start to=$&run_end",
         "meas tran wordline_up_peak max wordline_up_top from=$&run_start to=$&run_end",
         "let wordline_mv = wordline_peak * 1e3",
         "let wordline_rail_up_mv = wordline_up_peak * 1e3",
         "",
-    ]
-    lines += [
-        "",
         "* storage nodes at the start of each ramp after a discharge",
-    ]
-    lines += [
         "let discharge_mv = -1e6",
         "let node_difference_mv = -1e6",
     ]
@@ -268,6 +434,19 @@ def stress_deck():
         ]
     lines += [
         "",
+        "* bitlines while held, from 1 us after the hold",
+        "let bitline_hold_mv = -1e6",
+    ]
+    for number in range(1, REPOWERS + 3):
+        lines += [
+            f"meas tran hold_start when {hold}=$&half rise={number} td=$&run_start",
+            f"meas tran hold_end when {hold}=$&half fall={number} td=$&run_start",
+            "let hold_settled = hold_start + 1e-6",
+            "meas tran level max v(bitline_top) from=$&hold_settled to=$&hold_end",
+            "if level * 1e3 gt bitline_hold_mv", "let bitline_hold_mv = level * 1e3", "end",
+        ]
+    lines += [
+        "",
         "* rail",
         "meas tran vdda_lowest min v(vdda)",
         "meas tran vdda_restore find v(vdda) at=$&run_end",
@@ -276,21 +455,21 @@ def stress_deck():
         "",
         "* read back after the run",
         "let restore_errors = 0",
-        *read_check("restore_errors", read_edge, CHECK_WORD[1]),
+        *read_check("restore_errors", "read_time", CHECK_WORD[1]),
         "",
-        "print wordline_mv wordline_rail_up_mv discharge_mv node_difference_mv vdda_lowest_mv",
-        "print restore_vdda restore_errors backdrive_ua",
+        "print wordline_mv wordline_rail_up_mv bitline_hold_mv vdda_lowest_mv",
+        "print restore_vdda restore_errors backdrive_ua override_mv discharge_ms",
+        "if cold",
+        "  echo the discharge is shorter than the legal time at this temperature, so discharge_mv and node_difference_mv are not figures",
+        "  echo storage nodes at the ramps: highest $&discharge_mv mV, largest difference $&node_difference_mv mV",
+        "else",
+        "  print discharge_mv node_difference_mv",
+        "end",
         "",
-        "* steepest rise over any 50 ns window of a 10 ns resampling, so that neither a single short",
-        "* time step nor a kick between output points can set or hide the figure",
-        "linearize v(vdda)",
-        "let points = length(v(vdda))",
-        f"let settled = time[5,points-1] gt {CLOCK_START_NS:.1f}e-9",
-        "let rise = (v(vdda)[5,points-1] - v(vdda)[0,points-6]) * settled",
-        "let ramp_v_per_us = vecmax(rise) / 50e-9 * 1e-6",
-        "",
-        "* linearize makes a new current plot, so the figures above are printed before it",
-        "print ramp_v_per_us",
+        "* the rail's steepest rise and the length of every state come from these waveforms",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata stress_waves.txt v(vdd) v(vdda) v(clk) {state_nodes}",
         ".endc",
         ".end",
     ]
@@ -306,6 +485,7 @@ def field_deck():
     first = schedule.fast(False, WRITES[0][0])
     second = schedule.fast(False, WRITES[1][0])
     stop = schedule.fast() + PERIOD_NS
+    inputs = SEQUENCER_PORTS + count_pins()
 
     lines = [
         "halbit field connection: vstress tied to vdd, reset, restore, two writes and two reads",
@@ -314,18 +494,18 @@ def field_deck():
         "* bypass skips devices whose terminals have not moved: a quarter off the run time",
         ".option klu bypass=1",
         "",
-        *pin_sources(schedule.waves, PINS),
+        "* pins, driven through 1 kohm",
+        *[line for name in PINS for line in (schedule.waves.source(name), f"r{name} {name}_drive {name} 1k")],
         "vcounts_high count_high_drive 0 {vdd}",
         "rcounts_high count_high_drive count_high 1k",
         "",
         "* one supply, the stress pin on vdd",
         "vvdd vdd 0 {vdd}",
         "",
-        "* The sequencer runs as logic here; the stress bench runs its transistors.",
-        *core_instance(["clk", "rst_n", "stress_en"] + count_pins(), stress_node="vdd"),
+        *core_instance(inputs, stress_node="vdd", sequencer=False),
+        *replay_lines(replay_outputs(schedule.waves, inputs, stop)),
         "",
-        "* each output loaded by an hd input",
-        *[f"xload{bit} dout{bit} 0 0 vdd vdd load{bit} sky130_fd_sc_hd__inv_1" for bit in range(BITS)],
+        *loads(),
         "",
         ".control",
         "save v(vdd) v(vdda) v(stress_busy) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
@@ -336,8 +516,10 @@ def field_deck():
         "meas tran vdda_normal find v(vdda) at=$&normal_entry",
         "let field_restore_vdda = vdda_normal / vdd_level",
         "let field_errors = 0",
-        *read_check("field_errors", first, WRITES[0][1]),
-        *read_check("field_errors", second, WRITES[1][1]),
+        f"let first_read = {(first + PERIOD_NS - 1) * 1e-9:.9e}",
+        f"let second_read = {(second + PERIOD_NS - 1) * 1e-9:.9e}",
+        *read_check("field_errors", "first_read", WRITES[0][1]),
+        *read_check("field_errors", "second_read", WRITES[1][1]),
         "print field_restore_vdda field_errors",
         ".endc",
         ".end",
@@ -347,4 +529,5 @@ def field_deck():
 
 if __name__ == "__main__":
     (ROOT / "benches" / "stress.sp").write_text(stress_deck())
+    (ROOT / "benches" / "stress_sequencer.sp").write_text(stress_deck(replay=False))
     (ROOT / "benches" / "field.sp").write_text(field_deck())
