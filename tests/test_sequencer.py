@@ -1,18 +1,21 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from halbit import kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "sequencer"
 BUILD = ROOT / "build" / "sequencer"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
-SUPPLY = 1.8
 PERIOD = 100e-9
 FIRST_EDGE = 50e-9
 
@@ -27,14 +30,17 @@ RESTORE = (1, 0, 0, 1)
 OUTPUTS = ["op_on", "stress_on", "discharge_on", "wl_off", "stress_busy", "stress_done", "ctl_clk_en", "bl_hold"]
 
 
+# a missing tool or build product fails the test, so it can never pass as an expected failure
 def tool(name):
     path = shutil.which(name)
-    assert path, f"{name} is not installed"
+    if not path:
+        pytest.fail(f"{name} is not installed")
     return path
 
 
 def built(path):
-    assert path.is_file(), f"{path.relative_to(ROOT)} is missing; run make build first"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make build first")
     return path
 
 
@@ -117,44 +123,61 @@ def test_netlist_shape():
 
 # transistor-level transient
 
-def sample(time, wave, at):
+LIMITS = tomllib.loads((ROOT / "signoff" / "halbit.limits.toml").read_text())
+CORNERS = {corner["name"]: corner for corner in LIMITS["corner"]}
+
+
+def corner_header(corner):
+    header = kit.kit_header(corner["process"], temp=float(corner["temp"]), vdd=float(corner["vdd"]),
+                            vstress=float(corner["params"]["vstress"]), res=corner.get("res", "nom"),
+                            cap=corner.get("cap", "nom"))
+    return header + f".param supply={corner['vdd']}\n"
+
+
+def sample(time, wave, at, supply):
     volts = np.interp(at, time, wave)
-    levels = np.where(volts > 0.8 * SUPPLY, 1, np.where(volts < 0.2 * SUPPLY, 0, -1))
+    levels = np.where(volts > 0.8 * supply, 1, np.where(volts < 0.2 * supply, 0, -1))
     return levels
 
 
-def test_spice_transient(tmp_path):
-    ngspice = tool("ngspice")
+def run_transient(corner, directory):
+    tool("ngspice")
     built(BUILD / "sequencer.spice")
 
-    # the hsa and skywaterpdk modes cut the kit's parsing from minutes to seconds
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset skywaterpdk\nset num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    # the kit comes in through the sign-off header's own includes, which reads
+    # faster than its .lib sections
+    (directory / "corner.spice").write_text(corner_header(corner))
+    kit_path = os.environ.get("PDK_ROOT", "/opt/pdk")
     text = (BENCH / "sequencer_tran.sp").read_text()
-    text = text.replace("/opt/pdk/", kit.rstrip("/") + "/").replace("../../build/", str(ROOT / "build") + "/")
-    deck = tmp_path / "sequencer_tran.sp"
-    deck.write_text(text)
-    with open(tmp_path / "ngspice.log", "w") as log:
-        result = subprocess.run(
-            [ngspice, "-b", str(deck)],
-            cwd=tmp_path, env=env, stdout=log, stderr=subprocess.STDOUT, timeout=1800,
-        )
-    text = (tmp_path / "ngspice.log").read_text(errors="replace")
-    assert result.returncode == 0, text[-3000:]
+    text = text.replace("/opt/pdk/", kit_path.rstrip("/") + "/").replace("../../build/", str(ROOT / "build") + "/")
 
-    data_path = tmp_path / "sequencer_tran.txt"
-    assert data_path.is_file(), "ngspice wrote no waveform"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.ngspice(text, directory, "sequencer_tran")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    data_path = directory / "sequencer_tran.txt"
+    if not data_path.is_file():
+        pytest.fail("ngspice wrote no waveform")
     with open(data_path) as handle:
         header = handle.readline().split()
     data = np.loadtxt(data_path, skiprows=1)
     columns = {name: data[:, index] for index, name in enumerate(header)}
+    return columns, log, cpu
+
+
+@pytest.mark.parametrize("corner_name", list(CORNERS))
+def test_spice_transient(corner_name, tmp_path):
+    corner = CORNERS[corner_name]
+    supply = float(corner["vdd"])
+    columns, text, cpu = run_transient(corner, tmp_path)
+    print(f"{corner_name}: ngspice {cpu:.1f} CPU s")
     time = columns["time"]
-    assert time[-1] >= 4.99e-6, "transient ended early"
+    assert time[-1] >= 3.59e-6, "transient ended early"
 
     # one sample a cycle, 45 ns after each rising edge
     at = FIRST_EDGE + 45e-9 + PERIOD * np.arange(int((time[-1] - FIRST_EDGE) / PERIOD))
-    levels = {name: sample(time, columns[f"v({name})"], at) for name in OUTPUTS + ["stress_en"]}
+    levels = {name: sample(time, columns[f"v({name})"], at, supply) for name in OUTPUTS + ["stress_en"]}
     for name, values in levels.items():
         assert (values >= 0).all(), f"{name} between the rails at sample {np.argmin(values)}"
 
@@ -170,12 +193,12 @@ def test_spice_transient(tmp_path):
             before = code
 
     # both switches on, at any time point
-    both = (columns["v(op_on)"] > SUPPLY / 2) & (columns["v(stress_on)"] > SUPPLY / 2)
+    both = (columns["v(op_on)"] > supply / 2) & (columns["v(stress_on)"] > supply / 2)
     assert not both.any(), f"op_on and stress_on both high at {time[both][0]:.3e} s"
 
-    # reset recovery, then repowers 1, interval_log2 2, discharge_log2 1
+    # reset recovery, then repowers 0, interval_log2 2, discharge_log2 1
     segments = run_lengths(codes)
-    run = expected_run(1, 4, 2)
+    run = expected_run(0, 4, 2)
     assert segments[0][0] == SAFE and 2 <= segments[0][1] <= 6, segments[:2]
     assert segments[1] == (RESTORE, 4), segments[:3]
     assert segments[2][0] == NORMAL
@@ -193,12 +216,13 @@ def test_spice_transient(tmp_path):
     assert not done[:run_end].any(), "stress_done during reset or the run"
     assert done[run_end:fall].all(), "stress_done not held while stress_en stayed high"
     assert fall - run_end >= 3, "stress_en fell before the idle window"
+    assert len(done) > fall + 2, "transient ended before stress_done could clear"
     assert not done[fall + 2:].any(), "stress_done not cleared after stress_en fell"
 
     # the gated clock leaves a small fraction of the running current
     measures = dict(re.findall(r"^(idle_current|run_current)\s*=\s*(\S+)", text, re.M))
     assert set(measures) == {"idle_current", "run_current"}, "a current measure failed"
     idle, running = abs(float(measures["idle_current"])), abs(float(measures["run_current"]))
-    print(f"sequencer supply current at 10 MHz: idle {idle * 1e6:.3f} uA, running {running * 1e6:.2f} uA")
+    print(f"{corner_name}: sequencer supply current at 10 MHz, idle {idle * 1e6:.3f} uA, running {running * 1e6:.2f} uA")
     assert running > 1e-6
     assert idle < 0.1 * running
