@@ -53,40 +53,78 @@ Storage-node discharge
 
 Storage nodes kept their data through a discharge
    After the rail is discharged a node at 1 drains only through its own pFET, which is nearly off.
-   At ss the two nodes of a cell need about 1 s to come within 5 mV of each other (decay bench,
-   schematic), so a re-power-up replays the old state. Fix: a clear at the end of each discharge
-   raises every word line onto grounded bitlines while the rail is at 0.
+   At ss the two nodes of a cell needed about 1 s to come within 5 mV of each other (decay bench,
+   schematic), so a re-power-up replayed the old state. A clear at the end of each discharge then
+   raised every word line onto grounded bitlines while the rail was at 0. That broke the locked
+   stress_wordline row, which reads 1625 to 1994 mV with it (stress bench at tt, ss, ff and
+   read_hot, schematic, 2026-12-25). Fix: the clear is gone. The sequencer's bl_hold output holds
+   every bitline at 0 through DISCHARGE and the GAP after it, with the word lines low, so the access
+   devices leak out of both nodes, and the legal discharge count covers the decay with a factor of
+   2 (datasheet, Legal stress settings).
+
+Node difference left with the bitlines held
+   The whole-macro stress run at tt left 74.6 mV between the two nodes of a cell at the start of a
+   ramp, against the project's 5 mV. The read mux selects were not gated, so one column of each pair
+   stayed on its sense amplifier, whose isolation devices were on and whose latch pFETs pulled the
+   bitline up from vdd against the write driver. Fix: both mux columns are off while bl_hold is
+   high, and the project row bitline_hold holds the highest bitline through every hold to 2 mV.
 
 gmin hid the decay
-   With the default gmin of 1e-12 S the nodes drained about 200 times too fast when cold. Fix: the
-   decay and stress benches run at 1e-18 S and the decay bench repeats at 1e-19 S.
+   With the default gmin of 1e-12 S the nodes drained about 200 times too fast when cold. The decay
+   bench has run at 1e-18 S and repeated at 1e-19 S, but the stress bench set no gmin, so its cold
+   figures drained at 1e-12 S. Fix: the stress benches set 1e-18 S as well.
 
 Integration error in millisecond decays
    Trapezoidal ringing at large steps faked a 3 to 5 mV node difference, and gear with large steps ran
    the decay about 20 mV fast. Fix: gear with a breakpoint grid of 20 points a decade, checked against
    5 us steps within 0.5 mV.
 
+Written cells flipped in the decay bench
+   At ff a whole column of the decay bench flipped after its writes, with its word lines low, when
+   ngspice took long steps over the writes. It held its data with a 50 ns breakpoint grid over the
+   writes, so the flip was integration error. Fix: that grid, and the project row decay_writes
+   counts every cell that does not hold its written value.
+
 Bitlines released before the word lines fell
    A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
    Fix: the bitlines stay at 0 about 1 ns longer than the word lines.
 
-Stress run at write_cold never ends
-   At write_cold the whole-macro stress run raises stress_busy at the start but never raises
-   stress_done within the simulated 420 us, so the bench's measures find nothing and every stress row
-   has no value there (schematic, ``signoff sim signoff/halbit.toml stress --corner write_cold``,
-   2026-12-25). The same run ends at tt, ss, ff and read_hot. Cause, found on the sequencer alone:
-   the stress bench integrates the sequencer's transistors with the default trapezoidal rule and
-   steps of up to 100 ns, and with those settings the sequencer's own transient deck at write_cold
-   (fs, 1.62 V, -40 C, 10 MHz) stops in DISCHARGE after the first interval; with gear, trtol=1 and
-   a 10 ns step limit, the settings of the sequencer's pytest deck, the same deck runs the whole
-   sequence (both runs 2026-12-25, outside sign-off). Fix, not yet made: the same integration
-   settings in the stress bench, whose run time they raise. Until then every stress figure may carry
-   the same error. Open, in signoff/pending.
+Stress run at write_cold never ended
+   At write_cold the whole-macro stress run with the sequencer as transistors never raised
+   stress_done within the simulated 420 us. With the default trapezoidal rule and steps of up to
+   100 ns ngspice crossed the sequencer's flop transitions in one or two steps, and the sequencer's
+   own deck at write_cold stopped in DISCHARGE with those settings. Fix: the stress bench replays the
+   outputs of the sequencer's gate netlist from Icarus at every corner, and pytest runs the
+   sequencer's own transistor deck (gear, trtol=1, 10 ns step limit) at all five corners.
 
-Node difference left after the clear in the whole macro
-   The whole-macro stress run at tt leaves 74.6 mV between the two nodes of a cell at the start of a
-   ramp, against the project's 5 mV (schematic, ``signoff sim signoff/halbit.toml stress --corner tt``).
-   The cause in the macro's clear path is not found yet. Open, in signoff/pending.
+Replayed outputs drove the core while vdd was down
+   An ideal replayed source follows the corner's vdd from t = 0, so with vstress up first it drove
+   discharge_on high while the vdd node was still 0, and the discharge switch pinned vdda at 0, a
+   state the chip never reaches. Fix: each replayed output drives the core through an hd buffer
+   powered from the vdd node, and the project row override holds the discharge enable and both
+   switch gates at ground until the vdd-low detector releases.
+
+Stress-bench power-up stalled
+   With a 10 us step limit and no pacing, the vstress-first power-up of the whole-macro stress run
+   stopped with "Timestep too small" 0.37 us into the run at the default gmin, after 3996 Newton
+   iterations for 34 accepted points, and at gmin 1e-18 S it had not passed 22 us after 10 CPU
+   minutes (cut-down runs at tt, schematic, 2026-12-25). The same power-up with a 10 ns step limit
+   (powerup bench) takes 2026 points and under a minute at 1e-18 S, with the same back-drive and
+   override figures as at the default gmin. Fix: the stress benches pace the supply ramps as they
+   pace the rail's ramps.
+
+Back-drive figure from trapezoidal ringing
+   The stress bench read 19.5 uA at ff and 22.4 uA at read_hot into the unpowered vdd pin. When the
+   control resolved at vdd near 0.66 V, the precharge charged 32 bitlines in one step, and the
+   trapezoidal rule rang around it every 20 ns. That was after vdd had started to rise. Fix: the
+   powerup bench integrates with gear and takes the figure only while vdd is 0, as the row says.
+
+Cold stress runs
+   ngspice drops breakpoints closer than 5e-5 of the step limit and stops on a step below 1e-11 of
+   it. The 1 ns tester edges and 20 MHz cycles of the stress run therefore hold the step limit near
+   10 us, and a discharge at the legal -40 C count (2^20 cycles, 10.5 s) would take about 10^6
+   steps. The stress bench runs the room schedule at -40 C and prints no discharge figures there.
+   The decay bench times the decay at every corner, cold ones included.
 
 Header
 ------

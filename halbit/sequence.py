@@ -17,6 +17,9 @@ LEGAL_DISCHARGE_LOG2 = {"cold": 20, "room": 8, "hot": 3}
 # the rail's steepest rise is taken over this window
 RISE_WINDOW = 50e-9
 
+# the longest step is reported over this long from each switch turn-on
+PACED_WINDOW = 15e-6
+
 # a discharge may differ from its legal time by this share
 DISCHARGE_TOLERANCE = 0.01
 
@@ -48,16 +51,6 @@ def schedule_for(temp):
 
 def legal_discharge(temp):
     return TESTER_PERIOD * 2 ** LEGAL_DISCHARGE_LOG2[schedule_for(temp)]
-
-
-# The stress bench runs the room schedule at -40 C. ngspice drops breakpoints closer than
-# 5e-5 of the step limit, so a transient that holds 100 ps to 1 ns edges cannot also take the
-# millisecond steps that a 10.5 s discharge needs (Design failures, Cold stress runs).
-BENCH_SCHEDULE = {"cold": "room", "room": "room", "hot": "hot"}
-
-
-def bench_discharge(temp):
-    return TESTER_PERIOD * 2 ** LEGAL_DISCHARGE_LOG2[BENCH_SCHEDULE[schedule_for(temp)]]
 
 
 def expected_states(counts):
@@ -147,12 +140,23 @@ def check(path, temp, counts=BENCH_COUNTS, prefix=""):
     sampled = {name: (np.interp(middles, time, wave) > vdd / 2).astype(int) for name, wave in levels.items()}
     states = decode(**sampled)
     runs = state_runs(edges, states)
-    errors = compare(runs, expected_states(counts), bench_discharge(temp))
+    errors = compare(runs, expected_states(counts), legal_discharge(temp))
 
     rail = waves["v(vdda)"]
     clocked = time >= edges[0]
     rise = ramp.steepest_rise(time[clocked], rail[clocked], window=RISE_WINDOW)
-    return runs, errors, rise
+
+    # longest step over each ramp of the rail
+    turn_ons = np.concatenate([rising_edges(time, levels[name], vdd / 2) for name in ("op_on", "stress_on")])
+    steps = np.diff(time)
+    longest = 0.0
+    for start in turn_ons:
+        inside = (time[:-1] >= start) & (time[1:] <= start + PACED_WINDOW)
+        if inside.any():
+            longest = max(longest, float(steps[inside].max()))
+    if not turn_ons.size:
+        raise SequenceError(f"{path}: no switch turns on")
+    return runs, errors, rise, longest
 
 
 def main():
@@ -161,13 +165,14 @@ def main():
     if temp is None:
         raise SequenceError("SIGNOFF_TEMP is not set")
     prefix = sys.argv[1] if len(sys.argv) > 1 else ""
-    runs, errors, rise = check(directory / "stress_waves.txt", float(temp), prefix=prefix)
+    runs, errors, rise, longest = check(directory / "stress_waves.txt", float(temp), prefix=prefix)
     for state, cycles, entry, exit_ in runs:
         print(f"{state:9s} {cycles:3d} cycles from {entry:.6e} s to {exit_:.6e} s", file=sys.stderr)
     for error in errors:
         print(error, file=sys.stderr)
     print(f"ramp_v_per_us = {rise:.4f}")
     print(f"state_length_errors = {len(errors)}")
+    print(f"ramp_step_ns = {longest * 1e9:.3f}")
     return 0
 
 

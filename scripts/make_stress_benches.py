@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out the stress-mode and field-connection benches of the whole macro."""
 
+import math
 import pathlib
 import random
 import sys
@@ -24,7 +25,7 @@ MARGIN_CYCLES = 2
 
 # The run keeps DISCHARGE_LOG2 and stretches each discharge cycle so that a discharge lasts
 # the legal 10 us x 2^n of its temperature, and so adds no clock edges.
-SCHEDULES = ["room", "hot"]
+SCHEDULES = ["room", "hot", "cold"]
 
 # normal operation at 20 MHz
 PERIOD_NS = 50.0
@@ -39,8 +40,18 @@ CLOCK_START_NS = 20000.0
 STEP_LIMIT_NS = 10000.0
 STRESS_EDGE_NS = 1.0
 
-# step pacing over each ramp of the rail, and the breakpoint grid of each discharge
-PACE_NS = 10.0
+# A cold discharge lasts 10.5 s, which at a 10 us limit would take a million steps. The cold
+# schedule takes a 2 ms limit, so its edges must be 400 ns, and its normal cycles run at 4 us.
+COLD_STEP_LIMIT_NS = 2e6
+COLD_EDGE_NS = 400.0
+COLD_PERIOD_NS = 4000.0
+POWERUP_STEP_LIMIT_NS = 10.0
+
+# Step pacing over each ramp of the rail: a sine on a small capacitor, whose own truncation
+# error holds the step near a tenth of its period. Breakpoints would do the same at two to
+# three times the cost, since ngspice restarts at first order with a tenth of the gap after
+# each one.
+PACE_HZ = 20e6
 PACE_WINDOW_NS = 15000.0
 GRID_PER_DECADE = 20
 GRID_START_NS = 1000.0
@@ -62,9 +73,10 @@ SEQUENCER_PORTS = ["clk", "rst_n", "stress_en"]
 class Schedule:
     """Clock and pin waveforms built cycle by cycle."""
 
-    def __init__(self, start_ns, edge_ns=STRESS_EDGE_NS):
+    def __init__(self, start_ns, edge_ns=STRESS_EDGE_NS, period_ns=None):
         self.waves = Waves(PINS, edge_ns)
         self.time = start_ns
+        self.period = period_ns or PERIOD_NS
 
     def slow(self, cycles, release_reset_at=None):
         self.time = slow_clocks(self.waves, self.time, TESTER_PERIOD_NS, cycles, release_reset_at)
@@ -89,8 +101,8 @@ class Schedule:
         return [(edges[j * block + 1], edges[j * block + 1 + 2 ** DISCHARGE_LOG2]) for j in range(REPOWERS + 2)]
 
     def fast(self, write=None, address=0, data=0, stress_en=None):
-        """One 20 MHz cycle; returns its rising edge."""
-        setup = self.time + PERIOD_NS / 2
+        """One normal cycle, 20 MHz unless told; returns its rising edge."""
+        setup = self.time + self.period / 2
         self.waves.set("we", setup, int(write is True))
         for bit in range(5):
             self.waves.set(f"addr{bit}", setup, (address >> bit) & 1)
@@ -98,15 +110,15 @@ class Schedule:
             self.waves.set(f"din{bit}", setup, (data >> bit) & 1 if write else 0)
         if stress_en is not None:
             self.waves.set("stress_en", setup, stress_en)
-        edge = self.time + PERIOD_NS
+        edge = self.time + self.period
         self.waves.set("clk", edge, 1)
-        self.waves.set("clk", edge + PERIOD_NS / 2, 0)
-        self.time = edge + PERIOD_NS / 2
+        self.waves.set("clk", edge + self.period / 2, 0)
+        self.time = edge + self.period / 2
         return edge
 
     def settle(self):
         """Ends a fast stretch on a full low phase before slow cycles start."""
-        self.time += PERIOD_NS / 2
+        self.time += self.period / 2
 
 
 def restore_cycles():
@@ -224,8 +236,11 @@ def vector(points):
 class StressRun:
     """One schedule of the stress bench: pins, replayed sequencer and the times it measures."""
 
-    def __init__(self, discharge_ns):
-        schedule = Schedule(CLOCK_START_NS)
+    def __init__(self, discharge_ns, edge_ns=STRESS_EDGE_NS, period_ns=PERIOD_NS, step_limit_ns=STEP_LIMIT_NS):
+        schedule = Schedule(CLOCK_START_NS, edge_ns, period_ns)
+        self.edge = edge_ns
+        self.period = period_ns
+        self.step_limit = step_limit_ns
 
         # reset and RESTORE from the tester clock
         schedule.slow(RESET_CYCLES + restore_cycles(), release_reset_at=RESET_CYCLES)
@@ -242,7 +257,7 @@ class StressRun:
         schedule.fast()
         schedule.fast(True, *CHECK_WORD)
         self.read_edge = schedule.fast(False, CHECK_WORD[0])
-        self.stop = schedule.fast() + PERIOD_NS
+        self.stop = schedule.fast() + period_ns
         self.waves = schedule.waves
         self.outputs = replay_outputs(self.waves, SEQUENCER_PORTS + count_pins(), self.stop)
         self.ramps = sorted(rises(self.outputs["op_on"]) + rises(self.outputs["stress_on"]))
@@ -254,13 +269,12 @@ class StressRun:
             sources.update({f"seq_{name}": self.outputs[name][1:] for name in SEQUENCER_OUTPUTS})
         for number, (entry, exit_) in enumerate(self.discharges):
             sources[f"time_grid{number}"] = grid(entry, exit_)
+        edge = self.edge
+        sources["pace_window"] = [(CLOCK_START_NS, 1), (CLOCK_START_NS + edge, 0)] + [
+            point for start in self.ramps
+            for point in ((start, 0), (start + edge, 1), (start + PACE_WINDOW_NS, 1), (start + PACE_WINDOW_NS + edge, 0))
+        ]
         return sources
-
-    def pace(self, number):
-        """pulse() values that set a breakpoint every PACE_NS over one ramp."""
-        start = self.ramps[number] * 1e-9
-        pulse = PACE_NS * 1e-9
-        return f"0 1 {start:.9e} {pulse:.3e} {pulse:.3e} {pulse:.3e} {4 * pulse:.3e} {int(PACE_WINDOW_NS / PACE_NS / 4)}"
 
     def control(self, replay, default):
         """Control lines that set this schedule over the default one, then its times."""
@@ -272,22 +286,23 @@ class StressRun:
                     raise ValueError(f"{name}: {len(points)} corners, more than alter takes")
                 if points != theirs[name]:
                     lines.append(f"alter @v{name}[pwl] = [ {vector(points)} ]")
-            for number in range(len(self.ramps)):
-                lines.append(f"alter @vpace{number}[pulse] = [ {self.pace(number)} ]")
         lines += [
             f"let stop_time = {self.stop * 1e-9:.9e}",
-            f"let read_time = {(self.read_edge + PERIOD_NS - 1) * 1e-9:.9e}",
+            f"let read_time = {(self.read_edge + self.period - 1) * 1e-9:.9e}",
+            f"let step_limit = {self.step_limit * 1e-9:.3e}",
         ]
         return lines
 
 
 def stress_deck(replay=True):
     """The stress bench; with replay False the sequencer runs as transistors at room temperature."""
-    runs = {name: StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[name]) for name in SCHEDULES}
+    runs = {name: StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[name]) for name in ("room", "hot")}
+    if "cold" in SCHEDULES:
+        runs["cold"] = StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2["cold"], COLD_EDGE_NS, COLD_PERIOD_NS,
+                                 COLD_STEP_LIMIT_NS)
     room = runs["room"]
     core = "xdut." if replay else "xdut.xcore."
     wordlines = [f"v({core}wl{row})" for row in range(ROWS)]
-    header = f"{core}xheader."
 
     # every schedule source switches between 0 and 1, and those that drive logic are
     # scaled to vdd, so that the control block can set another schedule with alter
@@ -296,8 +311,11 @@ def stress_deck(replay=True):
     sources += [f"e{name} {name}_drive 0 {name}_level 0 {{vdd}}" for name in PINS]
     sources += [f"r{name} {name}_drive {name} 1k" for name in PINS]
     sources += [f"rtime_grid{number} time_grid{number}_level 0 1meg" for number in range(len(room.discharges))]
-    sources += [f"vpace{number} pace{number} 0 pulse({room.pace(number)})" for number in range(len(room.ramps))]
-    sources += [f"rpace{number} pace{number} 0 1meg" for number in range(len(room.ramps))]
+    sources += [
+        "rpace_window pace_window_level 0 1meg",
+        f"bpace pace 0 v=v(pace_window_level) * (2 + sin({2 * math.pi * PACE_HZ:.6e} * time))",
+        "cpace pace 0 1p",
+    ]
 
     if replay:
         title = "halbit stress mode: power sequence, reset, data, two stress intervals, restore and read back"
@@ -325,15 +343,15 @@ def stress_deck(replay=True):
         ".option method=gear",
         "",
         "* Schedule at room temperature: pins, replayed sequencer outputs, a breakpoint grid in",
-        "* each discharge and a 10 ns breakpoint pacing over each ramp of the rail. The tester's",
+        "* each discharge and the windows of step pacing over each ramp of the rail. The tester's",
         "* discharge count depends on the temperature (datasheet, Legal stress settings), so the",
-        "* control block sets the cold or hot schedule with alter.",
+        "* control block sets the hot schedule with alter.",
         *sources,
         "",
         "vcounts_high count_high_drive 0 {vdd}",
         "rcounts_high count_high_drive count_high 1k",
         "",
-        "* supplies, vstress first",
+        "* supplies, vstress first, their ramps paced as the rail's are",
         f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
         f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
         "",
@@ -347,50 +365,29 @@ def stress_deck(replay=True):
     ]
     if replay:
         lines += [
-            "* at -40 C the legal discharge is too long for one transient, so the room schedule",
-            "* runs and the figures that depend on the discharge are left out",
-            "let cold = 0",
             "if $temp gt 60",
             *["  " + line for line in runs["hot"].control(replay, room)],
             "else",
-            *["  " + line for line in room.control(replay, room)],
             "  if $temp lt 0",
-            "    let cold = 1",
+            *["    " + line for line in runs["cold"].control(replay, room)],
+            "  else",
+            *["    " + line for line in room.control(replay, room)],
             "  end",
             "end",
         ]
     else:
-        lines += ["let cold = 0", *room.control(replay, room)]
+        lines += room.control(replay, room)
     states = ["op_on", "stress_on", "discharge_on", "bl_hold", "stress_busy", "stress_done"]
     state_nodes = " ".join(f"v({name})" if replay or name in ("stress_busy", "stress_done") else f"v(xdut.{name})" for name in states)
     lines += [
         f"save v(vdd) v(vstress) v(vdda) v(clk) i(vvdd) v(stress_en) {state_nodes}",
-        f"save v({header}vdd_low) v({header}discharge_en) v({header}op_gate) v({header}stress_gate)",
         "save " + " ".join(wordlines),
         "save v(storage_top) v(difference_top) v(bitline_top) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
         *pullup_draws(core),
         "",
-        f"tran 10n $&stop_time 0 {STEP_LIMIT_NS:.0f}n",
+        "tran 10n $&stop_time 0 $&step_limit",
         f"meas tran vdd_level find v(vdd) at={CLOCK_START_NS:.1f}n",
         "let half = vdd_level / 2",
-        "",
-        "* power sequence: vstress up, vdd still at 0",
-        f"meas tran vstress_level find v(vstress) at={CLOCK_START_NS:.1f}n",
-        "let stress_up = 0.9 * vstress_level",
-        "meas tran vstress_up when v(vstress)=$&stress_up rise=1",
-        f"meas tran vdd_pin_outward max i(vvdd) from=$&vstress_up to={VDD_RISE_NS[0]:.1f}n",
-        "let backdrive_ua = vdd_pin_outward * 1e6",
-        "",
-        "* the override holds the discharge and both switches off until vdd is up",
-        "let override_half = vstress_level / 2",
-        f"meas tran override_end when v({header}vdd_low)=$&override_half fall=1",
-        f"let gate_drive = v(vstress) - v({header}op_gate)",
-        f"let other_drive = v(vstress) - v({header}stress_gate)",
-        "let gate_drive = (gate_drive + other_drive + abs(gate_drive - other_drive)) / 2",
-        f"let other_drive = v({header}discharge_en)",
-        "let switch_drive = (gate_drive + other_drive + abs(gate_drive - other_drive)) / 2",
-        "meas tran override_peak max switch_drive from=$&vstress_up to=$&override_end",
-        "let override_mv = override_peak * 1e3",
         "",
         "* run boundaries",
         f"let start_edge = {room.start_edge * 1e-9:.9e}",
@@ -458,18 +455,70 @@ def stress_deck(replay=True):
         *read_check("restore_errors", "read_time", CHECK_WORD[1]),
         "",
         "print wordline_mv wordline_rail_up_mv bitline_hold_mv vdda_lowest_mv",
-        "print restore_vdda restore_errors backdrive_ua override_mv discharge_ms",
-        "if cold",
-        "  echo the discharge is shorter than the legal time at this temperature, so discharge_mv and node_difference_mv are not figures",
-        "  echo storage nodes at the ramps: highest $&discharge_mv mV, largest difference $&node_difference_mv mV",
-        "else",
-        "  print discharge_mv node_difference_mv",
-        "end",
+        "print restore_vdda restore_errors discharge_ms",
+        "print discharge_mv node_difference_mv",
         "",
         "* the rail's steepest rise and the length of every state come from these waveforms",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata stress_waves.txt v(vdd) v(vdda) v(clk) {state_nodes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def powerup_deck():
+    """vstress up first, then vdd, with the sequencer held in reset."""
+    schedule = Schedule(CLOCK_START_NS)
+    inputs = SEQUENCER_PORTS + count_pins()
+    header = "xdut.xheader."
+    lines = [
+        "halbit power-up with vstress first: current into the unpowered vdd pin and the vdd-low override",
+        "* generated by scripts/make_stress_benches.py, do not edit",
+        ".include ../cells/halbit.spice",
+        "* No storage node has to decay here, so the default gmin stands. At 1e-18 S the tt run gives",
+        "* the same figures to four digits.",
+        ".option klu bypass=1",
+        "* gear, because trapezoidal steps ring where the precharge charges the bitlines in one step",
+        ".option method=gear",
+        "",
+        "* pins, driven through 1 kohm, with reset held",
+        *[line for name in PINS for line in (schedule.waves.source(name), f"r{name} {name}_drive {name} 1k")],
+        "vcounts_high count_high_drive 0 {vdd}",
+        "rcounts_high count_high_drive count_high 1k",
+        "",
+        "* supplies, vstress first",
+        f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
+        f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
+        "",
+        *core_instance(inputs, sequencer=False),
+        *replay_lines(replay_outputs(schedule.waves, inputs, CLOCK_START_NS)),
+        "",
+        *loads(),
+        "",
+        ".control",
+        f"save v(vdd) v(vstress) v(vdda) i(vvdd) v({header}vdd_low) v({header}discharge_en) v({header}op_gate) v({header}stress_gate)",
+        f"tran 10n {CLOCK_START_NS:.1f}n 0 {POWERUP_STEP_LIMIT_NS:.1f}n",
+        f"meas tran vstress_level find v(vstress) at={CLOCK_START_NS:.1f}n",
+        "let stress_up = 0.9 * vstress_level",
+        "meas tran vstress_up when v(vstress)=$&stress_up rise=1",
+        "",
+        "* vdd pin current while vdd is unpowered",
+        f"meas tran vdd_pin_outward max i(vvdd) from=$&vstress_up to={VDD_RISE_NS[0]:.1f}n",
+        "let backdrive_ua = vdd_pin_outward * 1e6",
+        "",
+        "* the override holds the discharge and both switches off until vdd is up",
+        "let override_half = vstress_level / 2",
+        f"meas tran override_end when v({header}vdd_low)=$&override_half fall=1",
+        f"let gate_drive = v(vstress) - v({header}op_gate)",
+        f"let other_drive = v(vstress) - v({header}stress_gate)",
+        "let gate_drive = (gate_drive + other_drive + abs(gate_drive - other_drive)) / 2",
+        f"let other_drive = v({header}discharge_en)",
+        "let switch_drive = (gate_drive + other_drive + abs(gate_drive - other_drive)) / 2",
+        "meas tran override_peak max switch_drive from=$&vstress_up to=$&override_end",
+        "let override_mv = override_peak * 1e3",
+        "print backdrive_ua override_mv",
         ".endc",
         ".end",
     ]
@@ -530,4 +579,5 @@ def field_deck():
 if __name__ == "__main__":
     (ROOT / "benches" / "stress.sp").write_text(stress_deck())
     (ROOT / "benches" / "stress_sequencer.sp").write_text(stress_deck(replay=False))
+    (ROOT / "benches" / "powerup.sp").write_text(powerup_deck())
     (ROOT / "benches" / "field.sp").write_text(field_deck())
