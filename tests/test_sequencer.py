@@ -16,8 +16,9 @@ BENCH = ROOT / "tests" / "sequencer"
 BUILD = ROOT / "build" / "sequencer"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
-PERIOD = 100e-9
-FIRST_EDGE = 50e-9
+PERIOD = 50e-9
+FIRST_EDGE = 25e-9
+STOP = 1.8e-6
 
 # header codes {op_on, stress_on, discharge_on, wl_off}
 NORMAL = (1, 0, 0, 0)
@@ -173,10 +174,10 @@ def test_spice_transient(corner_name, tmp_path):
     columns, text, cpu = run_transient(corner, tmp_path)
     print(f"{corner_name}: ngspice {cpu:.1f} CPU s")
     time = columns["time"]
-    assert time[-1] >= 3.59e-6, "transient ended early"
+    assert time[-1] >= STOP - 0.01 * PERIOD, "transient ended early"
 
-    # one sample a cycle, 45 ns after each rising edge
-    at = FIRST_EDGE + 45e-9 + PERIOD * np.arange(int((time[-1] - FIRST_EDGE) / PERIOD))
+    # one sample a cycle, just before each falling edge
+    at = FIRST_EDGE + 0.45 * PERIOD + PERIOD * np.arange(int((time[-1] - FIRST_EDGE) / PERIOD))
     levels = {name: sample(time, columns[f"v({name})"], at, supply) for name in OUTPUTS + ["stress_en"]}
     for name, values in levels.items():
         assert (values >= 0).all(), f"{name} between the rails at sample {np.argmin(values)}"
@@ -223,6 +224,6 @@ def test_spice_transient(corner_name, tmp_path):
     measures = dict(re.findall(r"^(idle_current|run_current)\s*=\s*(\S+)", text, re.M))
     assert set(measures) == {"idle_current", "run_current"}, "a current measure failed"
     idle, running = abs(float(measures["idle_current"])), abs(float(measures["run_current"]))
-    print(f"{corner_name}: sequencer supply current at 10 MHz, idle {idle * 1e6:.3f} uA, running {running * 1e6:.2f} uA")
+    print(f"{corner_name}: sequencer supply current at {1e-6 / PERIOD:.0f} MHz, idle {idle * 1e6:.3f} uA, running {running * 1e6:.2f} uA")
     assert running > 1e-6
     assert idle < 0.1 * running
