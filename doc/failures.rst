@@ -24,7 +24,7 @@ Whole-macro runs killed for memory
    device instance carries its own copy of its model, and the 289 sequencer cells are more than half
    the devices. Five runs at once were killed by the kernel, and a macro run took about 40 minutes.
    Fix: the macro and field benches run the sequencer's gate netlist as logic through d_cosim (2.3 GB),
-   the benches that need its transistors (stress, power) keep them, device bypass is on in the
+   the stress bench, which needs its transistors, keeps them, device bypass is on in the
    whole-macro benches, and sign-off runs at most four simulations at once.
 
 Macro bench over its time budget
@@ -42,11 +42,56 @@ Sense-enable search counted the restore cycles
    read's clock edge.
 
 Macro reads depend on the solver tolerance
-   At reltol 3e-3 the 8-cycle macro deck read 6 of 32 bits right at tt, against 32 of 32 at the
-   default 1e-3 (schematic, 2026-12-25). The cause is not found yet; the control's flip-flops may
-   cross their transitions in too few steps, as the sequencer's do under loose settings (Stress run
-   at write_cold never ends), but that was not run. Every bench keeps the default tolerance, and the
-   case stays open until a read path that does not depend on it is shown.
+   At reltol 3e-3 the macro reads most bits wrong although every bitline split is large and of the
+   right sign. The cause is integration error in the control and the sense latch, not a race in the
+   circuit. The runs below are an 8-cycle deck (four writes, then four reads of checkerboard words 0
+   to 3) at tt, schematic, 2026-12-25, reset from a 1 us tester clock, with KLU, bypass and every
+   other tolerance at its default. The last column is the longest of the six steps around the sae
+   crossing.
+
+   ======  ==========  ==========  ============  ============  ============  ============
+   reltol  bits right  smallest    sae after     delay chain   sense window  longest step
+                       split, mV   clk, ns       stage, ns     c5 to c14,    near sae,
+                                                 (c2 to c12)   ns            ns
+   ======  ==========  ==========  ============  ============  ============  ============
+   1e-4    32 of 32    965.5       2.42          0.38          3.4           0.02
+   1e-3    32 of 32    943.2       2.33 to 2.48  0.35 to 0.38  3.2 to 3.3    0.15 to 0.16
+   3e-3    8 of 32     908.6       2.20          0.23          1.1           0.63
+   ======  ==========  ==========  ============  ============  ============  ============
+
+   At 3e-3 the steps through sensing grow to about 0.5 ns and each stage of the delay chain is about
+   37% short, so the sense window shrinks to a third. The latch nodes then move most of their swing in the one
+   step in which sae rises, the latch can settle on the side that the bitlines do not favour, and
+   the output latch stores it.
+
+   Looser absolute tolerances fail the same way at the slow corner. With vntol 1e-4 and abstol
+   1e-10 at the default reltol, the whole macro bench at ss read checkerboard word 9 as 0x00 against
+   0xFF although its split at sae was +692.5 mV, so bits_correct fell to 504, and the longest clock
+   to output delay rose from 4.84 to 5.12 ns against the same bench at the default tolerances (both
+   reset from a 1 us tester clock, ``signoff sim signoff/halbit.toml macro --corner ss``, schematic,
+   2026-12-25). At tt the same settings read every bit and moved the smallest split and the clock to
+   output delay by less than 1%. A looser truncation tolerance alone (trtol=10) kept every read of
+   the 8-cycle deck at ss, but the smallest split fell from 689.7 to 647.9 mV and the clock to
+   output delay from 4.68 to 4.23 ns.
+
+   Fix: every transistor bench keeps reltol at 1e-3 or tighter and the default vntol, abstol and
+   trtol. At 1e-3 the smallest split is within 2.3% of the 1e-4 run and sae within 4%. This is not
+   enough at read_hot, where the whole macro bench at the default tolerances reads inverse word 24
+   as 0x00 against 0xFF although its split at sae is +860.2 mV, so bits_correct is 504 (``signoff
+   sim signoff/halbit.toml macro --corner read_hot``, schematic, 2026-12-25). A tighter reltol was
+   not run there, because the 8-cycle deck at 1e-4 cost twice the CPU of the run at 1e-3. Open, in
+   signoff/pending.
+
+Shorter reset moved the smallest split
+   Reset from a 1 us tester clock in place of 2 us holds RESTORE for 16 us, and at ss the array rail
+   came within 1% of vdd 3.3 us before RESTORE ended. The whole macro bench at ss still read every
+   bit, but its smallest split at sae rose from 612.6 to 647.6 mV (5.7%), and the clock to output
+   delay from 4.79 to 4.84 ns (schematic, 2026-12-25). The splits of single reads moved by up to
+   5% in both directions between the two runs, which points to scatter of the sae crossing against
+   the time steps at reltol 1e-3 rather than to the rail, so the figure cannot show a shorter reset
+   to be harmless within 2%. Fix: the macro, address and power benches keep the 2 us tester
+   clock, and the macro bench prints the time from the rail reaching 99% of vdd to the end of
+   RESTORE (restore_margin_us).
 
 Storage-node discharge
 ----------------------

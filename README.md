@@ -60,7 +60,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 |---|---|---|---|
 | read_access | at most 5 ns | 1.52 ns at -40 C, 1.35 to 1.40 ns at 100 C | column, ss, 2026-12-24 |
 | function_typical | at least 512 bits | 512 | macro, tt, 2026-12-25 |
-| function | at least 512 bits | 512 at each of tt, ss, ff, write_cold and read_hot | macro, 2026-12-25 |
+| function | at least 512 bits | 512 at tt, ss, ff and write_cold, 504 at read_hot (**unmet**) | macro, 2026-12-25 |
 | read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
 | read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
 | powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
@@ -71,10 +71,10 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | stress_discharge | at most 100 mV | -9.1 to 27.7 mV | stress, as above |
 | stress_ramp | at most 1 V/us | 0.30 at ss, 0.47 at tt, 2.00 at read_hot, 4.37 V/us at ff (**unmet**) | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
-| supply_current | at most 100 uA | 45.4 uA | power, tt, 2026-12-24 |
+| supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 577 (ss) to 1131 mV (ff) | macro, 2026-12-25 |
+| split_at_sae | at least 100 mV | 612.6 (ss) to 1148.6 mV (ff) | macro, 2026-12-25 |
 | column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
 | wordline_rail_up | at most 50 mV | 0.31 to 2.3 mV | stress, as above |
 | node_difference | at most 5 mV | 1.0 at ss, 1.5 at ff, 8.1 at read_hot, 74.6 mV at tt (**unmet**) | stress, as above |
@@ -117,23 +117,23 @@ scripts/make_benches.py and scripts/make_stress_benches.py), and two Python comm
 halbit.population` and `python3 -m halbit.stress`. The measurement code is the package halbit, with
 its tests in tests/.
 
-The sequencer reads only pins, so the macro and address benches run its gate netlist ahead in Icarus
-on the bench's own pin waveforms and replay its outputs as sources (scripts/make_benches.py); the
-field bench co-simulates the same netlist through ngspice's d_cosim. Against the sequencer as
-transistors this halves the memory of a whole-macro run (2.3 GB against 4.2 GB). Co-simulation
-costs time instead: about 21 s of CPU a 50 ns cycle at tt against 6.5 s replayed (8-cycle decks,
-schematic, 2026-12-25). The stress and power benches run the whole macro as transistors, sequencer
-included.
+The sequencer reads only pins, so the macro, address and power benches run its gate netlist ahead in
+Icarus on the bench's own pin waveforms and replay its outputs as sources (scripts/make_benches.py);
+the field bench co-simulates the same netlist through ngspice's d_cosim. Against the sequencer as
+transistors this halves the memory of a whole-macro run (2.3 GB against 4.2 GB). Co-simulation costs
+time instead: about 21 s of CPU a 50 ns cycle at tt against 6.5 s replayed (8-cycle decks,
+schematic, 2026-12-25). The stress bench runs the whole macro as transistors, sequencer included.
 
-CPU minutes of one run at one corner, from `/usr/bin/time` around `signoff sim` (schematic; six to
-eight runs shared the 8 cores, which slows each a little), against the plan's budget a run:
+CPU minutes (user and system) of one run at one corner, from `/usr/bin/time` around `signoff sim`
+with one ngspice thread (schematic; six to nine runs shared the 8 cores, which slows each a little),
+against the budget of a run:
 
 | Bench | Corner | CPU minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles) | tt (ss, ff, write_cold, read_hot) | 22.1 (21.9, 18.9, 21.1, 17.7) | 10, with the address pass | **over** |
-| address (address-unique pass, 64 cycles) | tt | 12.1 | in the macro's 10 | **over** |
+| macro (checkerboard and inverse, 128 cycles) | tt (ss, ff, write_cold, read_hot) | 17.8 (17.8, 15.8, 20.1, 18.1) | 19 a corner | **over** at write_cold |
+| address (address-unique pass, 64 cycles) | tt | 10.2 | 9 | **over** |
 | column | ss | 0.9 | 1 | |
-| power | tt | 12.6 | 3 | **over** |
+| power (32 cycles, sequencer replayed) | tt | 6.0 | 5 | **over** |
 | population (one sample) | tt (other corners) | 7.6 (9.1 to 10.5) | 4 | **over** |
 | stress | tt (ss, ff, write_cold, read_hot) | 23.4 (25.6, 20.4, 30.0, 21.0) | 10 | **over** |
 | model | tt | 1.1 | 2 | |
@@ -141,15 +141,16 @@ eight runs shared the 8 cores, which slows each a little), against the plan's bu
 | decay (one slice held at 0, both gmin runs) | ss (tt, ff, write_cold, read_hot) | 0.9 (1.1, 1.2, 1.0, 0.9) | none given | |
 | field | ss | 4.7 | none given | |
 
-The whole macro runs at transistor level, and each 50 ns cycle takes about 6.5 s
-of CPU even with the sequencer replayed, so the macro, power and stress benches are over their
-budgets. Sign-off runs four simulations at once, because the stress bench takes 4.2 GB. One whole
-`.ci/run` on a clean clone with an empty HOME (2026-12-25, commit "One reset-and-clock helper for
-the benches and the replay tests") took 5188 s of wall time, 86.5 minutes, and 349 CPU minutes on
-the 8 cores, with pytest (126 tests, 6.8 minutes) beside sign-off: **over** the plan's 30 minutes.
-The run before it, one commit earlier with the same benches, took 5073 s. CI prints its own wall
-time as its last line. The last line of sign-off in both runs was `SIGNOFF OPEN halbit (not signed
-off)`: the macro is not signed off, and every row that fails stands in signoff/pending.
+The whole macro runs at transistor level. Each 50 ns cycle takes about 7 s of CPU even with the
+sequencer replayed, and the reset with RESTORE from the 2 us tester clock about 1.8 minutes, so the
+address, power and stress benches, and the macro bench at write_cold, are over their budgets. Sign-
+off runs four simulations at once, because the stress bench takes 4.2 GB. One whole `.ci/run` on a
+clean clone with an empty HOME (2026-12-25, commit "One reset-and-clock helper for the benches and
+the replay tests") took 5188 s of wall time, 86.5 minutes, and 349 CPU minutes on the 8 cores, with
+pytest (126 tests, 6.8 minutes) beside sign-off: **over** the plan's 30 minutes. The run before it,
+one commit earlier with the same benches, took 5073 s. CI prints its own wall time as its last line.
+The last line of sign-off in both runs was `SIGNOFF OPEN halbit (not signed off)`: the macro is not
+signed off, and every row that fails stands in signoff/pending.
 
 Open items
 ----------
