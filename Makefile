@@ -44,11 +44,12 @@ mc: build
 stress:
 	$(PYTHON) -m halbit.stress --shift 40mV --step 20mV
 
-# Sign-off runs one simulation a core, and no more than the free memory holds at 4.3 GB a run
-# (a whole-macro run with the sequencer as transistors; the replayed runs take 2.3 GB).
+# Sign-off runs one simulation a core, and no more than the free memory holds: 2.6 GB a
+# replayed whole-macro run, 4.4 GB for the one run with the sequencer as transistors, and 2 GB
+# for the pytest run beside it.
 CORES := $(shell nproc)
 MEMORY_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
-SIGNOFF_JOBS ?= $(shell jobs=$$(( $(MEMORY_MB) / 4400 )); [ $$jobs -gt $(CORES) ] && jobs=$(CORES); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
+SIGNOFF_JOBS ?= $(shell jobs=$$(( ($(MEMORY_MB) - 4400 - 2000) / 2600 + 1 )); [ $$jobs -gt $(CORES) ] && jobs=$(CORES); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
 test: build
 	@echo "make test: $(CORES) cores, $(MEMORY_MB) MB free, sign-off runs $(SIGNOFF_JOBS) at once"

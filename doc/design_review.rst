@@ -21,9 +21,9 @@ Review of the plan
        subthreshold leakage, so the next ramp replays the old data.
      - high
      - The locked discharge figure is the highest of vdda and every storage node at the start of each
-       ramp. The cold decay was measured (about 1 s at ss to bring the two nodes within 5 mV), far too
-       long for a tester, so the discharge now ends with a clear: every word line is raised onto
-       grounded bitlines while the rail is at 0, which empties both nodes in about 1 us.
+       ramp. A clear at the end of each discharge first raised every word line onto grounded
+       bitlines, which broke the word-line row, so the bitlines are now held at 0 with the word lines
+       low, and the legal discharge count covers the decay (datasheet, Legal stress settings).
      - stress bench (locked stress_discharge, project node_difference); decay bench
    * - The kit's sf set is fast N and slow P, and fs the reverse, so the write and read corners were
        the easy ones.
@@ -107,11 +107,9 @@ Cases from the second reading
      - decay bench (project row decay_gmin)
    * - A node residue under 100 mV still decides the re-power-up.
      - high
-     - Held, and still open. The project row node_difference holds the difference between the two
-       nodes of every cell at the start of each ramp to 5 mV. The clear at the end of each discharge
-       is meant to empty both nodes (the decay bench prints it on one column as
-       clear_node_difference_mv), but the whole-macro stress run at tt still leaves 74.6 mV (schematic, ``signoff sim signoff/halbit.toml stress --corner tt``),
-       whose cause in the macro's clear path is not found yet. The row stands in signoff/pending.
+     - Held. The project row node_difference holds the difference between the two nodes of every
+       cell at the start of each ramp to 5 mV. The 74.6 mV first measured at tt came from the ungated
+       read mux (see the review of the landed design below).
      - stress bench (project row node_difference); the population bench re-powers from the state its
        discharge leaves
    * - vstress tied to vdd in the field was never simulated.
@@ -133,3 +131,92 @@ room temperature, holds it at 0, so 1 uA cannot lift it by a measurable amount o
 periphery junction. The header's remaining current in this state is displacement current through
 junction capacitance while vstress ramps (about 0.3 uA at 0.5 V/us), and a few nanoamperes once
 vstress is steady.
+
+Review of the landed design
+---------------------------
+
+A later review measured the landed schematic on cut-down runs and found stress figures set by the
+simulator rather than by the circuit, and a CI run of 349 CPU minutes. Each case is listed with what
+was done and the row, test or run that covers it. The figures of the runs are in the README's
+results and in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The clear at the end of each discharge raised every word line onto grounded bitlines, so the
+       locked stress_wordline row read 1625 to 1994 mV.
+     - high
+     - The clear is gone. The sequencer's registered bl_hold output holds the bitlines at 0 through
+       DISCHARGE and the GAP after it (precharge off, both write-driver legs on), and the decoder no
+       longer takes a clear. The word lines stay low through the whole run.
+     - stress bench at every corner (locked stress_wordline, project wordline_rail_up)
+   * - While the bitlines were held, the ungated read mux left one column of each pair on its sense
+       amplifier, whose latch pFETs pulled that bitline up against the write driver.
+     - high
+     - Both mux columns are off while bl_hold is high.
+     - stress bench (project row bitline_hold, at most 2 mV from 1 us after each hold starts)
+   * - The decay was timed with nominal pull-ups, and the legal discharge count missed a factor of 2
+       at ss.
+     - high
+     - The decay bench runs one slice with its bitlines held at 0, the decaying pull-up drawn 3 sigma
+       slow and aged by the full 40 mV, at every corner. The legal discharge_log2 at a 100 kHz tester
+       clock carries a factor of 2, and the datasheet gives the table with the tester time.
+     - decay bench (project rows decay_gmin, decay_writes); datasheet, Legal stress settings
+   * - The stress bench set no gmin, so its cold figures drained at 1e-12 S.
+     - high
+     - Both stress benches set 1e-18 S, and the failure note is corrected. Each discharge keeps
+       discharge_log2 at 1 and stretches its two tester cycles to the legal time, with a breakpoint
+       grid of 20 points a decade. At -40 C the 10.5 s legal discharge does not fit one transient
+       with 1 ns edges (Design failures, Cold stress runs), so the stress bench runs the room
+       schedule there and prints no discharge figures. Those rows stand in signoff/pending at ss and
+       write_cold, and the decay bench covers the cold decay.
+     - stress bench (locked stress_discharge, project node_difference and state_length, which also
+       checks each discharge against its legal time); decay bench at ss and write_cold
+   * - stress_ramp read 4.37 V/us at ff from integration error at the top of the ramp.
+     - high
+     - A breakpoint every 20 ns over the 12 us after every switch turn-on. The post script prints
+       the longest step over each ramp (ramp_step_ns), and a run with a breakpoint every 10 ns
+       checks the figure.
+     - stress bench (locked stress_ramp); the halving run is in the README's results
+   * - backdrive read about 20 uA at ff and read_hot from trapezoidal ringing after vdd had started
+       to rise.
+     - high
+     - The powerup bench integrates with gear at a 10 ns step limit and takes the figure only while
+       vdd is 0.
+     - powerup bench at every corner (project row backdrive)
+   * - The stress run at write_cold never reached stress_done, because the sequencer's transistors
+       were integrated with long trapezoidal steps.
+     - high
+     - The stress bench replays the sequencer's gate netlist from Icarus at every corner. pytest runs
+       the sequencer's own transistor deck with gear, trtol=1 and a 10 ns step limit at all five
+       corners.
+     - test_sequencer (test_spice_transient at five corners); stress bench at write_cold
+   * - A replayed sequencer output was an ideal source at the corner's vdd, so with vstress up first
+       it turned the discharge switch on while the vdd node was 0.
+     - high
+     - Each replayed output drives the core through an hd buffer on the vdd node.
+     - powerup bench (project row override: discharge enable and both switch gates while the vdd-low
+       detector holds them)
+   * - The stress rows were not all measured at every corner, and the states of the run were not
+       checked.
+     - high
+     - Every stress row runs at every corner at the shortest legal discharge count, and a post
+       script checks the kind and tester-cycle count of every state of the run.
+     - stress bench (project row state_length); stress_sequencer bench at tt with the sequencer as
+       transistors (project row state_length_transistors)
+   * - One CI run cost 349 CPU minutes.
+     - high
+     - Replayed sequencer in the stress and power benches, sign-off's -j chosen from the cores and
+       the free memory and printed by make test, and the CPU minutes of every bench and corner in
+       the README.
+     - README, Benches; the budget misses stand in signoff/pending
+   * - The reltol 3e-3 misread was not explained.
+     - medium
+     - It is integration error through sensing. Every transistor bench keeps reltol at 1e-3 or
+       tighter.
+     - Design failures, Macro reads depend on the solver tolerance (runs at 1e-4, 1e-3 and 3e-3)

@@ -150,13 +150,19 @@ Replayed outputs drove the core while vdd was down
    switch gates at ground until the vdd-low detector releases.
 
 Stress-bench power-up stalled
-   With a 10 us step limit and no pacing, the vstress-first power-up of the whole-macro stress run
-   stopped with "Timestep too small" 0.37 us into the run at the default gmin, after 3996 Newton
-   iterations for 34 accepted points, and at gmin 1e-18 S it had not passed 22 us after 10 CPU
-   minutes (cut-down runs at tt, schematic, 2026-12-25). The same power-up with a 10 ns step limit
-   (powerup bench) takes 2026 points and under a minute at 1e-18 S, with the same back-drive and
-   override figures as at the default gmin. Fix: the stress benches pace the supply ramps as they
-   pace the rail's ramps.
+   The stress bench first drove its pins and replayed outputs from 0/1 sources through
+   voltage-controlled sources scaled to vdd, so that alter could set another schedule. With those
+   sources and gmin at 1e-18 S the vstress-first power-up had not passed 24 us after 10 CPU minutes,
+   and at the default gmin it stopped with "Timestep too small" 0.37 us into the run. The same deck
+   with a pwl of its own for every pin and output, scaled by the vdd parameter, ran the first 24 us
+   in 185 points and 80 s (cut-down runs at tt, schematic, 2026-12-25). Fix: pwl sources throughout,
+   and the alter vectors take the high level from the run's own vdd.
+
+Costly step pacing
+   A 20 MHz sine on a 1 pF capacitor, meant to hold the step near 10 ns through its own truncation
+   error, took 3451 accepted and 1965 rejected points and 158 s over the first 24 us, against 2426
+   points and 54 s at a plain 10 ns step limit (cut-down runs at tt, schematic, 2026-12-25). Fix:
+   breakpoint pacing over 12 us from every switch turn-on, a corner every 20 ns.
 
 Back-drive figure from trapezoidal ringing
    The stress bench read 19.5 uA at ff and 22.4 uA at read_hot into the unpowered vdd pin. When the

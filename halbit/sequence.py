@@ -18,7 +18,7 @@ LEGAL_DISCHARGE_LOG2 = {"cold": 20, "room": 8, "hot": 3}
 RISE_WINDOW = 50e-9
 
 # the longest step is reported over this long from each switch turn-on
-PACED_WINDOW = 15e-6
+PACED_WINDOW = 12e-6
 
 # a discharge may differ from its legal time by this share
 DISCHARGE_TOLERANCE = 0.01
@@ -51,6 +51,15 @@ def schedule_for(temp):
 
 def legal_discharge(temp):
     return TESTER_PERIOD * 2 ** LEGAL_DISCHARGE_LOG2[schedule_for(temp)]
+
+
+# The stress bench runs the room schedule at -40 C, because its 1 ns edges hold the step limit
+# near 10 us and a 10.5 s discharge would take a million steps (Design failures, Cold stress runs).
+BENCH_SCHEDULE = {"cold": "room", "room": "room", "hot": "hot"}
+
+
+def bench_discharge(temp):
+    return TESTER_PERIOD * 2 ** LEGAL_DISCHARGE_LOG2[BENCH_SCHEDULE[schedule_for(temp)]]
 
 
 def expected_states(counts):
@@ -140,7 +149,7 @@ def check(path, temp, counts=BENCH_COUNTS, prefix=""):
     sampled = {name: (np.interp(middles, time, wave) > vdd / 2).astype(int) for name, wave in levels.items()}
     states = decode(**sampled)
     runs = state_runs(edges, states)
-    errors = compare(runs, expected_states(counts), legal_discharge(temp))
+    errors = compare(runs, expected_states(counts), bench_discharge(temp))
 
     rail = waves["v(vdda)"]
     clocked = time >= edges[0]

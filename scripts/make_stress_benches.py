@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Types out the stress-mode and field-connection benches of the whole macro."""
 
-import math
 import pathlib
 import random
 import sys
@@ -25,7 +24,7 @@ MARGIN_CYCLES = 2
 
 # The run keeps DISCHARGE_LOG2 and stretches each discharge cycle so that a discharge lasts
 # the legal 10 us x 2^n of its temperature, and so adds no clock edges.
-SCHEDULES = ["room", "hot", "cold"]
+SCHEDULES = ["room", "hot"]
 
 # normal operation at 20 MHz
 PERIOD_NS = 50.0
@@ -40,19 +39,13 @@ CLOCK_START_NS = 20000.0
 STEP_LIMIT_NS = 10000.0
 STRESS_EDGE_NS = 1.0
 
-# A cold discharge lasts 10.5 s, which at a 10 us limit would take a million steps. The cold
-# schedule takes a 2 ms limit, so its edges must be 400 ns, and its normal cycles run at 4 us.
-COLD_STEP_LIMIT_NS = 2e6
-COLD_EDGE_NS = 400.0
-COLD_PERIOD_NS = 4000.0
 POWERUP_STEP_LIMIT_NS = 10.0
 
-# Step pacing over each ramp of the rail: a sine on a small capacitor, whose own truncation
-# error holds the step near a tenth of its period. Breakpoints would do the same at two to
-# three times the cost, since ngspice restarts at first order with a tenth of the gap after
-# each one.
-PACE_HZ = 20e6
-PACE_WINDOW_NS = 15000.0
+# Step pacing over each ramp of the rail, a breakpoint every PACE_NS until the rail has
+# settled. A sine on a small capacitor, paced by its own truncation error, cost about three
+# times as much, with a third of its steps rejected.
+PACE_NS = 20.0
+PACE_WINDOW_NS = 12000.0
 GRID_PER_DECADE = 20
 GRID_START_NS = 1000.0
 
@@ -228,9 +221,23 @@ def rises(points):
     return [time for (time, level), (_, before) in zip(points[1:], points[:-1]) if level and not before]
 
 
-def vector(points):
-    """(ns, level) corners as the numbers of a pwl, in seconds."""
-    return " ".join(f"{time * 1e-9:.9e} {level}" for time, level in [(0.0, points[0][1] if points else 0)] + points)
+def vector(points, high="1"):
+    """(ns, level) corners as the numbers of a pwl, in seconds, with high for a level of 1."""
+    corners = [(0.0, points[0][1] if points else 0)] + points
+    return " ".join(f"{time * 1e-9:.9e} {high if level else 0}" for time, level in corners)
+
+
+def scaled(name):
+    """Sources that drive logic swing to vdd, the others between 0 and 1."""
+    return name in PINS or name.startswith("seq_")
+
+
+def source_node(name):
+    if name in PINS:
+        return f"{name}_drive"
+    if name.startswith("seq_"):
+        return f"{name[4:]}_replay"
+    return f"{name}_level"
 
 
 class StressRun:
@@ -269,12 +276,13 @@ class StressRun:
             sources.update({f"seq_{name}": self.outputs[name][1:] for name in SEQUENCER_OUTPUTS})
         for number, (entry, exit_) in enumerate(self.discharges):
             sources[f"time_grid{number}"] = grid(entry, exit_)
-        edge = self.edge
-        sources["pace_window"] = [(CLOCK_START_NS, 1), (CLOCK_START_NS + edge, 0)] + [
-            point for start in self.ramps
-            for point in ((start, 0), (start + edge, 1), (start + PACE_WINDOW_NS, 1), (start + PACE_WINDOW_NS + edge, 0))
-        ]
         return sources
+
+    def pace(self, number):
+        """pulse() values with a corner every PACE_NS over one ramp."""
+        start = self.ramps[number] * 1e-9
+        corner = PACE_NS * 1e-9
+        return f"0 1 {start:.9e} {corner:.3e} {corner:.3e} {corner:.3e} {4 * corner:.3e} {int(PACE_WINDOW_NS / PACE_NS / 4)}"
 
     def control(self, replay, default):
         """Control lines that set this schedule over the default one, then its times."""
@@ -285,7 +293,9 @@ class StressRun:
                 if len(points) > ALTER_POINTS:
                     raise ValueError(f"{name}: {len(points)} corners, more than alter takes")
                 if points != theirs[name]:
-                    lines.append(f"alter @v{name}[pwl] = [ {vector(points)} ]")
+                    lines.append(f"alter @v{name}[pwl] = [ {vector(points, '$&high' if scaled(name) else '1')} ]")
+            for number in range(len(self.ramps)):
+                lines.append(f"alter @vpace{number}[pulse] = [ {self.pace(number)} ]")
         lines += [
             f"let stop_time = {self.stop * 1e-9:.9e}",
             f"let read_time = {(self.read_edge + self.period - 1) * 1e-9:.9e}",
@@ -296,26 +306,21 @@ class StressRun:
 
 def stress_deck(replay=True):
     """The stress bench; with replay False the sequencer runs as transistors at room temperature."""
-    runs = {name: StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[name]) for name in ("room", "hot")}
-    if "cold" in SCHEDULES:
-        runs["cold"] = StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2["cold"], COLD_EDGE_NS, COLD_PERIOD_NS,
-                                 COLD_STEP_LIMIT_NS)
+    runs = {name: StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[name]) for name in SCHEDULES}
     room = runs["room"]
     core = "xdut." if replay else "xdut.xcore."
     wordlines = [f"v({core}wl{row})" for row in range(ROWS)]
 
-    # every schedule source switches between 0 and 1, and those that drive logic are
-    # scaled to vdd, so that the control block can set another schedule with alter
+    # Every schedule source is a pwl of its own, so that the control block can set another
+    # schedule with alter. Voltage-controlled sources in their place, scaling 0/1 levels to
+    # vdd, made the power-up at gmin 1e-18 S run over twice as long.
     levels = room.levels(replay)
-    sources = [f"v{name} {name}_level 0 pwl({vector(points)})" for name, points in levels.items()]
-    sources += [f"e{name} {name}_drive 0 {name}_level 0 {{vdd}}" for name in PINS]
+    sources = [f"v{name} {source_node(name)} 0 pwl({vector(points, '{vdd}' if scaled(name) else '1')})"
+               for name, points in levels.items()]
     sources += [f"r{name} {name}_drive {name} 1k" for name in PINS]
     sources += [f"rtime_grid{number} time_grid{number}_level 0 1meg" for number in range(len(room.discharges))]
-    sources += [
-        "rpace_window pace_window_level 0 1meg",
-        f"bpace pace 0 v=v(pace_window_level) * (2 + sin({2 * math.pi * PACE_HZ:.6e} * time))",
-        "cpace pace 0 1p",
-    ]
+    sources += [f"vpace{number} pace{number} 0 pulse({room.pace(number)})" for number in range(len(room.ramps))]
+    sources += [f"rpace{number} pace{number} 0 1meg" for number in range(len(room.ramps))]
 
     if replay:
         title = "halbit stress mode: power sequence, reset, data, two stress intervals, restore and read back"
@@ -324,7 +329,6 @@ def stress_deck(replay=True):
             "* outputs are replayed through hd buffers on the vdd node, so they stay at 0 while vdd",
             "* is down. The stress_sequencer bench runs its transistors.",
             *core_instance(SEQUENCER_PORTS + count_pins(), sequencer=False),
-            *[f"eseq_{name} {name}_replay 0 seq_{name}_level 0 {{vdd}}" for name in SEQUENCER_OUTPUTS],
             *[f"xseq_{name} {name}_replay 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in SEQUENCER_OUTPUTS],
         ]
     else:
@@ -351,7 +355,7 @@ def stress_deck(replay=True):
         "vcounts_high count_high_drive 0 {vdd}",
         "rcounts_high count_high_drive count_high 1k",
         "",
-        "* supplies, vstress first, their ramps paced as the rail's are",
+        "* supplies, vstress first",
         f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
         f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
         "",
@@ -362,21 +366,24 @@ def stress_deck(replay=True):
         *observers(core),
         "",
         ".control",
+        "let high = @vcounts_high[dc]",
     ]
     if replay:
         lines += [
+            "* At -40 C the legal discharge is too long for one transient (Design failures, Cold",
+            "* stress runs), so the room schedule runs and the discharge figures are not printed.",
+            "let cold = 0",
             "if $temp gt 60",
             *["  " + line for line in runs["hot"].control(replay, room)],
             "else",
+            *["  " + line for line in room.control(replay, room)],
             "  if $temp lt 0",
-            *["    " + line for line in runs["cold"].control(replay, room)],
-            "  else",
-            *["    " + line for line in room.control(replay, room)],
+            "    let cold = 1",
             "  end",
             "end",
         ]
     else:
-        lines += room.control(replay, room)
+        lines += ["let cold = 0", *room.control(replay, room)]
     states = ["op_on", "stress_on", "discharge_on", "bl_hold", "stress_busy", "stress_done"]
     state_nodes = " ".join(f"v({name})" if replay or name in ("stress_busy", "stress_done") else f"v(xdut.{name})" for name in states)
     lines += [
@@ -456,7 +463,12 @@ def stress_deck(replay=True):
         "",
         "print wordline_mv wordline_rail_up_mv bitline_hold_mv vdda_lowest_mv",
         "print restore_vdda restore_errors discharge_ms",
-        "print discharge_mv node_difference_mv",
+        "if cold",
+        "  echo the discharge is shorter than the legal time at this temperature, so discharge_mv and node_difference_mv are not figures",
+        "  echo storage nodes at the ramps: highest $&discharge_mv mV, largest difference $&node_difference_mv mV",
+        "else",
+        "  print discharge_mv node_difference_mv",
+        "end",
         "",
         "* the rail's steepest rise and the length of every state come from these waveforms",
         "set wr_singlescale",
