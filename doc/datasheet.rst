@@ -109,7 +109,9 @@ decay is timed with the pull-up of each cell's node at 1 drawn 3 sigma slow and 
      - decay bench, read_hot, 2026-12-25, schematic
 
 A part of unknown corner needs the ss setting, discharge_log2 of 20, which costs 10.5 s a discharge
-at 100 kHz. interval_log2 must be 2 or more (40 us, against a slowest ramp of about 20 us at ss).
+at 100 kHz. A run with repowers set to r holds r + 2 discharges, so its tester time is about
+(r + 2) x 10.5 s at -40 C, (r + 2) x 2.56 ms at 27 C and (r + 2) x 80 us at 100 C, plus 10 us x
+(r + 1) x 2^interval_log2 of stress and the RESTORE. interval_log2 must be 2 or more (40 us, against a slowest ramp of about 20 us at ss).
 
 After reset the macro is ready when stress_busy falls. Reset always passes through RESTORE, which
 lasts 2^interval_log2 cycles, so interval_log2 must also cover the operating switch's ramp at the

@@ -153,7 +153,10 @@ results and in Design failures.
      - high
      - The clear is gone. The sequencer's registered bl_hold output holds the bitlines at 0 through
        DISCHARGE and the GAP after it (precharge off, both write-driver legs on), and the decoder no
-       longer takes a clear. The word lines stay low through the whole run.
+       longer takes a clear. The row is still unmet: the access launched by the edge that starts the
+       run is cut short by wl_off, and its word line is at vdd for about 0.6 ns inside the run
+       (Design failures, Entry access cut short by wl_off). The fix is planned, and the row stands in
+       signoff/pending.
      - stress bench at every corner (locked stress_wordline, project wordline_rail_up)
    * - While the bitlines were held, the ungated read mux left one column of each pair on its sense
        amplifier, whose latch pFETs pulled that bitline up against the write driver.
@@ -208,7 +211,7 @@ results and in Design failures.
      - Every stress row runs at every corner at the shortest legal discharge count, and a post
        script checks the kind and tester-cycle count of every state of the run.
      - stress bench (project row state_length); stress_sequencer bench at tt with the sequencer as
-       transistors (project row state_length_transistors)
+       transistors (project row state_length_transistors, unmet and in signoff/pending)
    * - One CI run cost 349 CPU minutes.
      - high
      - Replayed sequencer in the stress and power benches, sign-off's -j chosen from the cores and

@@ -107,6 +107,16 @@ Storage nodes kept their data through a discharge
    devices leak out of both nodes, and the legal discharge count covers the decay with a factor of
    2 (datasheet, Legal stress settings).
 
+Entry access cut short by wl_off
+   The rising clock edge that starts a stress run also launches the normal access of that cycle,
+   because the control's clock gate is still open. The sequencer raises wl_off and stress_busy
+   about 3 ns after the edge, so the word line of that access, already at vdd, is forced low about
+   0.6 ns after stress_busy rises, and stress_wordline reads 1632 to 1994 mV at every corner (stress
+   bench, schematic, 2026-12-25; the word lines around the entry from a cut-down run at read_hot).
+   Every word line is low through the rest of the run. Fix, not made yet: the stress_en pin closes
+   the control's clock gate, so the entry edge makes no access, and normal accesses need stress_en
+   low, which the tester already sets to clear stress_done. Open, in signoff/pending.
+
 Node difference left with the bitlines held
    The whole-macro stress run at tt left 74.6 mV between the two nodes of a cell at the start of a
    ramp, against the project's 5 mV. The read mux selects were not gated, so one column of each pair
@@ -141,6 +151,13 @@ Stress run at write_cold never ended
    own deck at write_cold stopped in DISCHARGE with those settings. Fix: the stress bench replays the
    outputs of the sequencer's gate netlist from Icarus at every corner, and pytest runs the
    sequencer's own transistor deck (gear, trtol=1, 10 ns step limit) at all five corners.
+
+Transistor sequencer ended the run early
+   With the sequencer as transistors, at gear with the default trtol and a 10 us step limit, the
+   whole-macro run at tt raised stress_done at 2.74 ms, after the first of its two intervals,
+   against 8.02 ms with the replayed gate netlist (stress_sequencer bench, schematic, 2026-12-25).
+   The sequencer's own deck needs trtol=1 and a 10 ns step limit to count right, as found before
+   (Stress run at write_cold never ended). Open, in signoff/pending.
 
 Replayed outputs drove the core while vdd was down
    An ideal replayed source follows the corner's vdd from t = 0, so with vstress up first it drove
@@ -201,6 +218,12 @@ Aging step had no effect
    An alter of delvto in a paused transient is ignored on resume, because ngspice 45 reprocesses device
    parameters only at a fresh analysis. Fix: an altermod of a dummy model forces the update, and a
    test fails without it.
+
+Bitline figure past its window
+   bitline_hold read 1.82 V at tt, ss and write_cold, at the first point after the bl_hold edge
+   that ends the hold, when precharge was already on (stress bench, schematic, 2026-12-25). meas
+   max took that point although it lies past the window. Fix: the window ends 10 ns before the
+   release.
 
 Stop points in a paused transient
    ``stop at`` was ignored, and ``stop when`` stays armed after a resume. Fix: ``stop when`` with

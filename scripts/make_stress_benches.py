@@ -438,7 +438,8 @@ def stress_deck(replay=True):
         ]
     lines += [
         "",
-        "* bitlines while held, from 1 us after the hold",
+        "* bitlines while held, from 1 us after the hold until 10 ns before its release, because",
+        "* meas takes the first point past the window, where precharge is already on",
         "let bitline_hold_mv = -1e6",
     ]
     for number in range(1, REPOWERS + 3):
@@ -446,7 +447,8 @@ def stress_deck(replay=True):
             f"meas tran hold_start when {hold}=$&half rise={number} td=$&run_start",
             f"meas tran hold_end when {hold}=$&half fall={number} td=$&run_start",
             "let hold_settled = hold_start + 1e-6",
-            "meas tran level max v(bitline_top) from=$&hold_settled to=$&hold_end",
+            "let hold_released = hold_end - 10e-9",
+            "meas tran level max v(bitline_top) from=$&hold_settled to=$&hold_released",
             "if level * 1e3 gt bitline_hold_mv", "let bitline_hold_mv = level * 1e3", "end",
         ]
     lines += [

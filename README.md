@@ -67,21 +67,24 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
 | model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
-| stress_wordline | at most 50 mV | 1625 to 1994 mV (**unmet**: the clear) | stress at tt (2026-12-24), ss, ff and read_hot (2026-12-25) |
-| stress_discharge | at most 100 mV | -9.1 to 27.7 mV | stress, as above |
-| stress_ramp | at most 1 V/us | 0.30 at ss, 0.47 at tt, 2.00 at read_hot, 4.37 V/us at ff (**unmet**) | stress, as above |
+| stress_wordline | at most 50 mV | 1632 to 1994 mV (**unmet**: the entry access, Design failures) | stress, five corners, 2026-12-25 |
+| stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
+| stress_ramp | at most 1 V/us | 0.32 to 0.73 V/us | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
 | supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
 | split_at_sae | at least 100 mV | 612.6 (ss) to 1148.6 mV (ff) | macro, 2026-12-25 |
 | column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
-| wordline_rail_up | at most 50 mV | 0.31 to 2.3 mV | stress, as above |
-| node_difference | at most 5 mV | 1.0 at ss, 1.5 at ff, 8.1 at read_hot, 74.6 mV at tt (**unmet**) | stress, as above |
-| vdda_lowest | at least -100 mV | -19.6 to -9.4 mV | stress, as above |
+| wordline_rail_up | at most 50 mV | 1632 to 1994 mV (**unmet**, as stress_wordline) | stress, as above |
+| node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
+| vdda_lowest | at least -100 mV | -10.4 to -7.5 mV | stress, as above |
 | restore_vdda | at least 0.95 | 1.00 | stress, as above |
 | restore_errors | at most 0 | 0 | stress, as above |
-| backdrive | at most 1 uA | 0.22 at tt and ss, 19.5 at ff, 22.4 uA at read_hot (**unmet**) | stress, as above |
+| backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-25 |
+| override | at most 100 mV | 5.3 to 8.9 mV | powerup, as above |
+| state_length | at most 0 | 0 | stress, five corners, 2026-12-25 |
+| bitline_hold | at most 2 mV | 0.0077 mV at read_hot, 0.15 mV at ff | stress, as above; the room-schedule corners in the CI run |
 | decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
 | field_restore_vdda | at least 0.95 | 1.00 at ss, write_cold and ff | field, 2026-12-24 |
 | field_errors | at most 0 | 0 at ss, write_cold and ff | field, 2026-12-24 |
@@ -90,8 +93,8 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
 | draw_sigma | at most 3 | 0.98 to 1.72; no value from one ss sample (**unmet**) | population, as above |
 
-The stress bench gives no value at write_cold: its run never raises stress_done within the simulated
-420 us, so every stress row is unmet there. The sequencer's bench, reset test and flow rows have no
+The stress bench runs the room schedule at -40 C, so its discharge figures are not printed at ss
+and write_cold (Design failures, Cold stress runs). The sequencer's bench, reset test and flow rows have no
 bench yet. Every unmet row and every part not built yet is in signoff/pending with its reason.
 
 Set-up
