@@ -137,32 +137,35 @@ edges, so the room schedule runs there and the discharge figures are not printed
 covers the cold decay. The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
 CPU minutes (user and system) of one run at one corner, from `/usr/bin/time` around `signoff sim`
-with one ngspice thread (schematic; six to nine runs shared the 8 cores, which slows each a little),
-against the budget of a run:
+with one ngspice thread (schematic, 2026-12-25; five to nine runs shared the 8 cores, which slows
+each a little), against the budget of a run. The budget of the whole run is 200 CPU minutes.
 
 | Bench | Corner | CPU minutes | Budget | |
 |---|---|---|---|---|
 | macro (checkerboard and inverse, 128 cycles) | tt (ss, ff, write_cold, read_hot) | 17.8 (17.8, 15.8, 20.1, 18.1) | 19 a corner | **over** at write_cold |
 | address (address-unique pass, 64 cycles) | tt | 10.2 | 9 | **over** |
-| column | ss | 0.9 | 1 | |
-| power (32 cycles, sequencer replayed) | tt | 6.0 | 5 | **over** |
-| population (one sample) | tt (other corners) | 7.6 (9.1 to 10.5) | 4 | **over** |
-| stress | tt (ss, ff, write_cold, read_hot) | 23.4 (25.6, 20.4, 30.0, 21.0) | 10 | **over** |
-| model | tt | 1.1 | 2 | |
-| header | tt | 0.2 | none given | |
-| decay (one slice held at 0, both gmin runs) | ss (tt, ff, write_cold, read_hot) | 0.9 (1.1, 1.2, 1.0, 0.9) | none given | |
-| field | ss | 4.7 | none given | |
+| power (32 cycles) | tt | 6.0 | 5 | **over** |
+| population (one sample) | tt (other corners) | 7.6 (9.1 to 10.5) | 2.5 | **over** |
+| stress | tt (ss, ff, write_cold, read_hot) | 21.8 (21.7, 20.8, 23.1, 19.0) | 35 for all, with stress_sequencer | **over** |
+| stress_sequencer | tt | 31.1 | in the stress line | **over** |
+| powerup | tt (other corners) | 1.1 (1.0 each) | in the stress line | |
+| field | ss | 4.7 | 6 for all | |
+| column | ss | 0.9 | 12 for column, header, decay and model | |
+| model | tt | 1.1 | as above | |
+| header | tt | 0.2 | as above | |
+| decay (one slice held at 0, both gmin runs) | ss (tt, ff, write_cold, read_hot) | 0.9 (1.1, 1.2, 1.0, 0.9) | as above | |
+| pytest, the sequencer's transistor deck | tt (ss, ff, write_cold, read_hot) | 3.8 (4.6, 3.9, 4.7, 3.7) | 5 for the whole suite | **over** |
 
-The whole macro runs at transistor level. Each 50 ns cycle takes about 7 s of CPU even with the
-sequencer replayed, and the reset with RESTORE from the 2 us tester clock about 1.8 minutes, so the
-address, power and stress benches, and the macro bench at write_cold, are over their budgets. Sign-
-off runs four simulations at once, because the stress bench takes 4.2 GB. One whole `.ci/run` on a
-clean clone with an empty HOME (2026-12-25, commit "One reset-and-clock helper for the benches and
-the replay tests") took 5188 s of wall time, 86.5 minutes, and 349 CPU minutes on the 8 cores, with
-pytest (126 tests, 6.8 minutes) beside sign-off: **over** the plan's 30 minutes. The run before it,
-one commit earlier with the same benches, took 5073 s. CI prints its own wall time as its last line.
-The last line of sign-off in both runs was `SIGNOFF OPEN halbit (not signed off)`: the macro is not
-signed off, and every row that fails stands in signoff/pending.
+A 50 ns cycle of the whole macro costs about 7 s of CPU with the sequencer replayed, and the reset
+with RESTORE from the 2 us tester clock about 1.8 minutes. The stress bench spends most of its time
+on the 12 us of step pacing after each of its four switch turn-ons and on its ten 20 MHz cycles, and
+stress_sequencer adds the sequencer's 289 cells as transistors. The sequencer's transistor deck
+takes about 4200 points a corner at 12 to 20 ps steps after each clock edge, as its flops switch
+under trtol=1. The misses stand in signoff/pending (ci_budget).
+
+Sign-off runs one simulation a core, and no more than the free memory holds (make test prints both):
+2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
+it, so seven at once on 8 cores and 23 GB.
 
 Open items
 ----------
