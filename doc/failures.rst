@@ -75,12 +75,49 @@ Macro reads depend on the solver tolerance
    output delay from 4.68 to 4.23 ns.
 
    Fix: every transistor bench keeps reltol at 1e-3 or tighter and the default vntol, abstol and
-   trtol. At 1e-3 the smallest split is within 2.3% of the 1e-4 run and sae within 4%. This is not
-   enough at read_hot, where the whole macro bench at the default tolerances reads inverse word 24
-   as 0x00 against 0xFF although its split at sae is +860.2 mV, so bits_correct is 504 (``signoff
-   sim signoff/halbit.toml macro --corner read_hot``, schematic, 2026-12-25). A tighter reltol was
-   not run there, because the 8-cycle deck at 1e-4 cost twice the CPU of the run at 1e-3. Open, in
-   signoff/pending.
+   trtol. At 1e-3 the smallest split is within 2.3% of the 1e-4 run and sae within 4%. The
+   trapezoidal rule still failed at read_hot with these settings, in the output latch (Output latch
+   flipped as it closed).
+
+Output latch flipped as it closed
+   The whole macro bench at read_hot read inverse word 24 as 0x00 against 0xFF, so bits_correct
+   was 504, although its split at sae was +860.2 mV (``signoff sim signoff/halbit.toml macro
+   --corner read_hot``, schematic, 2026-12-25, trapezoidal rule at the default tolerances). A copy
+   of the run deck that stops after that read and saves the control and slice nodes shows no race.
+   The mux select of column 0 settled 2.2 ns before sae, the sense amplifier resolved the right
+   way, and out_q stayed high from 0.3 ns after sae until 2.1 ns after lat_g fell. Every dout fell
+   0.26 ns after lat_g, in the 0.31 ns step that took lat_g from 1.62 to 0.36 V. The same copy
+   with the step limit halved to 50 ns read the word right with the same step sizes across the
+   edge, so the outcome was set by where a step fell against the closing edge, which is
+   integration error. The copy at reltol 1e-4 read the word right as well (split +815.2 mV), at 3.1
+   times the CPU of the copy at 1e-3.
+
+   At steps of 0.2 to 0.3 ns the trapezoidal rule rings on the latch nodes. The runs below are a
+   12-cycle deck (writes, then reads, of inverse words 20 to 25) at read_hot, schematic,
+   2026-12-25, with KLU, bypass and every tolerance at its default unless given. The steps are
+   counted over the first 10 ns of each read, and the ringing is the peak-to-peak swing of out_q
+   between sae and the closing of the latch.
+
+   ====================  ==========  ============  ==========  ==========  ===========  ======
+   integration           steps in    sae after     smallest    latest      out_q        CPU, s
+                         a read      clk, ns       split, mV   dout, ns    ringing, mV
+   ====================  ==========  ============  ==========  ==========  ===========  ======
+   trapezoidal           52 to 54    3.03 to 3.19  801.3       3.53        126 to 159   175
+   trapezoidal, trtol=1  226 to 233  3.24          760.9       3.64        1            384
+   gear                  108 to 117  3.21 to 3.25  766.2       3.61        0            232
+   ====================  ==========  ============  ==========  ==========  ===========  ======
+
+   Gear is within 1% of the trtol=1 run in sae, split and output delay, where the default
+   trapezoidal run is up to 7% early in sae and 9% in the output delay. The same 12-cycle deck
+   with gear read every word at tt (smallest split 883.9 mV, latest dout 2.78 ns) and ss (598.7 mV,
+   4.74 ns).
+
+   Fix: the macro and address benches integrate with gear, at the default tolerances. The whole
+   macro bench at read_hot then reads 512 bits, with a smallest split of 784.3 mV and a clock to
+   output delay of 3.65 ns, in 23.0 CPU minutes against about 18 with the trapezoidal rule
+   (schematic, 2026-12-25). The 512 bits at tt, ss, ff and write_cold are from the trapezoidal
+   runs and have not been repeated with gear. The power bench, which counts no bits, keeps the
+   trapezoidal rule.
 
 Shorter reset moved the smallest split
    Reset from a 1 us tester clock in place of 2 us holds RESTORE for 16 us, and at ss the array rail

@@ -60,7 +60,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 |---|---|---|---|
 | read_access | at most 5 ns | 1.52 ns at -40 C, 1.35 to 1.40 ns at 100 C | column, ss, 2026-12-24 |
 | function_typical | at least 512 bits | 512 | macro, tt, 2026-12-25 |
-| function | at least 512 bits | 512 at tt, ss, ff and write_cold, 504 at read_hot (**unmet**) | macro, 2026-12-25 |
+| function | at least 512 bits | 512 at every corner | macro, 2026-12-25 (read_hot with gear) |
 | read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
 | read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
 | powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
