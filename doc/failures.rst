@@ -115,8 +115,8 @@ Output latch flipped as it closed
    Fix: the macro and address benches integrate with gear, at the default tolerances. The whole
    macro bench at read_hot then reads 512 bits, with a smallest split of 784.3 mV and a clock to
    output delay of 3.65 ns, in 23.0 CPU minutes against about 18 with the trapezoidal rule
-   (schematic, 2026-12-25). The 512 bits at tt, ss, ff and write_cold are from the trapezoidal
-   runs and have not been repeated with gear. The power bench, which counts no bits, keeps the
+   (schematic, 2026-12-25). The CI run of the same day repeated the whole bench with gear at every
+   corner: 512 bits each, with the smallest split 596.6 mV at ss. The power bench, which counts no bits, keeps the
    trapezoidal rule.
 
 Shorter reset moved the smallest split
@@ -230,6 +230,13 @@ Cold stress runs
    10 us, and a discharge at the legal -40 C count (2^20 cycles, 10.5 s) would take about 10^6
    steps. The stress bench runs the room schedule at -40 C and prints no discharge figures there.
    The decay bench times the decay at every corner, cold ones included.
+
+Field run at ff with the replayed sequencer
+   Since the field bench replays the sequencer's outputs through hd buffers on vdd in place of
+   co-simulating it, vdda reaches only 1.769 V of the 1.98 V vdd at the entry to normal mode at ff,
+   and both reads after the restore return 0 on every bit (field bench, CI run, schematic,
+   2026-12-25). The same bench reads right at ss and write_cold. The cause is not found yet. Open,
+   in signoff/pending.
 
 Header
 ------

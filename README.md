@@ -59,8 +59,8 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
 | read_access | at most 5 ns | 1.52 ns at -40 C, 1.35 to 1.40 ns at 100 C | column, ss, 2026-12-24 |
-| function_typical | at least 512 bits | 512 | macro, tt, 2026-12-25 |
-| function | at least 512 bits | 512 at every corner | macro, 2026-12-25 (read_hot with gear) |
+| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-25 (CI run) |
+| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-25 (CI run) |
 | read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
 | read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
 | powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
@@ -74,7 +74,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 612.6 (ss) to 1148.6 mV (ff) | macro, 2026-12-25 |
+| split_at_sae | at least 100 mV | 596.6 (ss) to 1177.8 mV (ff) | macro, five corners, gear, 2026-12-25 (CI run) |
 | column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
 | wordline_rail_up | at most 50 mV | 1632 to 1994 mV (**unmet**, as stress_wordline) | stress, as above |
 | node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
@@ -84,10 +84,10 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-25 |
 | override | at most 100 mV | 5.3 to 8.9 mV | powerup, as above |
 | state_length | at most 0 | 0 | stress, five corners, 2026-12-25 |
-| bitline_hold | at most 2 mV | 0.0077 mV at read_hot, 0.15 mV at ff | stress, as above; the room-schedule corners in the CI run |
+| bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-25 (CI run) |
 | decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
-| field_restore_vdda | at least 0.95 | 1.00 at ss, write_cold and ff | field, 2026-12-24 |
-| field_errors | at most 0 | 0 at ss, write_cold and ff | field, 2026-12-24 |
+| field_restore_vdda | at least 0.95 | 1.00 at ss and write_cold, 0.893 at ff (**unmet**) | field, 2026-12-25 (CI run) |
+| field_errors | at most 0 | 0 at ss and write_cold, 8 at ff (**unmet**) | field, 2026-12-25 (CI run) |
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
 | header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
 | pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
@@ -136,28 +136,29 @@ At -40 C the legal discharge (2^20 tester cycles, 10.5 s) is too long for one tr
 edges, so the room schedule runs there and the discharge figures are not printed; the decay bench
 covers the cold decay. The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
-CPU minutes (user and system) of one run at one corner, from `/usr/bin/time` around `signoff sim`
-with one ngspice thread (schematic, 2026-12-25; five to nine runs shared the 8 cores, which slows
-each a little), against the budget of a run. The budget of the whole run is 200 CPU minutes.
+Minutes of each run in the CI run of 2026-12-25 (schematic), from its run folder's times. Sign-off
+ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so each figure is
+close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
 
-| Bench | Corner | CPU minutes | Budget | |
+| Bench | Corner | Minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles) | tt (ss, ff, write_cold, read_hot) | 17.8 (17.8, 15.8, 20.1, 18.1) | 19 a corner | **over** at write_cold |
-| address (address-unique pass, 64 cycles) | tt | 10.2 | 9 | **over** |
-| power (32 cycles) | tt | 6.0 | 5 | **over** |
-| population (one sample) | tt (other corners) | 7.6 (9.1 to 10.5) | 2.5 | **over** |
-| stress | tt (ss, ff, write_cold, read_hot) | 21.8 (21.7, 20.8, 23.1, 19.0) | 35 for all, with stress_sequencer | **over** |
-| stress_sequencer | tt | 31.1 | in the stress line | **over** |
-| powerup | tt (other corners) | 1.1 (1.0 each) | in the stress line | |
-| field | ss | 4.7 | 6 for all | |
-| column | ss | 0.9 | 12 for column, header, decay and model | |
-| model | tt | 1.1 | as above | |
-| header | tt | 0.2 | as above | |
-| decay (one slice held at 0, both gmin runs) | ss (tt, ff, write_cold, read_hot) | 0.9 (1.1, 1.2, 1.0, 0.9) | as above | |
-| pytest, the sequencer's transistor deck | tt (ss, ff, write_cold, read_hot) | 3.8 (4.6, 3.9, 4.7, 3.7) | 5 for the whole suite | **over** |
+| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 26.6 (26.7, 25.8, 26.3, 24.0) | 19 a corner | **over** |
+| address (address-unique pass, 64 cycles, gear) | tt | 13.2 | 9 | **over** |
+| power (32 cycles) | tt | 5.2 | 5 | **over** |
+| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 25.4, 25.3 (19.1, 18.8; 13.2, 10.7; 6.8, 5.9; 7.4, 6.7) | 2.5 a sample | **over** |
+| stress | tt (ss, ff, write_cold, read_hot) | 19.4 (19.0, 17.9, 20.0, 16.2) | 35 for all, with stress_sequencer and powerup | **over** |
+| stress_sequencer | tt | 27.5 | in the stress line | **over** |
+| powerup | every corner | 0.9 each | in the stress line | |
+| field | ss (write_cold, ff) | 1.2 (1.1, 1.2) | 6 for all | |
+| column | seven runs | 0.3 to 0.5 each | 12 for column, header, decay and model | |
+| model | tt (other corners) | 1.8 (0.7 to 0.9) | as above | |
+| header | every corner | 0.1 each | as above | |
+| decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.6 each | as above | |
+| pytest (138 tests, the sequencer's transistor deck at five corners among them) | | 18.5 of wall time | 5 | **over** |
 
-A 50 ns cycle of the whole macro costs about 7 s of CPU with the sequencer replayed, and the reset
-with RESTORE from the 2 us tester clock about 1.8 minutes. The stress bench spends most of its time
+A 50 ns cycle of the whole macro costs about 7 s of CPU with the sequencer replayed and the
+trapezoidal rule, and about 40% more with gear, which the reads need (Design failures, Output latch
+flipped as it closed); the reset with RESTORE from the 2 us tester clock costs about 1.8 minutes. The stress bench spends most of its time
 on the 12 us of step pacing after each of its four switch turn-ons and on its ten 20 MHz cycles, and
 stress_sequencer adds the sequencer's 289 cells as transistors. The sequencer's transistor deck
 takes about 4200 points a corner at 12 to 20 ps steps after each clock edge, as its flops switch
@@ -166,6 +167,17 @@ under trtol=1. The misses stand in signoff/pending (ci_budget).
 Sign-off runs one simulation a core, and no more than the free memory holds (make test prints both):
 2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
 it, so seven at once on 8 cores and 23 GB.
+
+One whole `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit 78becf1, with the
+gear benches) took 4374 s of wall time, 72.9 minutes, and 377 CPU minutes (user
+and system, from `/usr/bin/time`) on the 8 cores: **over** the budget of 200 CPU minutes and 30
+minutes of wall time, and on a 2-core machine it would not finish inside CI's 120 minutes. The
+population bench (about 140 of those minutes), the macro bench with gear (130) and the stress
+benches (125) take most of it. CI prints its own wall time as its last line. pytest passed all 138
+tests. The last line of sign-off was `SIGNOFF FAIL halbit (not signed off)`, because
+field_restore_vdda and field_errors failed at ff and were not yet in signoff/pending; they are
+listed there now, with every other unmet row, and no simulation has changed since that run. Only
+`SIGNOFF PASS` is signed off.
 
 Open items
 ----------
