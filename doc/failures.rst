@@ -235,8 +235,11 @@ Field run at ff with the replayed sequencer
    Since the field bench replays the sequencer's outputs through hd buffers on vdd in place of
    co-simulating it, vdda reaches only 1.769 V of the 1.98 V vdd at the entry to normal mode at ff,
    and both reads after the restore return 0 on every bit (field bench, CI run, schematic,
-   2026-12-25). The same bench reads right at ss and write_cold. The cause is not found yet. Open,
-   in signoff/pending.
+   2026-12-25). The same bench reads right at ss and write_cold. Its cells carry no mismatch, so
+   they power up metastable and their crowbar current loads the rail. With the stress bench's
+   pull-up draws added, vdda reached 0.997 of vdd at ff, but both reads still returned 0, so a
+   second cause is not found yet (``signoff sim signoff/halbit.toml field --corner ff``, outside
+   CI). Open, in signoff/pending.
 
 Header
 ------
