@@ -66,10 +66,9 @@ SEQUENCER_PORTS = ["clk", "rst_n", "stress_en"]
 class Schedule:
     """Clock and pin waveforms built cycle by cycle."""
 
-    def __init__(self, start_ns, edge_ns=STRESS_EDGE_NS, period_ns=None):
-        self.waves = Waves(PINS, edge_ns)
+    def __init__(self, start_ns):
+        self.waves = Waves(PINS, STRESS_EDGE_NS)
         self.time = start_ns
-        self.period = period_ns or PERIOD_NS
 
     def slow(self, cycles, release_reset_at=None):
         self.time = slow_clocks(self.waves, self.time, TESTER_PERIOD_NS, cycles, release_reset_at)
@@ -94,8 +93,8 @@ class Schedule:
         return [(edges[j * block + 1], edges[j * block + 1 + 2 ** DISCHARGE_LOG2]) for j in range(REPOWERS + 2)]
 
     def fast(self, write=None, address=0, data=0, stress_en=None):
-        """One normal cycle, 20 MHz unless told; returns its rising edge."""
-        setup = self.time + self.period / 2
+        """One 20 MHz cycle; returns its rising edge."""
+        setup = self.time + PERIOD_NS / 2
         self.waves.set("we", setup, int(write is True))
         for bit in range(5):
             self.waves.set(f"addr{bit}", setup, (address >> bit) & 1)
@@ -103,15 +102,15 @@ class Schedule:
             self.waves.set(f"din{bit}", setup, (data >> bit) & 1 if write else 0)
         if stress_en is not None:
             self.waves.set("stress_en", setup, stress_en)
-        edge = self.time + self.period
+        edge = self.time + PERIOD_NS
         self.waves.set("clk", edge, 1)
-        self.waves.set("clk", edge + self.period / 2, 0)
-        self.time = edge + self.period / 2
+        self.waves.set("clk", edge + PERIOD_NS / 2, 0)
+        self.time = edge + PERIOD_NS / 2
         return edge
 
     def settle(self):
         """Ends a fast stretch on a full low phase before slow cycles start."""
-        self.time += self.period / 2
+        self.time += PERIOD_NS / 2
 
 
 def restore_cycles():
@@ -138,6 +137,18 @@ def instance(stress_node):
         "+ " + " ".join(f"dout{bit}" for bit in range(BITS)) + " rst_n stress_en " + " ".join(counts[:4]),
         "+ " + " ".join(counts[4:]),
         f"+ stress_busy stress_done vdda vdd {stress_node} 0 halbit",
+    ]
+
+
+def counts_and_supplies():
+    """The count pins' high level, then vstress and vdd, vstress first."""
+    return [
+        "vcounts_high count_high_drive 0 {vdd}",
+        "rcounts_high count_high_drive count_high 1k",
+        "",
+        "* supplies, vstress first",
+        f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
+        f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
     ]
 
 
@@ -243,11 +254,8 @@ def source_node(name):
 class StressRun:
     """One schedule of the stress bench: pins, replayed sequencer and the times it measures."""
 
-    def __init__(self, discharge_ns, edge_ns=STRESS_EDGE_NS, period_ns=PERIOD_NS, step_limit_ns=STEP_LIMIT_NS):
-        schedule = Schedule(CLOCK_START_NS, edge_ns, period_ns)
-        self.edge = edge_ns
-        self.period = period_ns
-        self.step_limit = step_limit_ns
+    def __init__(self, discharge_ns):
+        schedule = Schedule(CLOCK_START_NS)
 
         # reset and RESTORE from the tester clock
         schedule.slow(RESET_CYCLES + restore_cycles(), release_reset_at=RESET_CYCLES)
@@ -264,7 +272,7 @@ class StressRun:
         schedule.fast()
         schedule.fast(True, *CHECK_WORD)
         self.read_edge = schedule.fast(False, CHECK_WORD[0])
-        self.stop = schedule.fast() + period_ns
+        self.stop = schedule.fast() + PERIOD_NS
         self.waves = schedule.waves
         self.outputs = replay_outputs(self.waves, SEQUENCER_PORTS + count_pins(), self.stop)
         self.ramps = sorted(rises(self.outputs["op_on"]) + rises(self.outputs["stress_on"]))
@@ -298,8 +306,8 @@ class StressRun:
                 lines.append(f"alter @vpace{number}[pulse] = [ {self.pace(number)} ]")
         lines += [
             f"let stop_time = {self.stop * 1e-9:.9e}",
-            f"let read_time = {(self.read_edge + self.period - 1) * 1e-9:.9e}",
-            f"let step_limit = {self.step_limit * 1e-9:.3e}",
+            f"let read_time = {(self.read_edge + PERIOD_NS - 1) * 1e-9:.9e}",
+            f"let step_limit = {STEP_LIMIT_NS * 1e-9:.3e}",
         ]
         return lines
 
@@ -352,12 +360,7 @@ def stress_deck(replay=True):
         "* control block sets the hot schedule with alter.",
         *sources,
         "",
-        "vcounts_high count_high_drive 0 {vdd}",
-        "rcounts_high count_high_drive count_high 1k",
-        "",
-        "* supplies, vstress first",
-        f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
-        f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
+        *counts_and_supplies(),
         "",
         *circuit,
         "",
@@ -499,12 +502,7 @@ def powerup_deck():
         "",
         "* pins, driven through 1 kohm, with reset held",
         *[line for name in PINS for line in (schedule.waves.source(name), f"r{name} {name}_drive {name} 1k")],
-        "vcounts_high count_high_drive 0 {vdd}",
-        "rcounts_high count_high_drive count_high 1k",
-        "",
-        "* supplies, vstress first",
-        f"vvstress vstress 0 pwl({VSTRESS_RISE_NS[0]}n 0 {VSTRESS_RISE_NS[1]}n {{vstress}})",
-        f"vvdd vdd 0 pwl({VDD_RISE_NS[0]}n 0 {VDD_RISE_NS[1]}n {{vdd}})",
+        *counts_and_supplies(),
         "",
         *core_instance(inputs, sequencer=False),
         *replay_lines(replay_outputs(schedule.waves, inputs, CLOCK_START_NS)),
