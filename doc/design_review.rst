@@ -183,9 +183,10 @@ results and in Design failures.
    * - stress_ramp read 4.37 V/us at ff from integration error at the top of the ramp.
      - high
      - A breakpoint every 20 ns over the 12 us after every switch turn-on. The post script prints
-       the longest step over each ramp (ramp_step_ns), and a run with a breakpoint every 10 ns
-       checks the figure.
-     - stress bench (locked stress_ramp); the halving run is in the README's results
+       the longest step over each ramp (ramp_step_ns, 10.7 ns at every corner). The run with a
+       breakpoint every 10 ns, which would show that halving the step moves the figure by less
+       than 5%, has not been made yet.
+     - stress bench (locked stress_ramp); halving run not made
    * - backdrive read about 20 uA at ff and read_hot from trapezoidal ringing after vdd had started
        to rise.
      - high

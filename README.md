@@ -69,7 +69,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
 | stress_wordline | at most 50 mV | 1632 to 1994 mV (**unmet**: the entry access, Design failures) | stress, five corners, 2026-12-25 |
 | stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
-| stress_ramp | at most 1 V/us | 0.32 to 0.73 V/us | stress, as above |
+| stress_ramp | at most 1 V/us | 0.32 to 0.73 V/us; the halving run (a breakpoint every 10 ns) is not made yet | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
 | supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
