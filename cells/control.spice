@@ -1,9 +1,13 @@
 * halbit control: input flops, self-timed access pulse, column select
-.subckt control clk ctl_clk_en bl_hold addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
+.subckt control clk ctl_clk_en bl_hold stress_en addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
 + ra0 ra1 ra2 ra3 sel0 sel1 sel0_b sel1_b d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_b sae wen lat_g bitline_hold vdd vss
 
-* clock gate, closed by the sequencer outside normal mode
-xgate clk ctl_clk_en vss vss vdd vdd gclk_raw sky130_fd_sc_hd__dlclkp_1
+* clock gate, closed by the sequencer outside normal mode and by the stress_en pin at once,
+* so the rising edge that starts a run makes no access; the sequencer's own enable falls only
+* after that edge, too late for the gate's latch, which samples while clk is low. stress_en
+* therefore meets setup to clk here as it does at the sequencer's gate.
+xclk_en stress_en ctl_clk_en vss vss vdd vdd clk_en sky130_fd_sc_hd__and2b_1
+xgate clk clk_en vss vss vdd vdd gclk_raw sky130_fd_sc_hd__dlclkp_1
 xgclk gclk_raw vss vss vdd vdd gclk sky130_fd_sc_hd__clkbuf_4
 
 * input flops

@@ -7,10 +7,10 @@
 
 * halbit_core is everything but the stress sequencer, so that a normal-mode bench can
 * run the sequencer's gate netlist as logic in place of its transistors.
-.subckt halbit_core clk addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 op_on stress_on discharge_on wl_off ctl_clk_en bl_hold vdda vdd vstress vss
+.subckt halbit_core clk addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 op_on stress_on discharge_on wl_off ctl_clk_en bl_hold stress_en vdda vdd vstress vss
 
 * normal-mode control
-xcontrol clk ctl_clk_en bl_hold addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
+xcontrol clk ctl_clk_en bl_hold stress_en addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
 + ra0 ra1 ra2 ra3 sel0 sel1 sel0_b sel1_b d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_b sae wen lat_g bitline_hold vdd vss control
 
 * rows
@@ -35,7 +35,7 @@ xheader vdd vstress vdda op_on stress_on discharge_on vss header
 
 xcore clk addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 op_on stress_on discharge_on wl_off ctl_clk_en bl_hold
-+ vdda vdd vstress vss halbit_core
++ stress_en vdda vdd vstress vss halbit_core
 
 * stress mode
 xsequencer clk rst_n stress_en repowers0 repowers1 repowers2 repowers3 interval_log2_0 interval_log2_1 interval_log2_2 interval_log2_3 interval_log2_4 discharge_log2_0 discharge_log2_1 discharge_log2_2 discharge_log2_3 discharge_log2_4

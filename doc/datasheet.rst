@@ -35,7 +35,10 @@ Pins
      - Asynchronous reset. The array is discharged while it is low and ramped up after release.
    * - stress_en
      - in
-     - A rising edge, sampled on clk, starts a stress run.
+     - A rising edge, sampled on clk, starts a stress run. While stress_en is high the array
+       takes no access, so the edge that starts a run reads and writes nothing; set it low again
+       after stress_done rises and before the next access. It meets setup and hold to clk like
+       the other inputs.
    * - repowers[3:0]
      - in
      - Re-power-ups in a run. The run has repowers + 1 stress intervals.

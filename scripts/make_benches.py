@@ -251,7 +251,7 @@ def core_instance(inputs, stress_node="vstress", sequencer=True):
     return [
         "xdut clk addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{i}" for i in range(BITS)) + " we",
         "+ " + " ".join(f"dout{i}" for i in range(BITS)) + " op_on stress_on discharge_on wl_off ctl_clk_en bl_hold",
-        f"+ vdda vdd {stress_node} 0 halbit_core",
+        f"+ stress_en vdda vdd {stress_node} 0 halbit_core",
         "",
         *(sequencer_logic(inputs) if sequencer else []),
     ]

@@ -267,9 +267,10 @@ class StressRun:
         self.start_edge = schedule.fast(stress_en=1)
         schedule.settle()
 
-        # the run, then one write and its read back
+        # the run, then stress_en low, which reopens the array's clock (datasheet, Pins), and
+        # one write and its read back
         self.discharges = schedule.run(discharge_ns)
-        schedule.fast()
+        schedule.fast(stress_en=0)
         schedule.fast(True, *CHECK_WORD)
         self.read_edge = schedule.fast(False, CHECK_WORD[0])
         self.stop = schedule.fast() + PERIOD_NS
