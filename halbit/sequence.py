@@ -17,8 +17,10 @@ LEGAL_DISCHARGE_LOG2 = {"cold": 20, "room": 8, "hot": 3}
 # the rail's steepest rise is taken over this window
 RISE_WINDOW = 50e-9
 
-# the longest step is reported over this long from each switch turn-on
-PACED_WINDOW = 12e-6
+# The longest step is reported over each ramp of the run, from the switch turn-on until the
+# rail is within SETTLED of its level SETTLE_AFTER later.
+SETTLED = 1e-3
+SETTLE_AFTER = 20e-6
 
 # a discharge may differ from its legal time by this share
 DISCHARGE_TOLERANCE = 0.01
@@ -151,21 +153,29 @@ def check(path, temp, counts=BENCH_COUNTS, prefix=""):
     runs = state_runs(edges, states)
     errors = compare(runs, expected_states(counts), bench_discharge(temp))
 
+    # steepest rise from the run's start edge, restore included
     rail = waves["v(vdda)"]
-    clocked = time >= edges[0]
-    rise = ramp.steepest_rise(time[clocked], rail[clocked], window=RISE_WINDOW)
+    run_start = runs[0][2]
+    inside_run = time >= run_start
+    rise = ramp.steepest_rise(time[inside_run], rail[inside_run], window=RISE_WINDOW)
 
-    # longest step over each ramp of the rail
+    # longest step over each ramp of the run
     turn_ons = np.concatenate([rising_edges(time, levels[name], vdd / 2) for name in ("op_on", "stress_on")])
-    steps = np.diff(time)
-    longest = 0.0
-    for start in turn_ons:
-        inside = (time[:-1] >= start) & (time[1:] <= start + PACED_WINDOW)
-        if inside.any():
-            longest = max(longest, float(steps[inside].max()))
+    turn_ons = turn_ons[turn_ons > run_start]
     if not turn_ons.size:
-        raise SequenceError(f"{path}: no switch turns on")
-    return runs, errors, rise, longest
+        raise SequenceError(f"{path}: no switch turns on in the run")
+    steps = np.diff(time)
+    longest, settle = 0.0, 0.0
+    for start in turn_ons:
+        level = np.interp(start + SETTLE_AFTER, time, rail)
+        after = np.flatnonzero((time > start) & (np.abs(rail - level) <= SETTLED * abs(level)))
+        if not after.size:
+            raise SequenceError(f"{path}: the rail does not settle after the turn-on at {start:.6e} s")
+        settled = time[after[0]]
+        inside = (time[:-1] >= start) & (time[1:] <= settled)
+        longest = max(longest, float(steps[inside].max()))
+        settle = max(settle, settled - start)
+    return runs, errors, rise, longest, settle
 
 
 def main():
@@ -174,7 +184,7 @@ def main():
     if temp is None:
         raise SequenceError("SIGNOFF_TEMP is not set")
     prefix = sys.argv[1] if len(sys.argv) > 1 else ""
-    runs, errors, rise, longest = check(directory / "stress_waves.txt", float(temp), prefix=prefix)
+    runs, errors, rise, longest, settle = check(directory / "stress_waves.txt", float(temp), prefix=prefix)
     for state, cycles, entry, exit_ in runs:
         print(f"{state:9s} {cycles:3d} cycles from {entry:.6e} s to {exit_:.6e} s", file=sys.stderr)
     for error in errors:
@@ -182,6 +192,7 @@ def main():
     print(f"ramp_v_per_us = {rise:.4f}")
     print(f"state_length_errors = {len(errors)}")
     print(f"ramp_step_ns = {longest * 1e9:.3f}")
+    print(f"ramp_settle_us = {settle * 1e6:.3f}")
     return 0
 
 

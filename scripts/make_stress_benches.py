@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from halbit.sequence import BENCH_COUNTS, LEGAL_DISCHARGE_LOG2  # noqa: E402
+from halbit.sequence import BENCH_COUNTS, BENCH_SCHEDULE, LEGAL_DISCHARGE_LOG2  # noqa: E402
 from make_benches import BITS, SEQUENCER_OUTPUTS, Waves, core_instance, replay_lines, replay_outputs, slow_clocks  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ MARGIN_CYCLES = 2
 
 # The run keeps DISCHARGE_LOG2 and stretches each discharge cycle so that a discharge lasts
 # the legal 10 us x 2^n of its temperature, and so adds no clock edges.
-SCHEDULES = ["room", "hot"]
+SCHEDULES = ["room", "hot", "cold"]
 
 # normal operation at 20 MHz
 PERIOD_NS = 50.0
@@ -41,11 +41,13 @@ STRESS_EDGE_NS = 1.0
 
 POWERUP_STEP_LIMIT_NS = 10.0
 
-# Step pacing over each ramp of the rail, a breakpoint every PACE_NS until the rail has
-# settled. A sine on a small capacitor, paced by its own truncation error, cost about three
-# times as much, with a third of its steps rejected.
-PACE_NS = 20.0
-PACE_WINDOW_NS = 12000.0
+# Step pacing over each ramp of the run, a breakpoint every PACE_NS until the rail has settled
+# at the slowest corner of each temperature. ngspice cuts the step after a breakpoint to a tenth
+# of the gap to the next, so the longest step is about half of PACE_NS. A sine on a small
+# capacitor, paced by its own truncation error, cost about three times as much, with a third of
+# its steps rejected.
+PACE_NS = 40.0
+PACE_WINDOW_NS = {"cold": 12000.0, "room": 9000.0, "hot": 7000.0}
 GRID_PER_DECADE = 20
 GRID_START_NS = 1000.0
 
@@ -111,6 +113,10 @@ class Schedule:
     def settle(self):
         """Ends a fast stretch on a full low phase before slow cycles start."""
         self.time += PERIOD_NS / 2
+
+
+def bench_discharge_ns(schedule):
+    return TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[BENCH_SCHEDULE[schedule]]
 
 
 def restore_cycles():
@@ -254,8 +260,9 @@ def source_node(name):
 class StressRun:
     """One schedule of the stress bench: pins, replayed sequencer and the times it measures."""
 
-    def __init__(self, discharge_ns):
+    def __init__(self, discharge_ns, pace_window_ns):
         schedule = Schedule(CLOCK_START_NS)
+        self.pace_window_ns = pace_window_ns
 
         # reset and RESTORE from the tester clock
         schedule.slow(RESET_CYCLES + restore_cycles(), release_reset_at=RESET_CYCLES)
@@ -276,7 +283,8 @@ class StressRun:
         self.stop = schedule.fast() + PERIOD_NS
         self.waves = schedule.waves
         self.outputs = replay_outputs(self.waves, SEQUENCER_PORTS + count_pins(), self.stop)
-        self.ramps = sorted(rises(self.outputs["op_on"]) + rises(self.outputs["stress_on"]))
+        turn_ons = rises(self.outputs["op_on"]) + rises(self.outputs["stress_on"])
+        self.ramps = sorted(time for time in turn_ons if time > self.start_edge)
 
     def levels(self, replay):
         """Every 0/1 source of the schedule by name: pins, replayed outputs and time grids."""
@@ -291,7 +299,7 @@ class StressRun:
         """pulse() values with a corner every PACE_NS over one ramp."""
         start = self.ramps[number] * 1e-9
         corner = PACE_NS * 1e-9
-        return f"0 1 {start:.9e} {corner:.3e} {corner:.3e} {corner:.3e} {4 * corner:.3e} {int(PACE_WINDOW_NS / PACE_NS / 4)}"
+        return f"0 1 {start:.9e} {corner:.3e} {corner:.3e} {corner:.3e} {4 * corner:.3e} {int(self.pace_window_ns / PACE_NS / 4)}"
 
     def control(self, replay, default):
         """Control lines that set this schedule over the default one, then its times."""
@@ -315,7 +323,7 @@ class StressRun:
 
 def stress_deck(replay=True):
     """The stress bench; with replay False the sequencer runs as transistors at room temperature."""
-    runs = {name: StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2[name]) for name in SCHEDULES}
+    runs = {name: StressRun(bench_discharge_ns(name), PACE_WINDOW_NS[name]) for name in SCHEDULES}
     room = runs["room"]
     core = "xdut." if replay else "xdut.xcore."
     wordlines = [f"v({core}wl{row})" for row in range(ROWS)]
@@ -356,9 +364,9 @@ def stress_deck(replay=True):
         ".option method=gear",
         "",
         "* Schedule at room temperature: pins, replayed sequencer outputs, a breakpoint grid in",
-        "* each discharge and the windows of step pacing over each ramp of the rail. The tester's",
-        "* discharge count depends on the temperature (datasheet, Legal stress settings), so the",
-        "* control block sets the hot schedule with alter.",
+        "* each discharge and the windows of step pacing over each ramp of the run. The tester's",
+        "* discharge count and the ramp's length depend on the temperature (datasheet, Legal",
+        "* stress settings), so the control block sets the hot and cold schedules with alter.",
         *sources,
         "",
         *counts_and_supplies(),
@@ -380,9 +388,11 @@ def stress_deck(replay=True):
             "if $temp gt 60",
             *["  " + line for line in runs["hot"].control(replay, room)],
             "else",
-            *["  " + line for line in room.control(replay, room)],
             "  if $temp lt 0",
+            *["    " + line for line in runs["cold"].control(replay, room)],
             "    let cold = 1",
+            "  else",
+            *["    " + line for line in room.control(replay, room)],
             "  end",
             "end",
         ]
