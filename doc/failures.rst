@@ -231,15 +231,40 @@ Cold stress runs
    steps. The stress bench runs the room schedule at -40 C and prints no discharge figures there.
    The decay bench times the decay at every corner, cold ones included.
 
-Field run at ff with the replayed sequencer
-   Since the field bench replays the sequencer's outputs through hd buffers on vdd in place of
-   co-simulating it, vdda reaches only 1.769 V of the 1.98 V vdd at the entry to normal mode at ff,
-   and both reads after the restore return 0 on every bit (field bench, CI run, schematic,
-   2026-12-25). The same bench reads right at ss and write_cold. Its cells carry no mismatch, so
-   they power up metastable and their crowbar current loads the rail. With the stress bench's
-   pull-up draws added, vdda reached 0.997 of vdd at ff, but both reads still returned 0, so a
-   second cause is not found yet (``signoff sim signoff/halbit.toml field --corner ff``, outside
-   CI). Open, in signoff/pending.
+Field run at ff lost every write
+   The field bench at ff gave field_restore_vdda 0.893 and field_errors 8, with both reads
+   returning 0 on every bit, while ss and write_cold passed (field bench, CI run, schematic,
+   2026-12-25). It had two causes, both in the bench. Its cells carried no mismatch, so the
+   identical cells powered up metastable and their crowbar current held vdda at 1.769 V of the
+   1.98 V vdd at the entry to normal mode. With the stress bench's pull-up draws added, vdda
+   reached 0.997 of vdd, but no input flop of the control ever took a new value. we_q and the
+   address flops stayed at 0, so both writes ran as reads of word 0 and both reads returned word 0
+   as well. The read path itself worked. In the first read bl0 fell to 0.1 V, out_q stayed low
+   and dout0 gave the 0 that cell r0_c0 held.
+
+   The bench ran the trapezoidal rule, which crossed each rise of the gated clock in one 0.27 ns
+   step (100125.53 to 100125.80 ns for the first write). In that step the flop's inverted and
+   buffered clocks (a_27_47# and a_193_47# of sky130_fd_sc_hd__dfxtp_1) switched together,
+   although the second follows the first by about 30 ps at ff. With the pass gate into the
+   slave and the slave's keeper on at once, the slave's old 0 pulled the master's output from
+   1.98 to 0.14 V, and the master's keeper then stored the old value. Copies of the same run with
+   probes crossed the edge in steps of at most 0.12 ns with gear and 0.04 ns with the
+   trapezoidal rule at trtol=1, and both wrote and read every bit. The macro bench, which runs
+   gear, reads every bit at ff, so this was integration error and not a race in the control.
+
+   Fix: the field bench integrates with gear, as the other benches that count read bits do, and
+   carries the stress bench's pull-up draws. Gear alone still left vdda at 0.893 of vdd, so both
+   are needed. The table gives the runs of the fixed bench (``signoff sim signoff/halbit.toml
+   field``, schematic, 2026-12-25) and copies of their run folders with the step limit halved from
+   100 to 50 ns, which read every bit as well.
+
+   ==========  ==================  ==================  ============  ========
+   corner      field_restore_vdda  at a 50 ns limit    field_errors  CPU, min
+   ==========  ==================  ==================  ============  ========
+   ss          0.99998             1.00000             0             2.3
+   write_cold  1.00000             1.00000             0             2.1
+   ff          0.99881             0.99938             0             2.1
+   ==========  ==================  ==================  ============  ========
 
 Header
 ------

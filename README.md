@@ -86,8 +86,8 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | state_length | at most 0 | 0 | stress, five corners, 2026-12-25 |
 | bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-25 (CI run) |
 | decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
-| field_restore_vdda | at least 0.95 | 1.00 at ss and write_cold, 0.893 at ff (**unmet**) | field, 2026-12-25 (CI run) |
-| field_errors | at most 0 | 0 at ss and write_cold, 8 at ff (**unmet**) | field, 2026-12-25 (CI run) |
+| field_restore_vdda | at least 0.95 | 0.999 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-25 |
+| field_errors | at most 0 | 0 | field, as above |
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
 | header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
 | pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
@@ -149,12 +149,16 @@ close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
 | stress | tt (ss, ff, write_cold, read_hot) | 19.4 (19.0, 17.9, 20.0, 16.2) | 35 for all, with stress_sequencer and powerup | **over** |
 | stress_sequencer | tt | 27.5 | in the stress line | **over** |
 | powerup | every corner | 0.9 each | in the stress line | |
-| field | ss (write_cold, ff) | 1.2 (1.1, 1.2) | 6 for all | |
+| field (trapezoidal, no pull-up draws) | ss (write_cold, ff) | 1.2 (1.1, 1.2) | 6 for all | |
 | column | seven runs | 0.3 to 0.5 each | 12 for column, header, decay and model | |
 | model | tt (other corners) | 1.8 (0.7 to 0.9) | as above | |
 | header | every corner | 0.1 each | as above | |
 | decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.6 each | as above | |
 | pytest (138 tests, the sequencer's transistor deck at five corners among them) | | 18.5 of wall time | 5 | **over** |
+
+The field bench has run with gear and the pull-up draws since the CI run (Design failures, Field
+run at ff lost every write), at 2.1 to 2.3 CPU minutes a corner, 6.6 for the three, **over** its
+6 (`signoff sim signoff/halbit.toml field`, schematic, 2026-12-25).
 
 A 50 ns cycle of the whole macro costs about 7 s of CPU with the sequencer replayed and the
 trapezoidal rule, and about 40% more with gear, which the reads need (Design failures, Output latch
@@ -175,9 +179,9 @@ minutes of wall time, and on a 2-core machine it would not finish inside CI's 12
 population bench (about 140 of those minutes), the macro bench with gear (130) and the stress
 benches (125) take most of it. CI prints its own wall time as its last line. pytest passed all 138
 tests. The last line of sign-off was `SIGNOFF FAIL halbit (not signed off)`, because
-field_restore_vdda and field_errors failed at ff and were not yet in signoff/pending; they are
-listed there now, with every other unmet row, and no simulation has changed since that run. Only
-`SIGNOFF PASS` is signed off.
+field_restore_vdda and field_errors failed at ff and were not in signoff/pending. Both causes
+were in the field bench, which has been fixed since, and the two rows now pass at its three
+corners. Only `SIGNOFF PASS` is signed off.
 
 Open items
 ----------
