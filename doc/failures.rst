@@ -150,9 +150,11 @@ Entry access cut short by wl_off
    about 3 ns after the edge, so the word line of that access, already at vdd, is forced low about
    0.6 ns after stress_busy rises, and stress_wordline reads 1632 to 1994 mV at every corner (stress
    bench, schematic, 2026-12-25; the word lines around the entry from a cut-down run at read_hot).
-   Every word line is low through the rest of the run. Fix, not made yet: the stress_en pin closes
-   the control's clock gate, so the entry edge makes no access, and normal accesses need stress_en
-   low, which the tester already sets to clear stress_done. Open, in signoff/pending.
+   Every word line is low through the rest of the run. Fix: the stress_en pin closes the
+   control's clock gate through an and2b ahead of the gate's latch, so the entry edge makes no
+   access, and normal accesses need stress_en low, which the tester already sets to clear
+   stress_done. The stress bench sets stress_en low after stress_done and before its last write
+   and read.
 
 Node difference left with the bitlines held
    The whole-macro stress run at tt left 74.6 mV between the two nodes of a cell at the start of a
@@ -217,6 +219,18 @@ Costly step pacing
    error, took 3451 accepted and 1965 rejected points and 158 s over the first 24 us, against 2426
    points and 54 s at a plain 10 ns step limit (cut-down runs at tt, schematic, 2026-12-25). Fix:
    breakpoint pacing over 12 us from every switch turn-on, a corner every 20 ns.
+
+   That pacing still took 13500 of the 16682 points of the whole stress run at tt, about 2700 a
+   ramp, five ramps with the one of the reset's RESTORE. After each breakpoint ngspice cuts the
+   next step to a tenth of the gap to the following one, so a corner every 20 ns costs about 4.6
+   points. A triangle code model, whose temporary breakpoints skip that cut, needed a second
+   solve for each of them and saved nothing at a 10 ns cap (an RC deck, 4997 against 5190
+   iterations). Fix: a corner every 40 ns (longest step about 21 ns), only over the run's ramps,
+   and only for as long as the slowest ramp at the temperature takes to settle (15 us at -40 C, 9
+   us at 27 C, 7 us at 100 C). The whole stress run at tt took 9069 points and 12.7 minutes
+   against 16682 and 18.0. A first cold window of 12 us ended before the ss rail had settled
+   within 0.1%, at 13.3 us, and the longest step over that ramp was 423 ns, so the cold window is
+   15 us.
 
 Back-drive figure from trapezoidal ringing
    The stress bench read 19.5 uA at ff and 22.4 uA at read_hot into the unpowered vdd pin. When the

@@ -47,7 +47,7 @@ POWERUP_STEP_LIMIT_NS = 10.0
 # capacitor, paced by its own truncation error, cost about three times as much, with a third of
 # its steps rejected.
 PACE_NS = 40.0
-PACE_WINDOW_NS = {"cold": 12000.0, "room": 9000.0, "hot": 7000.0}
+PACE_WINDOW_NS = {"cold": 15000.0, "room": 9000.0, "hot": 7000.0}
 GRID_PER_DECADE = 20
 GRID_START_NS = 1000.0
 

@@ -130,8 +130,11 @@ cycle from about 21 s of CPU to 6.5 s at tt (8-cycle decks, schematic, 2026-12-2
 stress_sequencer runs the stress bench's room-temperature sequence with the sequencer as
 transistors at tt, and pytest runs the sequencer's own transistor deck at every corner.
 
-The stress benches run at gmin 1e-18 S with gear. The 12 us after every switch turn-on are paced by
-a breakpoint every 20 ns, and each discharge is stepped on a breakpoint grid of 20 points a decade.
+The stress benches run at gmin 1e-18 S with gear. Each ramp of the run is paced by a breakpoint
+every 40 ns, which keeps the step below about 21 ns, for as long as the slowest ramp at the bench's
+temperature takes to settle (15 us at -40 C, 9 us at 27 C and 7 us at 100 C). Each discharge is
+stepped on a breakpoint grid of 20 points a decade. The steepest rise and the longest step are
+taken from the edge that starts the run, restore included.
 At -40 C the legal discharge (2^20 tester cycles, 10.5 s) is too long for one transient with 1 ns
 edges, so the room schedule runs there and the discharge figures are not printed; the decay bench
 covers the cold decay. The powerup bench runs the vstress-first sequence at a 10 ns step limit.
