@@ -153,10 +153,10 @@ results and in Design failures.
      - high
      - The clear is gone. The sequencer's registered bl_hold output holds the bitlines at 0 through
        DISCHARGE and the GAP after it (precharge off, both write-driver legs on), and the decoder no
-       longer takes a clear. The row is still unmet: the access launched by the edge that starts the
-       run is cut short by wl_off, and its word line is at vdd for about 0.6 ns inside the run
-       (Design failures, Entry access cut short by wl_off). The fix is planned, and the row stands in
-       signoff/pending.
+       longer takes a clear. The access that the edge starting the run launched was cut short by
+       wl_off inside the run (Design failures, Entry access cut short by wl_off), so the stress_en
+       pin now closes the control's clock gate, and the bench sets stress_en low before its last
+       write and read.
      - stress bench at every corner (locked stress_wordline, project wordline_rail_up)
    * - While the bitlines were held, the ungated read mux left one column of each pair on its sense
        amplifier, whose latch pFETs pulled that bitline up against the write driver.
@@ -182,11 +182,12 @@ results and in Design failures.
        checks each discharge against its legal time); decay bench at ss and write_cold
    * - stress_ramp read 4.37 V/us at ff from integration error at the top of the ramp.
      - high
-     - A breakpoint every 20 ns over the 12 us after every switch turn-on. The post script prints
-       the longest step over each ramp (ramp_step_ns, 10.7 ns at every corner). The run with a
-       breakpoint every 10 ns, which would show that halving the step moves the figure by less
-       than 5%, has not been made yet.
-     - stress bench (locked stress_ramp); halving run not made
+     - A breakpoint every 40 ns over each ramp of the run until the slowest ramp at the
+       temperature has settled. The post script prints the longest step over each ramp until the
+       rail is within 0.1% of its level (ramp_step_ns, about 21 ns) and the longest settling time.
+       The runs with a breakpoint every 20 ns, which halve the step, moved the figure by 0.1 to
+       0.4% (README, Benches).
+     - stress bench (locked stress_ramp); runs at both pacings in the README
    * - backdrive read about 20 uA at ff and read_hot from trapezoidal ringing after vdd had started
        to rise.
      - high

@@ -67,16 +67,16 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
 | model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
-| stress_wordline | at most 50 mV | 1632 to 1994 mV (**unmet**: the entry access, Design failures) | stress, five corners, 2026-12-25 |
+| stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-25 |
 | stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
-| stress_ramp | at most 1 V/us | 0.32 to 0.73 V/us; the halving run (a breakpoint every 10 ns) is not made yet | stress, as above |
+| stress_ramp | at most 1 V/us | 0.323 to 0.735 V/us, within 0.5% of the runs at half the step | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
 | supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
 | split_at_sae | at least 100 mV | 596.6 (ss) to 1177.8 mV (ff) | macro, five corners, gear, 2026-12-25 (CI run) |
 | column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
-| wordline_rail_up | at most 50 mV | 1632 to 1994 mV (**unmet**, as stress_wordline) | stress, as above |
+| wordline_rail_up | at most 50 mV | 0.46 to 0.94 mV | stress, as above |
 | node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
 | vdda_lowest | at least -100 mV | -10.4 to -7.5 mV | stress, as above |
 | restore_vdda | at least 0.95 | 1.00 | stress, as above |
@@ -134,7 +134,21 @@ The stress benches run at gmin 1e-18 S with gear. Each ramp of the run is paced 
 every 40 ns, which keeps the step below about 21 ns, for as long as the slowest ramp at the bench's
 temperature takes to settle (15 us at -40 C, 9 us at 27 C and 7 us at 100 C). Each discharge is
 stepped on a breakpoint grid of 20 points a decade. The steepest rise and the longest step are
-taken from the edge that starts the run, restore included.
+taken from the edge that starts the run, restore included. Halving the step moves stress_ramp by
+at most 0.5% (schematic, 2026-12-25):
+
+| Corner | stress_ramp, a breakpoint every 40 ns | every 20 ns | longest step over a ramp, ns | settled within 0.1%, us |
+|---|---|---|---|---|
+| tt | 0.4469 V/us | 0.4474 (CI run), 0.4482 | 21.3 | 6.9 |
+| ss | 0.3226 | 0.324 (CI run) | 21.3 | 13.2 |
+| ff | 0.7353 | 0.7344 (CI run) | 21.2 | 5.1 |
+| write_cold | 0.3794 | 0.3776 (CI run) | 21.3 | 11.5 |
+| read_hot | 0.5398 | 0.5389 (CI run) | 21.2 | 6.0 |
+
+The runs at 40 ns are `signoff sim signoff/halbit.toml stress --corner C`, those at 20 ns the CI
+run of commit 78becf1 and, at tt, the same command on the current circuit before the pacing
+changed. The CI run took the figure from the first clock edge, so its window also held the
+reset's RESTORE ramp to vdd.
 At -40 C the legal discharge (2^20 tester cycles, 10.5 s) is too long for one transient with 1 ns
 edges, so the room schedule runs there and the discharge figures are not printed; the decay bench
 covers the cold decay. The powerup bench runs the vstress-first sequence at a 10 ns step limit.
