@@ -196,7 +196,10 @@ Transistor sequencer ended the run early
    whole-macro run at tt raised stress_done at 2.74 ms, after the first of its two intervals,
    against 8.02 ms with the replayed gate netlist (stress_sequencer bench, schematic, 2026-12-25).
    The sequencer's own deck needs trtol=1 and a 10 ns step limit to count right, as found before
-   (Stress run at write_cold never ended). Open, in signoff/pending.
+   (Stress run at write_cold never ended). Fix: the stress_sequencer bench runs at trtol=1, with
+   the 10 us step limit and the pacing of the stress bench. At tt every state then has its length
+   (state_length_errors 0), at 17957 points and 44 minutes against 9069 points and 12.7 minutes
+   for the replayed run.
 
 Replayed outputs drove the core while vdd was down
    An ideal replayed source follows the corner's vdd from t = 0, so with vstress up first it drove

@@ -362,6 +362,12 @@ def stress_deck(replay=True):
         ".option gmin=1e-18",
         "* gear, because trapezoidal steps ring where a large charge moves in one step",
         ".option method=gear",
+        *([] if replay else [
+            "* At the default trtol the sequencer's transistors ended the run after its first",
+            "* interval, and at trtol=1 every state runs right (Design failures, Transistor",
+            "* sequencer ended the run early).",
+            ".option trtol=1",
+        ]),
         "",
         "* Schedule at room temperature: pins, replayed sequencer outputs, a breakpoint grid in",
         "* each discharge and the windows of step pacing over each ramp of the run. The tester's",
