@@ -128,7 +128,7 @@ vdd node (scripts/make_benches.py). Against the sequencer as transistors this ha
 whole-macro run (2.3 GB against 4.2 GB), and against co-simulation through d_cosim it cuts a 50 ns
 cycle from about 21 s of CPU to 6.5 s at tt (8-cycle decks, schematic, 2026-12-25).
 stress_sequencer runs the stress bench's room-temperature sequence with the sequencer as
-transistors at tt, at trtol=1, which the sequencer's flops need to count right (Design failures,
+transistors at tt, at trtol=1, without which the run ends after its first interval (Design failures,
 Transistor sequencer ended the run early). pytest runs the sequencer's own transistor deck at
 every corner.
 
