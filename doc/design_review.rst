@@ -174,10 +174,9 @@ results and in Design failures.
      - high
      - Both stress benches set 1e-18 S, and the failure note is corrected. Each discharge keeps
        discharge_log2 at 1 and stretches its two tester cycles to the legal time, with a breakpoint
-       grid of 20 points a decade. At -40 C the 10.5 s legal discharge does not fit one transient
-       with 1 ns edges (Design failures, Cold stress runs), so the stress bench runs the room
-       schedule there and prints no discharge figures. Those rows stand in signoff/pending at ss and
-       write_cold, and the decay bench covers the cold decay.
+       grid of 20 points a decade. At -40 C the 10.5 s legal discharge does not fit the run with
+       1 ns edges, so a second transient with 2 us edges under a 10 ms step limit takes the
+       discharge figures there (Design failures, Cold stress runs).
      - stress bench (locked stress_discharge, project node_difference and state_length, which also
        checks each discharge against its legal time); decay bench at ss and write_cold
    * - stress_ramp read 4.37 V/us at ff from integration error at the top of the ramp.

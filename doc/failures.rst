@@ -228,8 +228,14 @@ Cold stress runs
    ngspice drops breakpoints closer than 5e-5 of the step limit and stops on a step below 1e-11 of
    it. The 1 ns tester edges and 20 MHz cycles of the stress run therefore hold the step limit near
    10 us, and a discharge at the legal -40 C count (2^20 cycles, 10.5 s) would take about 10^6
-   steps. The stress bench runs the room schedule at -40 C and prints no discharge figures there.
-   The decay bench times the decay at every corner, cold ones included.
+   steps, so the bench printed no discharge figures at ss and write_cold. Fix: at -40 C a second
+   transient runs the legal discharge on a schedule of its own under a 10 ms step limit. Every edge
+   of that schedule lasts 2 us, four times the 0.5 us that ngspice merges at that limit, its normal
+   cycles run on the 100 kHz tester clock, and its grid starts 16 us into each discharge, where the
+   grid's spacing reaches 2 us. It took 7428 points and 14.7 CPU minutes at ss, and a 5 ms step
+   limit moved both discharge figures by at most 0.003 mV at ss and write_cold (cut-down runs of
+   the second transient, schematic, 2026-12-25). Its ramps are not paced, so the ramp, word-line
+   and state-length figures at -40 C come from the first transient.
 
 Field run at ff lost every write
    The field bench at ff gave field_restore_vdda 0.893 and field_errors 8, with both reads
@@ -296,6 +302,13 @@ Bitline figure past its window
    that ends the hold, when precharge was already on (stress bench, schematic, 2026-12-25). meas
    max took that point although it lies past the window. Fix: the window ends 10 ns before the
    release.
+
+Cold discharge figure read inside the ramp
+   The first cut-down run of the cold-discharge transient at ss gave discharge_mv 1620 mV, while
+   every storage node stayed below 0.01 mV up to each switch turn-on (schematic, 2026-12-25). A
+   meas result keeps seven digits and its $& value six, so the turn-on found at 10.4859939 s was
+   read at 10.4860 s, 6 us into the ramp. Fix: each level is found at the switch's crossing in the
+   same measure (meas find when), at every corner.
 
 Stop points in a paused transient
    ``stop at`` was ignored, and ``stop when`` stays armed after a resume. Fix: ``stop when`` with

@@ -55,8 +55,9 @@ def legal_discharge(temp):
     return TESTER_PERIOD * 2 ** LEGAL_DISCHARGE_LOG2[schedule_for(temp)]
 
 
-# The stress bench runs the room schedule at -40 C, because its 1 ns edges hold the step limit
-# near 10 us and a 10.5 s discharge would take a million steps (Design failures, Cold stress runs).
+# The stress bench's first run, which writes the waveforms read here, takes the room schedule at
+# -40 C, because its 1 ns edges hold the step limit near 10 us and a 10.5 s discharge would take a
+# million steps. A second run takes the cold discharge figures (Design failures, Cold stress runs).
 BENCH_SCHEDULE = {"cold": "room", "room": "room", "hot": "hot"}
 
 

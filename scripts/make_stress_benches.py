@@ -41,6 +41,13 @@ STRESS_EDGE_NS = 1.0
 
 POWERUP_STEP_LIMIT_NS = 10.0
 
+# At -40 C a second run takes the legal discharge under a 10 ms step limit. ngspice merges
+# breakpoints closer than 5e-5 of the limit, so every edge of that schedule lasts four times
+# that, and its grid starts where the grid's spacing reaches one edge. Its normal cycles run on
+# the tester clock, which the self-timed macro allows.
+DISCHARGE_STEP_LIMIT_NS = 1e7
+DISCHARGE_EDGE_NS = 4 * 5e-5 * DISCHARGE_STEP_LIMIT_NS
+
 # Step pacing over each ramp of the run, a breakpoint every PACE_NS until the rail has settled
 # at the slowest corner of each temperature. ngspice cuts the step after a breakpoint to a tenth
 # of the gap to the next, so the longest step is about half of PACE_NS. A sine on a small
@@ -50,6 +57,7 @@ PACE_NS = 40.0
 PACE_WINDOW_NS = {"cold": 12000.0, "room": 9000.0, "hot": 7000.0}
 GRID_PER_DECADE = 20
 GRID_START_NS = 1000.0
+DISCHARGE_GRID_START_NS = DISCHARGE_EDGE_NS / (10 ** (1 / GRID_PER_DECADE) - 1)
 
 # ngspice drops an alter vector of 1000 numbers or more without a word
 ALTER_POINTS = 400
@@ -68,9 +76,10 @@ SEQUENCER_PORTS = ["clk", "rst_n", "stress_en"]
 class Schedule:
     """Clock and pin waveforms built cycle by cycle."""
 
-    def __init__(self, start_ns):
-        self.waves = Waves(PINS, STRESS_EDGE_NS)
+    def __init__(self, start_ns, edge_ns=STRESS_EDGE_NS, period_ns=PERIOD_NS):
+        self.waves = Waves(PINS, edge_ns)
         self.time = start_ns
+        self.period_ns = period_ns
 
     def slow(self, cycles, release_reset_at=None):
         self.time = slow_clocks(self.waves, self.time, TESTER_PERIOD_NS, cycles, release_reset_at)
@@ -95,8 +104,8 @@ class Schedule:
         return [(edges[j * block + 1], edges[j * block + 1 + 2 ** DISCHARGE_LOG2]) for j in range(REPOWERS + 2)]
 
     def fast(self, write=None, address=0, data=0, stress_en=None):
-        """One 20 MHz cycle; returns its rising edge."""
-        setup = self.time + PERIOD_NS / 2
+        """One normal cycle; returns its rising edge."""
+        setup = self.time + self.period_ns / 2
         self.waves.set("we", setup, int(write is True))
         for bit in range(5):
             self.waves.set(f"addr{bit}", setup, (address >> bit) & 1)
@@ -104,15 +113,15 @@ class Schedule:
             self.waves.set(f"din{bit}", setup, (data >> bit) & 1 if write else 0)
         if stress_en is not None:
             self.waves.set("stress_en", setup, stress_en)
-        edge = self.time + PERIOD_NS
+        edge = self.time + self.period_ns
         self.waves.set("clk", edge, 1)
-        self.waves.set("clk", edge + PERIOD_NS / 2, 0)
-        self.time = edge + PERIOD_NS / 2
+        self.waves.set("clk", edge + self.period_ns / 2, 0)
+        self.time = edge + self.period_ns / 2
         return edge
 
     def settle(self):
-        """Ends a fast stretch on a full low phase before slow cycles start."""
-        self.time += PERIOD_NS / 2
+        """Ends a normal stretch on a full low phase before tester cycles start."""
+        self.time += self.period_ns / 2
 
 
 def bench_discharge_ns(schedule):
@@ -221,13 +230,13 @@ def pullup_draws(core):
     return lines
 
 
-def grid(entry, exit_):
+def grid(entry, exit_, start_ns=GRID_START_NS):
     """Breakpoints about 20 a decade into a discharge, so that the long quiet hold is
     stepped in proportion to its elapsed time without a global step limit."""
     points = []
-    offset = GRID_START_NS
+    offset = start_ns
     level = 0
-    while entry + offset < exit_ - GRID_START_NS:
+    while entry + offset < exit_ - start_ns:
         points.append((entry + offset, level))
         level ^= 1
         offset *= 10 ** (1 / GRID_PER_DECADE)
@@ -258,11 +267,17 @@ def source_node(name):
 
 
 class StressRun:
-    """One schedule of the stress bench: pins, replayed sequencer and the times it measures."""
+    """One schedule of the stress bench: pins, replayed sequencer and the times it measures.
 
-    def __init__(self, discharge_ns, pace_window_ns):
-        schedule = Schedule(CLOCK_START_NS)
+    A schedule with no pace window paces none of its ramps."""
+
+    def __init__(self, discharge_ns, pace_window_ns, edge_ns=STRESS_EDGE_NS, period_ns=PERIOD_NS,
+                 step_limit_ns=STEP_LIMIT_NS, grid_start_ns=GRID_START_NS):
+        schedule = Schedule(CLOCK_START_NS, edge_ns, period_ns)
         self.pace_window_ns = pace_window_ns
+        self.period_ns = period_ns
+        self.step_limit_ns = step_limit_ns
+        self.grid_start_ns = grid_start_ns
 
         # reset and RESTORE from the tester clock
         schedule.slow(RESET_CYCLES + restore_cycles(), release_reset_at=RESET_CYCLES)
@@ -280,7 +295,7 @@ class StressRun:
         schedule.fast(stress_en=0)
         schedule.fast(True, *CHECK_WORD)
         self.read_edge = schedule.fast(False, CHECK_WORD[0])
-        self.stop = schedule.fast() + PERIOD_NS
+        self.stop = schedule.fast() + period_ns
         self.waves = schedule.waves
         self.outputs = replay_outputs(self.waves, SEQUENCER_PORTS + count_pins(), self.stop)
         turn_ons = rises(self.outputs["op_on"]) + rises(self.outputs["stress_on"])
@@ -292,11 +307,13 @@ class StressRun:
         if replay:
             sources.update({f"seq_{name}": self.outputs[name][1:] for name in SEQUENCER_OUTPUTS})
         for number, (entry, exit_) in enumerate(self.discharges):
-            sources[f"time_grid{number}"] = grid(entry, exit_)
+            sources[f"time_grid{number}"] = grid(entry, exit_, self.grid_start_ns)
         return sources
 
     def pace(self, number):
-        """pulse() values with a corner every PACE_NS over one ramp."""
+        """pulse() values with a corner every PACE_NS over one ramp, or one pulse after the stop."""
+        if self.pace_window_ns is None:
+            return f"0 1 {2 * self.stop * 1e-9:.9e} 1 1 1 4 1"
         start = self.ramps[number] * 1e-9
         corner = PACE_NS * 1e-9
         return f"0 1 {start:.9e} {corner:.3e} {corner:.3e} {corner:.3e} {4 * corner:.3e} {int(self.pace_window_ns / PACE_NS / 4)}"
@@ -315,8 +332,8 @@ class StressRun:
                 lines.append(f"alter @vpace{number}[pulse] = [ {self.pace(number)} ]")
         lines += [
             f"let stop_time = {self.stop * 1e-9:.9e}",
-            f"let read_time = {(self.read_edge + PERIOD_NS - 1) * 1e-9:.9e}",
-            f"let step_limit = {STEP_LIMIT_NS * 1e-9:.3e}",
+            f"let read_time = {(self.read_edge + self.period_ns - 1) * 1e-9:.9e}",
+            f"let step_limit = {self.step_limit_ns * 1e-9:.3e}",
         ]
         return lines
 
@@ -382,8 +399,6 @@ def stress_deck(replay=True):
     ]
     if replay:
         lines += [
-            "* At -40 C the legal discharge is too long for one transient (Design failures, Cold",
-            "* stress runs), so the room schedule runs and the discharge figures are not printed.",
             "let cold = 0",
             "if $temp gt 60",
             *["  " + line for line in runs["hot"].control(replay, room)],
@@ -397,9 +412,10 @@ def stress_deck(replay=True):
             "end",
         ]
     else:
-        lines += ["let cold = 0", *room.control(replay, room)]
+        lines += room.control(replay, room)
     states = ["op_on", "stress_on", "discharge_on", "bl_hold", "stress_busy", "stress_done"]
     state_nodes = " ".join(f"v({name})" if replay or name in ("stress_busy", "stress_done") else f"v(xdut.{name})" for name in states)
+    switch = {name: f"v({name})" if replay else f"v(xdut.{name})" for name in ("op_on", "stress_on", "discharge_on")}
     lines += [
         f"save v(vdd) v(vstress) v(vdda) v(clk) i(vvdd) v(stress_en) {state_nodes}",
         "save " + " ".join(wordlines),
@@ -407,19 +423,7 @@ def stress_deck(replay=True):
         *pullup_draws(core),
         "",
         "tran 10n $&stop_time 0 $&step_limit",
-        f"meas tran vdd_level find v(vdd) at={CLOCK_START_NS:.1f}n",
-        "let half = vdd_level / 2",
-        "",
-        "* run boundaries",
-        f"let start_edge = {room.start_edge * 1e-9:.9e}",
-        "meas tran run_start when v(stress_busy)=$&half rise=1 td=$&start_edge",
-        "meas tran run_end when v(stress_done)=$&half rise=1 td=$&start_edge",
-        f"meas tran ramp1 when v({'stress_on' if replay else 'xdut.stress_on'})=$&half rise=1 td=$&run_start",
-        f"meas tran ramp2 when v({'stress_on' if replay else 'xdut.stress_on'})=$&half rise=2 td=$&run_start",
-        f"meas tran ramp3 when v({'op_on' if replay else 'xdut.op_on'})=$&half rise=1 td=$&run_start",
-        f"meas tran discharge_start when v({'discharge_on' if replay else 'xdut.discharge_on'})=$&half rise=1 td=$&run_start",
-        f"meas tran discharge_end when v({'discharge_on' if replay else 'xdut.discharge_on'})=$&half fall=1 td=$&run_start",
-        "let discharge_ms = (discharge_end - discharge_start) * 1e3",
+        *run_boundaries(room),
         "",
         "* word lines over the run, and while the rail is up",
         "let rail_up = v(vdda) gt 0.1",
@@ -438,19 +442,6 @@ def stress_deck(replay=True):
         "meas tran wordline_up_peak max wordline_up_top from=$&run_start to=$&run_end",
         "let wordline_mv = wordline_peak * 1e3",
         "let wordline_rail_up_mv = wordline_up_peak * 1e3",
-        "",
-        "* storage nodes at the start of each ramp after a discharge",
-        "let discharge_mv = -1e6",
-        "let node_difference_mv = -1e6",
-    ]
-    for ramp in ("ramp1", "ramp2", "ramp3"):
-        lines += [
-            f"meas tran level find v(storage_top) at=$&{ramp}",
-            "if level * 1e3 gt discharge_mv", "let discharge_mv = level * 1e3", "end",
-            f"meas tran level find v(difference_top) at=$&{ramp}",
-            "if level * 1e3 gt node_difference_mv", "let node_difference_mv = level * 1e3", "end",
-        ]
-    lines += [
         "",
         "* bitlines while held, from 1 us after the hold until 10 ns before its release, because",
         "* meas takes the first point past the window, where precharge is already on",
@@ -478,22 +469,64 @@ def stress_deck(replay=True):
         *read_check("restore_errors", "read_time", CHECK_WORD[1]),
         "",
         "print wordline_mv wordline_rail_up_mv bitline_hold_mv vdda_lowest_mv",
-        "print restore_vdda restore_errors discharge_ms",
-        "if cold",
-        "  echo the discharge is shorter than the legal time at this temperature, so discharge_mv and node_difference_mv are not figures",
-        "  echo storage nodes at the ramps: highest $&discharge_mv mV, largest difference $&node_difference_mv mV",
-        "else",
-        "  print discharge_mv node_difference_mv",
-        "end",
+        "print restore_vdda restore_errors",
         "",
         "* the rail's steepest rise and the length of every state come from these waveforms",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata stress_waves.txt v(vdd) v(vdda) v(clk) {state_nodes}",
+    ]
+    if replay:
+        discharge = StressRun(TESTER_PERIOD_NS * 2 ** LEGAL_DISCHARGE_LOG2["cold"], None, DISCHARGE_EDGE_NS, TESTER_PERIOD_NS,
+                              DISCHARGE_STEP_LIMIT_NS, DISCHARGE_GRID_START_NS)
+        lines += [
+            "",
+            "* The legal -40 C discharge does not fit the run above, whose edges hold the step limit",
+            "* at 10 us. A second run takes the discharge figures on a schedule of 2 us edges and",
+            "* tester-clock cycles under a 10 ms limit. Its ramps are not paced, so the ramp, word-line",
+            "* and state-length figures are those of the first run.",
+            "if cold",
+            *["  " + line for line in discharge.control(replay, runs["cold"])],
+            "  tran 10n $&stop_time 0 $&step_limit",
+            *["  " + line for line in run_boundaries(discharge)],
+            "end",
+        ]
+    lines += [
+        "",
+        "* Storage nodes at the start of each ramp after a discharge. Each level is found at the",
+        "* switch's crossing itself, because a meas result and its $& value keep only six or seven",
+        "* digits, which 10 s into the cold run is a point several microseconds into the ramp.",
+        f"meas tran discharge_start when {switch['discharge_on']}=$&half rise=1 td=$&run_start",
+        f"meas tran discharge_end when {switch['discharge_on']}=$&half fall=1 td=$&run_start",
+        "let discharge_ms = (discharge_end - discharge_start) * 1e3",
+        "let discharge_mv = -1e6",
+        "let node_difference_mv = -1e6",
+    ]
+    for name, crossing in (("stress_on", 1), ("stress_on", 2), ("op_on", 1)):
+        for node, figure in (("storage_top", "discharge_mv"), ("difference_top", "node_difference_mv")):
+            lines += [
+                f"meas tran level find v({node}) when {switch[name]}=$&half rise={crossing} td=$&run_start",
+                f"if level * 1e3 gt {figure}", f"let {figure} = level * 1e3", "end",
+            ]
+    lines += [
+        "print discharge_ms discharge_mv node_difference_mv",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def run_boundaries(run):
+    """vdd's level and the run's start and end, in the plot of the last transient."""
+    return [
+        f"meas tran vdd_level find v(vdd) at={CLOCK_START_NS:.1f}n",
+        "let half = vdd_level / 2",
+        "",
+        "* run boundaries",
+        f"let start_edge = {run.start_edge * 1e-9:.9e}",
+        "meas tran run_start when v(stress_busy)=$&half rise=1 td=$&start_edge",
+        "meas tran run_end when v(stress_done)=$&half rise=1 td=$&start_edge",
+    ]
 
 
 def powerup_deck():

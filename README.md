@@ -68,7 +68,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
 | model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
 | stress_wordline | at most 50 mV | 1632 to 1994 mV (**unmet**: the entry access, Design failures) | stress, five corners, 2026-12-25 |
-| stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
+| stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; -0.031 mV at ss and -0.027 mV at write_cold, from the cold-discharge transient | stress, as above (ss, write_cold and ff again after the CI run) |
 | stress_ramp | at most 1 V/us | 0.32 to 0.73 V/us; the halving run (a breakpoint every 10 ns) is not made yet | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
 | supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
@@ -77,7 +77,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | split_at_sae | at least 100 mV | 596.6 (ss) to 1177.8 mV (ff) | macro, five corners, gear, 2026-12-25 (CI run) |
 | column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
 | wordline_rail_up | at most 50 mV | 1632 to 1994 mV (**unmet**, as stress_wordline) | stress, as above |
-| node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; not measured at ss and write_cold (**unmet**) | stress, as above |
+| node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; 0.0093 mV at ss and 0.027 mV at write_cold, from the cold-discharge transient | stress, as above (ss, write_cold and ff again after the CI run) |
 | vdda_lowest | at least -100 mV | -10.4 to -7.5 mV | stress, as above |
 | restore_vdda | at least 0.95 | 1.00 | stress, as above |
 | restore_errors | at most 0 | 0 | stress, as above |
@@ -93,8 +93,8 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
 | draw_sigma | at most 3 | 0.98 to 1.72; no value from one ss sample (**unmet**) | population, as above |
 
-The stress bench runs the room schedule at -40 C, so its discharge figures are not printed at ss
-and write_cold (Design failures, Cold stress runs). The sequencer's bench, reset test and flow rows have no
+At ss and write_cold the discharge figures come from the stress bench's second transient, which
+runs the legal 10.5 s discharge (Benches). The sequencer's bench, reset test and flow rows have no
 bench yet. Every unmet row and every part not built yet is in signoff/pending with its reason.
 
 Set-up
@@ -132,9 +132,18 @@ transistors at tt, and pytest runs the sequencer's own transistor deck at every 
 
 The stress benches run at gmin 1e-18 S with gear. The 12 us after every switch turn-on are paced by
 a breakpoint every 20 ns, and each discharge is stepped on a breakpoint grid of 20 points a decade.
-At -40 C the legal discharge (2^20 tester cycles, 10.5 s) is too long for one transient with 1 ns
-edges, so the room schedule runs there and the discharge figures are not printed; the decay bench
-covers the cold decay. The powerup bench runs the vstress-first sequence at a 10 ns step limit.
+At -40 C the legal discharge (2^20 tester cycles, 10.5 s, at ss and write_cold alike, since the
+tester does not know the process) is too long for a transient whose 1 ns edges hold the step limit
+at 10 us. The stress bench therefore runs the room schedule there first and then a second
+transient with the legal discharge under a 10 ms step limit. Every edge of its schedule lasts 2 us
+(pins, replayed sequencer outputs and grids), its normal cycles run on the 100 kHz tester clock, and
+the sequencer is replayed from Icarus on its own pins. At -40 C discharge_mv, node_difference_mv and
+discharge_ms come from the second transient. Its ramps are not paced, so the ramp, word-line,
+bitline, rail, read-back and state-length figures come from the first. Both discharge figures lie
+within 0.1 mV of 0 at -40 C, so their halving check is absolute, a change of less than 0.01 mV.
+Halving the step limit to 5 ms moved discharge_mv by 0.0019 mV at ss and 0.0030 mV at write_cold,
+and node_difference_mv by 0.0011 and 0.0004 mV (cut-down runs of the second transient, schematic,
+2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
 Minutes of each run in the CI run of 2026-12-25 (schematic), from its run folder's times. Sign-off
 ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so each figure is
@@ -159,6 +168,11 @@ close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
 The field bench has run with gear and the pull-up draws since the CI run (Design failures, Field
 run at ff lost every write), at 2.1 to 2.3 CPU minutes a corner, 6.6 for the three, **over** its
 6 (`signoff sim signoff/halbit.toml field`, schematic, 2026-12-25).
+
+The stress bench has run the cold-discharge transient at -40 C since the CI run. A whole stress
+run then took 29.2 CPU minutes at ss (14.7 of them in the second transient) and 25.9 at
+write_cold. At ff, which runs one transient, it took 10.4 (`signoff sim signoff/halbit.toml
+stress`, schematic, 2026-12-25).
 
 A 50 ns cycle of the whole macro costs about 7 s of CPU with the sequencer replayed and the
 trapezoidal rule, and about 40% more with gear, which the reads need (Design failures, Output latch
