@@ -232,9 +232,10 @@ Cold stress runs
    transient runs the legal discharge on a schedule of its own under a 10 ms step limit. Every edge
    of that schedule lasts 2 us, four times the 0.5 us that ngspice merges at that limit, its normal
    cycles run on the 100 kHz tester clock, and its grid starts 16 us into each discharge, where the
-   grid's spacing reaches 2 us. It took 7428 points and 14.7 CPU minutes at ss, and a 5 ms step
-   limit moved both discharge figures by at most 0.003 mV at ss and write_cold (cut-down runs of
-   the second transient, schematic, 2026-12-25). Its ramps are not paced, so the ramp, word-line
+   grid's spacing reaches 2 us. It took 7428 points and 14.7 CPU minutes at ss. A 5 ms step limit
+   moved both discharge figures by at most 0.003 mV at ss and write_cold, and a grid of 40 points a
+   decade by at most 0.009 mV at ss (cut-down runs of the second transient, schematic,
+   2026-12-25). Its ramps are not paced, so the ramp, word-line
    and state-length figures at -40 C come from the first transient.
 
 Field run at ff lost every write

@@ -142,8 +142,9 @@ discharge_ms come from the second transient. Its ramps are not paced, so the ram
 bitline, rail, read-back and state-length figures come from the first. Both discharge figures lie
 within 0.1 mV of 0 at -40 C, so their halving check is absolute, a change of less than 0.01 mV.
 Halving the step limit to 5 ms moved discharge_mv by 0.0019 mV at ss and 0.0030 mV at write_cold,
-and node_difference_mv by 0.0011 and 0.0004 mV (cut-down runs of the second transient, schematic,
-2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
+and node_difference_mv by 0.0011 and 0.0004 mV. Doubling the grid to 40 points a decade moved them
+by 0.0088 and 0.0009 mV at ss, close to that bound (cut-down runs of the second transient,
+schematic, 2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
 Minutes of each run in the CI run of 2026-12-25 (schematic), from its run folder's times. Sign-off
 ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so each figure is
