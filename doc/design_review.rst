@@ -185,7 +185,7 @@ results and in Design failures.
        temperature has settled. The post script prints the longest step over each ramp until the
        rail is within 0.1% of its level (ramp_step_ns, about 21 ns) and the longest settling time.
        The runs with a breakpoint every 20 ns, which halve the step, moved the figure by 0.1 to
-       0.4% (README, Benches).
+       0.5% (README, Benches).
      - stress bench (locked stress_ramp); runs at both pacings in the README
    * - backdrive read about 20 uA at ff and read_hot from trapezoidal ringing after vdd had started
        to rise.
