@@ -24,7 +24,7 @@ raddr3 addr_drive addr3 1k
 raddr4 addr_drive addr4 1k
 
 * write 1, read, write 0, read, write 1, read, all at word 31
-xcontrol clk vdd vss addr0 addr1 addr2 addr3 addr4 vss vss vss vss vss vss vss din7 we
+xcontrol clk vdd vss vss addr0 addr1 addr2 addr3 addr4 vss vss vss vss vss vss vss din7 we
 + ra0 ra1 ra2 ra3 sel0 sel1 sel0_b sel1_b d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_b sae wen lat_g bitline_hold vdd vss control
 xdecoder ra0 ra1 ra2 ra3 wl_en vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss decoder
 xslice bl14 blb14 bl15 blb15 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g vss d7 dout vdd vss slice

@@ -38,19 +38,26 @@ xsel0_b aq0 bitline_hold vss vss vdd vdd sel0_b sky130_fd_sc_hd__or2_4
 xsel1_b bitline_hold aq0 vss vss vdd vdd sel1_b sky130_fd_sc_hd__or2b_4
 
 * delay chain from the gated clock, about 0.38 ns a stage at tt
+* The and2 restarts clear the chain in four segments when gclk falls, so the falling edge is
+* through in 1.6 ns at tt and not 4.6 ns. Through all 14 stages it set the time step of the
+* whole-macro benches for a tenth of each cycle. The restarts delay c12 and c14 by under 0.1 ns.
 xchain1 gclk vss vss vdd vdd c1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain2 c1 vss vss vdd vdd c2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain3 c2 vss vss vdd vdd c3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain4 c3 vss vss vdd vdd c4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain5 c4 vss vss vdd vdd c5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain6 c5 vss vss vdd vdd c6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrestart_buf gclk vss vss vdd vdd restart sky130_fd_sc_hd__buf_2
+xrestart5 c5 restart vss vss vdd vdd r5 sky130_fd_sc_hd__and2_1
+xchain6 r5 vss vss vdd vdd c6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain7 c6 vss vss vdd vdd c7 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain8 c7 vss vss vdd vdd c8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain9 c8 vss vss vdd vdd c9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrestart8 c8 restart vss vss vdd vdd r8 sky130_fd_sc_hd__and2_1
+xchain9 r8 vss vss vdd vdd c9 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain10 c9 vss vss vdd vdd c10 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain11 c10 vss vss vdd vdd c11 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain12 c11 vss vss vdd vdd c12 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain13 c12 vss vss vdd vdd c13 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrestart12 c12 restart vss vss vdd vdd r12 sky130_fd_sc_hd__and2_1
+xchain13 r12 vss vss vdd vdd c13 sky130_fd_sc_hd__clkdlybuf4s50_1
 xchain14 c13 vss vss vdd vdd c14 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * precharge off from the clock edge until the word line has fallen
@@ -63,7 +70,8 @@ xwl c12 c2 vss vss vdd vdd wl_raw sky130_fd_sc_hd__and2b_1
 xwl_buf wl_raw vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_2
 
 * sense enable, three stages after the word line, reads only
-xsae c14 c5 vss vss vdd vdd sae_window sky130_fd_sc_hd__and2b_1
+* The restart clock closes the window as well, because c14 clears before c5 when the clock falls.
+xsae c14 c5 restart vss vss vdd vdd sae_window sky130_fd_sc_hd__and3b_1
 xsae_read we_q sae_window vss vss vdd vdd sae_raw sky130_fd_sc_hd__and2b_1
 xsae_buf sae_raw vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 

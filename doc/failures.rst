@@ -130,6 +130,77 @@ Shorter reset moved the smallest split
    clock, and the macro bench prints the time from the rail reaching 99% of vdd to the end of
    RESTORE (restore_margin_us).
 
+Macro bench over its CPU budget with gear
+   With gear the whole macro bench took 24.0 to 26.7 CPU minutes a corner in the CI run of
+   2026-12-25, against 19. In a cut-down run the time step stays near 55 ps for as long as the
+   delay chain switches, and the falling clock edge ran through all 14 stages in 4.6 ns, so 96 of
+   the 230 points of a cycle came after it, although no access needs that edge (12-cycle deck of
+   inverse words 20 to 25, tt, schematic, 2026-12-25). Fix: three and2 restarts clear the chain in
+   four segments when the clock falls, which ends the falling edge in 1.6 ns and takes a cycle to
+   183 points. At tt c5 moves by -0.04 ns and c12 and c14 by +0.06 and +0.10 ns, so the word-line
+   pulse stays at 3.84 ns and sae falls 0.1 ns later. The sense window's gate takes the restart
+   clock as a third input, because c14 now clears before c5. The whole bench reads every bit at
+   every corner (``signoff sim signoff/halbit.toml macro``, schematic, 2026-12-25, two of these
+   runs at a time beside other runs on the 8 cores).
+
+   ==========  ===========  ============  ==========  ==========  ==========
+   corner      CPU minutes  bits_correct  smallest    latest      restore
+                                          split, mV   dout, ns    margin, us
+   ==========  ===========  ============  ==========  ==========  ==========
+   tt          19.9         512           879.6       2.81        25.4
+   ss          18.9         512           621.6       4.80        19.3
+   ff          18.4         512           1145.8      2.11        -2.0
+   write_cold  18.7         512           745.2       3.46        20.8
+   read_hot    17.4         512           770.3       3.62        26.2
+   ==========  ===========  ============  ==========  ==========  ==========
+
+   The same bench before the restarts took 25.6 minutes at tt on the same machine, with a smallest
+   split of 888.8 mV and a latest dout of 2.79 ns. At ff the bench's identical cells stayed at
+   their metastable point through RESTORE, as they do in the field bench (Field run at ff with the
+   replayed sequencer), and held vdda below 99% of vdd until the first access at 45 us, so
+   restore_margin_us is negative there although vdda is at vdd when normal mode starts. The bench
+   is still over its budget at tt. Open, in signoff/pending (ci_budget).
+
+Trapezoidal rule for the read benches
+   The trapezoidal rule takes about 40% fewer points a cycle than gear. With a set-reset output
+   latch of four nand2 gates, which has no undriven node as lat_g falls, it read every bit of the
+   12-cycle deck at read_hot, but against the same deck at reltol 1e-4 with gear it was not fine
+   enough: the smallest split was 7.0% high, the latest dout 5.4% early and sae up to 0.2 ns early,
+   where gear at the default tolerances was within 1.1% (schematic, 2026-12-25). The gated latch
+   is not marginal as a circuit, since its data settle 0.3 ns after sae and hold for about 2 ns
+   after lat_g falls, and it reads right with gear. Kept: gear and the gated latch.
+
+Solver settings that did not pay
+   On the 12-cycle deck at read_hot with gear (schematic, 2026-12-25), maxord=3 and maxord=4 ran
+   the same points as the default, because ngspice raises the order only from 1 to 2. itl4=20
+   changed nothing, because no point needed 10 iterations and every rejected point failed on
+   truncation error. trtol=10 took 13% fewer points, but moved the smallest split by 4.4% and the
+   latest dout by 3.1% against the reltol 1e-4 run. bypass=0 took more than 1.4 times the CPU of
+   the default at tt with the trapezoidal rule. None of them is used.
+
+Start-up from a 200 kHz tester clock
+   Reset and RESTORE from a 5 us tester clock at interval_log2 2, the smallest legal count, hold a
+   20 us RESTORE in nine cycles, 7.3 us more than the rail needs to reach 99% of vdd at ss. The
+   start-up of a cut-down run at ss fell from 2364 to 1617 points, about 20 s of CPU. At read_hot,
+   though, the bench's identical cells stayed at their metastable point through RESTORE, and their
+   crowbar current held vdda at 1.529 V, 94% of vdd, until the first access at 42.5 us, so
+   restore_margin_us read -5.0 (cut-down runs, schematic, 2026-12-25). With the 2 us clock the
+   same cells decide by 16.8 us. Which way and when such a cell decides is numerical noise, as in
+   the field bench (Field run at ff with the replayed sequencer). Kept: the 2 us tester clock. The
+   stress bench's pull-up draws would let every cell decide from its own mismatch, and with them a
+   shorter start-up could be tried again.
+
+Column bench short of a pin
+   Since the control took the stress_en pin, the column bench instanced it one node short and
+   stopped while reading the netlist, so neither column row had a value. Fix: stress_en is held
+   low there.
+
+Column read access from long steps
+   The column bench integrates with the trapezoidal rule at a 1 ns step limit. At ss and -40 C it
+   reads a read access of 1.41 ns and a split of 669.4 mV, where the same deck with gear at a 20 ps
+   step limit reads 1.88 ns and 681.0 mV (schematic, 2026-12-25, before the delay-chain restarts).
+   The read_access row holds by a wide margin, but its figure is not fine enough. Open.
+
 Storage-node discharge
 ----------------------
 

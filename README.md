@@ -58,9 +58,9 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
-| read_access | at most 5 ns | 1.52 ns at -40 C, 1.35 to 1.40 ns at 100 C | column, ss, 2026-12-24 |
-| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-25 (CI run) |
-| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-25 (CI run) |
+| read_access | at most 5 ns | 1.63 ns at -40 C, 1.40 ns at 100 C; 1.90 ns at -40 C with gear at a 20 ps step limit (Design failures, Column read access from long steps) | column, ss, 2026-12-25 |
+| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-25 |
+| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-25 |
 | read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
 | read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
 | powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
@@ -71,11 +71,11 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; -0.031 mV at ss and -0.027 mV at write_cold, from the cold-discharge transient | stress, as above (ss, write_cold and ff again after the CI run) |
 | stress_ramp | at most 1 V/us | 0.323 to 0.735 V/us, within 0.5% of the runs at half the step | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
-| supply_current | at most 100 uA | 45.3 uA | power, tt, 2026-12-25 |
+| supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-25 |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 596.6 (ss) to 1177.8 mV (ff) | macro, five corners, gear, 2026-12-25 (CI run) |
-| column_split_at_sae | at least 100 mV | 637 to 664 mV | column, ss, 2026-12-24 |
+| split_at_sae | at least 100 mV | 621.6 (ss) to 1145.8 mV (ff) | macro, five corners, gear, 2026-12-25 |
+| column_split_at_sae | at least 100 mV | 671.5 (ss) to 1158.7 mV (ff) | column, five corners, 2026-12-25 |
 | wordline_rail_up | at most 50 mV | 0.46 to 0.94 mV | stress, as above |
 | node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; 0.0093 mV at ss and 0.027 mV at write_cold, from the cold-discharge transient | stress, as above (ss, write_cold and ff again after the CI run) |
 | vdda_lowest | at least -100 mV | -10.4 to -7.5 mV | stress, as above |
@@ -195,13 +195,26 @@ run then took 29.2 CPU minutes at ss (14.7 of them in the second transient) and 
 write_cold. At ff, which runs one transient, it took 10.4 (`signoff sim signoff/halbit.toml
 stress`, schematic, 2026-12-25).
 
-A 50 ns cycle of the whole macro costs about 7 s of CPU with the sequencer replayed and the
-trapezoidal rule, and about 40% more with gear, which the reads need (Design failures, Output latch
-flipped as it closed); the reset with RESTORE from the 2 us tester clock costs about 1.8 minutes. The stress bench spends most of its time
-on the 12 us of step pacing after each of its four switch turn-ons and on its ten 20 MHz cycles, and
-stress_sequencer adds the sequencer's 289 cells as transistors. The sequencer's transistor deck
-takes about 4200 points a corner at 12 to 20 ps steps after each clock edge, as its flops switch
-under trtol=1. The misses stand in signoff/pending (ci_budget).
+In the whole-macro benches the time step stays near 55 ps for as long as the delay chain
+switches. A 50 ns cycle took about 230 points and 11 s of CPU with gear at tt, 96 points of them
+after the falling clock edge, which ran through all 14 stages of the chain. The control now clears
+the chain in four segments when the clock falls, and a cycle takes about 183 points (Design
+failures, Macro bench over its CPU budget with gear). The trapezoidal rule takes about 40% fewer
+points, but its sense timing and splits are not fine enough (Design failures, Trapezoidal rule
+for the read benches). The reset with RESTORE from the 2 us tester clock takes about 1500 points,
+under a minute of CPU. With the restarts, `signoff sim` runs of 2026-12-25 (schematic, two of
+them at a time beside other runs on the 8 cores) took these minutes.
+
+| Bench | Corner | Minutes | Budget | |
+|---|---|---|---|---|
+| macro | tt (ss, ff, write_cold, read_hot) | 19.9 (18.9, 18.4, 18.7, 17.4) | 19 a corner | **over** at tt |
+| address | tt | 10.1 | 9 | **over** |
+| power | tt | 3.3 | 5 | |
+
+The stress bench spends most of its time on the step pacing over its ramps and on its ten
+20 MHz cycles, and stress_sequencer runs the sequencer's 289 cells as transistors at trtol=1.
+The sequencer's transistor deck takes about 4200 points a corner at 12 to 20 ps steps after each
+clock edge, as its flops switch under trtol=1. The misses stand in signoff/pending (ci_budget).
 
 Sign-off runs one simulation a core, and no more than the free memory holds (make test prints both):
 2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
