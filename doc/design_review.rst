@@ -217,7 +217,10 @@ results and in Design failures.
      - high
      - Replayed sequencer in the stress and power benches, sign-off's -j chosen from the cores and
        the free memory and printed by make test, and the CPU minutes of every bench and corner in
-       the README.
+       the README. The stress bench paces only the run's ramps, a breakpoint every 40 ns for as
+       long as the slowest ramp at its temperature takes, and the control's delay chain clears in
+       four segments when the clock falls, which takes about a fifth of the points out of a macro
+       cycle. The budget is still missed (signoff/pending, ci_budget).
      - README, Benches; the budget misses stand in signoff/pending
    * - The reltol 3e-3 misread was not explained.
      - medium

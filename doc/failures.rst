@@ -139,9 +139,11 @@ Macro bench over its CPU budget with gear
    four segments when the clock falls, which ends the falling edge in 1.6 ns and takes a cycle to
    183 points. At tt c5 moves by -0.04 ns and c12 and c14 by +0.06 and +0.10 ns, so the word-line
    pulse stays at 3.84 ns and sae falls 0.1 ns later. The sense window's gate takes the restart
-   clock as a third input, because c14 now clears before c5. The whole bench reads every bit at
-   every corner (``signoff sim signoff/halbit.toml macro``, schematic, 2026-12-25, two of these
-   runs at a time beside other runs on the 8 cores).
+   clock as a third input, because c14 now clears before c5. The column deck at ss and -40 C with
+   gear at a 20 ps step limit reads 1.90 ns of read access and 675.4 mV of split, against 1.88 ns
+   and 681.0 mV before. The whole bench reads every bit at every corner (``signoff sim
+   signoff/halbit.toml macro``, schematic, 2026-12-25, two of these runs at a time beside other
+   runs on the 8 cores).
 
    ==========  ===========  ============  ==========  ==========  ==========
    corner      CPU minutes  bits_correct  smallest    latest      restore
@@ -155,11 +157,17 @@ Macro bench over its CPU budget with gear
    ==========  ===========  ============  ==========  ==========  ==========
 
    The same bench before the restarts took 25.6 minutes at tt on the same machine, with a smallest
-   split of 888.8 mV and a latest dout of 2.79 ns. At ff the bench's identical cells stayed at
-   their metastable point through RESTORE, as they do in the field bench (Field run at ff with the
-   replayed sequencer), and held vdda below 99% of vdd until the first access at 45 us, so
-   restore_margin_us is negative there although vdda is at vdd when normal mode starts. The bench
-   is still over its budget at tt. Open, in signoff/pending (ci_budget).
+   split of 888.8 mV and a latest dout of 2.79 ns. Copies of the runs at ss and read_hot with the
+   step limit halved to 50 ns read 512 bits each and move the smallest split by -2.1% and -0.8%,
+   the latest dout by +0.4% and +0.3% and restore_margin_us by less than 0.1%. At ff the bench's
+   identical cells stay at their metastable point through RESTORE, with the old control as with the
+   new, as they do in the field bench (Field run at ff lost every write). Their crowbar
+   current holds vdda at 1.743 V until the first access at 45 us, so restore_margin_us is negative
+   there, although vdda is at vdd when normal mode starts. The CPU time of a run grows with the
+   load of the machine. The same run at tt, repeated beside a whole sign-off run on the 8 cores,
+   took 21.6 minutes for the same figures, against 26.6 in the CI run before the restarts, so the
+   other corners are likely over 19 under that load as well. Open, in signoff/pending
+   (ci_budget).
 
 Trapezoidal rule for the read benches
    The trapezoidal rule takes about 40% fewer points a cycle than gear. With a set-reset output
@@ -185,10 +193,10 @@ Start-up from a 200 kHz tester clock
    though, the bench's identical cells stayed at their metastable point through RESTORE, and their
    crowbar current held vdda at 1.529 V, 94% of vdd, until the first access at 42.5 us, so
    restore_margin_us read -5.0 (cut-down runs, schematic, 2026-12-25). With the 2 us clock the
-   same cells decide by 16.8 us. Which way and when such a cell decides is numerical noise, as in
-   the field bench (Field run at ff with the replayed sequencer). Kept: the 2 us tester clock. The
-   stress bench's pull-up draws would let every cell decide from its own mismatch, and with them a
-   shorter start-up could be tried again.
+   same cells decide by 16.8 us at read_hot, though not at ff. Which way and when such a cell
+   decides is numerical noise, as in the field bench (Field run at ff lost every
+   write). Kept: the 2 us tester clock. The stress bench's pull-up draws would let every cell
+   decide from its own mismatch, and with them a shorter start-up could be tried again.
 
 Column bench short of a pin
    Since the control took the stress_en pin, the column bench instanced it one node short and
@@ -199,7 +207,8 @@ Column read access from long steps
    The column bench integrates with the trapezoidal rule at a 1 ns step limit. At ss and -40 C it
    reads a read access of 1.41 ns and a split of 669.4 mV, where the same deck with gear at a 20 ps
    step limit reads 1.88 ns and 681.0 mV (schematic, 2026-12-25, before the delay-chain restarts).
-   The read_access row holds by a wide margin, but its figure is not fine enough. Open.
+   With the restarts the two runs read 1.63 and 1.90 ns. The read_access row holds by a wide
+   margin, but its figure is not fine enough. Open.
 
 Storage-node discharge
 ----------------------
