@@ -58,35 +58,36 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
-| read_access | at most 5 ns | 1.63 ns at -40 C, 1.40 ns at 100 C; 1.90 ns at -40 C with gear at a 20 ps step limit (Design failures, Column read access from long steps) | column, ss, 2026-12-25 |
-| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-25 |
-| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-25 |
+| read_access | at most 5 ns | 1.63 ns at -40 C, 1.40 ns at 100 C; 1.90 ns at -40 C with gear at a 20 ps step limit (Design failures, Column read access from long steps) | column, ss, 2026-12-25 (CI run) |
+| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-25 (CI run) |
+| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-25 (CI run) |
 | read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
 | read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
 | powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
 | powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
 | model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
-| stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-25 |
-| stress_discharge | at most 100 mV | -0.09 to -0.02 mV at tt, ff and read_hot; -0.031 mV at ss and -0.027 mV at write_cold, from the cold-discharge transient | stress, as above (ss, write_cold and ff again after the CI run) |
-| stress_ramp | at most 1 V/us | 0.323 to 0.735 V/us, within 0.5% of the runs at half the step | stress, as above |
+| stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-25 (CI run) |
+| stress_discharge | at most 100 mV | -0.092 to -0.016 mV; at ss (-0.032) and write_cold (-0.026) from the cold-discharge transient | stress, as above |
+| stress_ramp | at most 1 V/us | 0.316 to 0.735 V/us | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
-| supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-25 |
+| supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-25 (CI run) |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 621.6 (ss) to 1145.8 mV (ff) | macro, five corners, gear, 2026-12-25 |
-| column_split_at_sae | at least 100 mV | 671.5 (ss) to 1158.7 mV (ff) | column, five corners, 2026-12-25 |
-| wordline_rail_up | at most 50 mV | 0.46 to 0.94 mV | stress, as above |
-| node_difference | at most 5 mV | 0.005 to 0.082 mV at tt, ff and read_hot; 0.0093 mV at ss and 0.027 mV at write_cold, from the cold-discharge transient | stress, as above (ss, write_cold and ff again after the CI run) |
-| vdda_lowest | at least -100 mV | -10.4 to -7.5 mV | stress, as above |
+| split_at_sae | at least 100 mV | 621.6 (ss) to 1145.8 mV (ff) | macro, five corners, gear, 2026-12-25 (CI run) |
+| column_split_at_sae | at least 100 mV | 671.5 (ss) to 1158.7 mV (ff) | column, five corners, 2026-12-25 (CI run) |
+| wordline_rail_up | at most 50 mV | 0.57 to 0.94 mV | stress, as above |
+| node_difference | at most 5 mV | 0.0050 to 0.080 mV; at ss (0.0068) and write_cold (0.027) from the cold-discharge transient | stress, as above |
+| vdda_lowest | at least -100 mV | -10.3 to -7.3 mV | stress, as above |
 | restore_vdda | at least 0.95 | 1.00 | stress, as above |
 | restore_errors | at most 0 | 0 | stress, as above |
-| backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-25 |
+| backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-25 (CI run) |
 | override | at most 100 mV | 5.3 to 8.9 mV | powerup, as above |
-| state_length | at most 0 | 0 | stress, five corners, 2026-12-25 |
+| state_length | at most 0 | 0 | stress, five corners, 2026-12-25 (CI run) |
+| state_length_transistors | at most 0 | 0 | stress_sequencer, tt, trtol=1, 2026-12-26 (CI run) |
 | bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-25 (CI run) |
 | decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
-| field_restore_vdda | at least 0.95 | 0.999 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-25 |
+| field_restore_vdda | at least 0.95 | 0.998 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-25 (CI run) |
 | field_errors | at most 0 | 0 | field, as above |
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
 | header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
@@ -149,8 +150,10 @@ at most 0.5% (schematic, 2026-12-25):
 
 The runs at 40 ns are `signoff sim signoff/halbit.toml stress --corner C`, those at 20 ns the CI
 run of commit 78becf1 and, at tt, the same command on the current circuit before the pacing
-changed. The CI run took the figure from the first clock edge, so its window also held the
-reset's RESTORE ramp to vdd.
+changed, all before the delay-chain restarts. The CI run of commit 78becf1 took the figure from
+the first clock edge, so its window also held the reset's RESTORE ramp to vdd. The CI run of commit
+2674ebd gives 0.4466 at tt, 0.3163 at ss (2.4% below the run at 20 ns), 0.7353 at ff,
+0.3782 at write_cold and 0.5398 at read_hot, with the longest step over a ramp 21.0 to 21.3 ns.
 
 At -40 C the legal discharge (2^20 tester cycles, 10.5 s, at ss and write_cold alike, since the
 tester does not know the process) is too long for a transient whose 1 ns edges hold the step limit
@@ -166,70 +169,60 @@ and node_difference_mv by 0.0011 and 0.0004 mV. Doubling the grid to 40 points a
 by 0.0088 and 0.0009 mV at ss, close to that bound (cut-down runs of the second transient,
 schematic, 2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
-Minutes of each run in the CI run of 2026-12-25 (schematic), from its run folder's times. Sign-off
-ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so each figure is
-close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
+Minutes of each run in the CI run of 2026-12-26 (commit 2674ebd, schematic), from its run folder's
+times. Sign-off ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so
+each figure is close to the run's CPU time. For its first 25 minutes another whole-macro run of
+the same day shared the machine. The budget of the whole run is 200 CPU minutes.
 
 | Bench | Corner | Minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 26.6 (26.7, 25.8, 26.3, 24.0) | 19 a corner | **over** |
-| address (address-unique pass, 64 cycles, gear) | tt | 13.2 | 9 | **over** |
-| power (32 cycles) | tt | 5.2 | 5 | **over** |
-| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 25.4, 25.3 (19.1, 18.8; 13.2, 10.7; 6.8, 5.9; 7.4, 6.7) | 2.5 a sample | **over** |
-| stress | tt (ss, ff, write_cold, read_hot) | 19.4 (19.0, 17.9, 20.0, 16.2) | 35 for all, with stress_sequencer and powerup | **over** |
-| stress_sequencer | tt | 27.5 | in the stress line | **over** |
-| powerup | every corner | 0.9 each | in the stress line | |
-| field (trapezoidal, no pull-up draws) | ss (write_cold, ff) | 1.2 (1.1, 1.2) | 6 for all | |
+| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 24.5 (25.7, 24.3, 25.2, 24.0) | 19 a corner | **over** |
+| address (address-unique pass, 64 cycles, gear) | tt | 11.9 | 9 | **over** |
+| power (32 cycles) | tt | 4.3 | 5 | |
+| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 7.3, 7.4 (9.3, 6.3; 9.0, 8.1; 7.2, 5.4; 7.8, 8.0) | 2.5 a sample | **over** |
+| stress | tt (ss, ff, write_cold, read_hot) | 11.9 (27.8, 10.1, 26.0, 9.7) | 35 for all, with stress_sequencer and powerup | **over** |
+| stress_sequencer (trtol=1) | tt | 42.5 | in the stress line | **over** |
+| powerup | every corner | 1.0 each | in the stress line | |
+| field (gear, pull-up draws) | ss (write_cold, ff) | 2.2 (2.0, 1.9) | 6 for all | |
 | column | seven runs | 0.3 to 0.5 each | 12 for column, header, decay and model | |
-| model | tt (other corners) | 1.8 (0.7 to 0.9) | as above | |
-| header | every corner | 0.1 each | as above | |
-| decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.6 each | as above | |
-| pytest (138 tests, the sequencer's transistor deck at five corners among them) | | 18.5 of wall time | 5 | **over** |
+| model | tt (other corners) | 0.9 (0.6 to 1.0) | as above | |
+| header | every corner | 0.2 each | as above | |
+| decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.7 each | as above | |
+| pytest (138 tests, the sequencer's transistor deck at five corners among them) | | 20.8 of wall time | 5 | **over** |
 
-The field bench has run with gear and the pull-up draws since the CI run (Design failures, Field
-run at ff lost every write), at 2.1 to 2.3 CPU minutes a corner, 6.6 for the three, **over** its
-6 (`signoff sim signoff/halbit.toml field`, schematic, 2026-12-25).
-
-The stress bench has run the cold-discharge transient at -40 C since the CI run. A whole stress
-run then took 29.2 CPU minutes at ss (14.7 of them in the second transient) and 25.9 at
-write_cold. At ff, which runs one transient, it took 10.4 (`signoff sim signoff/halbit.toml
-stress`, schematic, 2026-12-25).
+At -40 C the stress run holds the cold-discharge transient, about 15 of its minutes at ss. The
+population samples took a third of their time in the CI run before this one, although their decks
+did not change; the cause was not looked into.
 
 In the whole-macro benches the time step stays near 55 ps for as long as the delay chain
 switches. A 50 ns cycle took about 230 points and 11 s of CPU with gear at tt, 96 points of them
 after the falling clock edge, which ran through all 14 stages of the chain. The control now clears
 the chain in four segments when the clock falls, and a cycle takes about 183 points (Design
-failures, Macro bench over its CPU budget with gear). The trapezoidal rule takes about 40% fewer
-points, but its sense timing and splits are not fine enough (Design failures, Trapezoidal rule
-for the read benches). The reset with RESTORE from the 2 us tester clock takes about 1500 points,
-under a minute of CPU. With the restarts, `signoff sim` runs of 2026-12-25 (schematic, two of
-them at a time beside other runs on the 8 cores) took these minutes.
+failures, Macro bench over its CPU budget with gear). Alone beside one other run the macro bench
+took 17.4 to 19.9 minutes a corner, and under CI load 24.0 to 25.7. The trapezoidal rule takes
+about 40% fewer points, but its sense timing and splits are not fine enough (Design failures,
+Trapezoidal rule for the read benches). The reset with RESTORE from the 2 us tester clock takes
+about 1500 points, under a minute of CPU.
 
-| Bench | Corner | Minutes | Budget | |
-|---|---|---|---|---|
-| macro | tt (ss, ff, write_cold, read_hot) | 19.9 (18.9, 18.4, 18.7, 17.4) | 19 a corner | **over** at tt |
-| address | tt | 10.1 | 9 | **over** |
-| power | tt | 3.3 | 5 | |
-
-The stress bench spends most of its time on the step pacing over its ramps and on its ten
-20 MHz cycles, and stress_sequencer runs the sequencer's 289 cells as transistors at trtol=1.
-The sequencer's transistor deck takes about 4200 points a corner at 12 to 20 ps steps after each
-clock edge, as its flops switch under trtol=1. The misses stand in signoff/pending (ci_budget).
+The stress bench spends most of its time on the step pacing over its ramps and on its ten 20 MHz
+cycles, and stress_sequencer runs the sequencer's 289 cells as transistors at trtol=1. Sign-off
+starts its runs in the order of the specification's rows, not of the benches, so the
+stress_sequencer run started 40 minutes into the CI run and set its end. The sequencer's
+transistor deck in pytest takes about 4200 points a corner at 12 to 20 ps steps after each clock
+edge, as its flops switch under trtol=1. The misses stand in signoff/pending (ci_budget).
 
 Sign-off runs one simulation a core, and no more than the free memory holds (make test prints both):
 2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
 it, so seven at once on 8 cores and 23 GB.
 
-One whole `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit 78becf1, with the
-gear benches) took 4374 s of wall time, 72.9 minutes, and 377 CPU minutes (user
-and system, from `/usr/bin/time`) on the 8 cores: **over** the budget of 200 CPU minutes and 30
-minutes of wall time, and on a 2-core machine it would not finish inside CI's 120 minutes. The
-population bench (about 140 of those minutes), the macro bench with gear (130) and the stress
-benches (125) take most of it. CI prints its own wall time as its last line. pytest passed all 138
-tests. The last line of sign-off was `SIGNOFF FAIL halbit (not signed off)`, because
-field_restore_vdda and field_errors failed at ff and were not in signoff/pending. Both causes
-were in the field bench, which has been fixed since, and the two rows now pass at its three
-corners. Only `SIGNOFF PASS` is signed off.
+One whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, commit 2674ebd) took 4950 s
+of wall time, 82.5 minutes, and 368 CPU minutes (user and system, from `/usr/bin/time`) on the 8
+cores: **over** the budget of 200 CPU minutes and 30 minutes of wall time, and on a 2-core machine
+it would not finish inside CI's 120 minutes. The macro bench (about 124 run minutes), the stress
+benches with stress_sequencer (about 128) and the population (77) take most of it. CI prints its
+own wall time as its last line. pytest passed all 138 tests. The last line of sign-off was
+`SIGNOFF OPEN halbit (not signed off)`: everything that failed is listed in signoff/pending. Only
+`SIGNOFF PASS` is signed off. The commits after 2674ebd change documents and a comment only.
 
 Open items
 ----------
