@@ -58,36 +58,36 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
-| read_access | at most 5 ns | 1.63 ns at -40 C, 1.40 ns at 100 C; 1.90 ns at -40 C with gear at a 20 ps step limit (Design failures, Column read access from long steps) | column, ss, 2026-12-25 (CI run) |
-| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-25 (CI run) |
-| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-25 (CI run) |
+| read_access | at most 5 ns | 1.63 ns at -40 C, 1.40 ns at 100 C; 1.90 ns at -40 C with gear at a 20 ps step limit (Design failures, Column read access from long steps) | column, ss, 2026-12-26 (CI run) |
+| function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-26 (CI run) |
+| function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-26 (CI run) |
 | read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
 | read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
 | powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
 | powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
 | model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
-| stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-25 (CI run) |
+| stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
 | stress_discharge | at most 100 mV | -0.092 to -0.016 mV; at ss (-0.032) and write_cold (-0.026) from the cold-discharge transient | stress, as above |
 | stress_ramp | at most 1 V/us | 0.316 to 0.735 V/us | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
-| supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-25 (CI run) |
+| supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-26 (CI run) |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 621.6 (ss) to 1145.8 mV (ff) | macro, five corners, gear, 2026-12-25 (CI run) |
-| column_split_at_sae | at least 100 mV | 671.5 (ss) to 1158.7 mV (ff) | column, five corners, 2026-12-25 (CI run) |
+| split_at_sae | at least 100 mV | 621.6 (ss) to 1145.8 mV (ff) | macro, five corners, gear, 2026-12-26 (CI run) |
+| column_split_at_sae | at least 100 mV | 671.5 (ss) to 1158.7 mV (ff) | column, five corners, 2026-12-26 (CI run) |
 | wordline_rail_up | at most 50 mV | 0.57 to 0.94 mV | stress, as above |
 | node_difference | at most 5 mV | 0.0050 to 0.080 mV; at ss (0.0068) and write_cold (0.027) from the cold-discharge transient | stress, as above |
 | vdda_lowest | at least -100 mV | -10.3 to -7.3 mV | stress, as above |
 | restore_vdda | at least 0.95 | 1.00 | stress, as above |
 | restore_errors | at most 0 | 0 | stress, as above |
-| backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-25 (CI run) |
+| backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-26 (CI run) |
 | override | at most 100 mV | 5.3 to 8.9 mV | powerup, as above |
-| state_length | at most 0 | 0 | stress, five corners, 2026-12-25 (CI run) |
+| state_length | at most 0 | 0 | stress, five corners, 2026-12-26 (CI run) |
 | state_length_transistors | at most 0 | 0 | stress_sequencer, tt, trtol=1, 2026-12-26 (CI run) |
-| bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-25 (CI run) |
+| bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-26 (CI run) |
 | decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
-| field_restore_vdda | at least 0.95 | 0.998 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-25 (CI run) |
+| field_restore_vdda | at least 0.95 | 0.998 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-26 (CI run) |
 | field_errors | at most 0 | 0 | field, as above |
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
 | header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
