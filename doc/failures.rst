@@ -335,6 +335,22 @@ Cold stress runs
    2026-12-25). Its ramps are not paced, so the ramp, word-line
    and state-length figures at -40 C come from the first transient.
 
+Observer sources
+   The stress benches reduced the 512 storage nodes and the 32 bitlines to three waveforms through
+   behavioural sources, each the maximum of 32 nodes nested 31 deep, because saving every node had
+   seemed to cost too much memory. ngspice evaluates such a source and its derivative with respect
+   to every node it reads at each Newton iteration. At tt, with a breakpoint every 80 ns over the
+   ramps, the stress run took 664 s over 8017 time points, 497 s of them in loading the devices and
+   sources (ngspice's rusage, schematic, 2026-12-26), and without the sources it ran 7181 points in
+   4.3 minutes. Fix: the benches save the 544 nodes, some 45 MB over a run, and take the maxima in
+   the control block after each transient. The stress run took 4.3 minutes at tt against 11.1, 9.5
+   at ss with its cold-discharge transient against 23.7 for a copy with the sources (and a
+   discharge grid of 10 points a decade), 3.7 at ff and 3.5 at read_hot (``signoff sim
+   signoff/halbit.toml stress``, schematic, 2026-12-26, five to seven runs at a time on the 8
+   cores). Without the sources the time steps differ slightly, and at tt the highest held bitline
+   is now 13 uV, at a tester-clock edge 15 us before the hold ends, where the run with the sources
+   read 0.95 uV at the start of the window; the row's limit is 2 mV.
+
 Field run at ff lost every write
    The field bench at ff gave field_restore_vdda 0.893 and field_errors 8, with both reads
    returning 0 on every bit, while ss and write_cold passed (field bench, CI run, schematic,

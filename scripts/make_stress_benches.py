@@ -52,8 +52,9 @@ DISCHARGE_EDGE_NS = 4 * 5e-5 * DISCHARGE_STEP_LIMIT_NS
 # at the slowest corner of each temperature. ngspice cuts the step after a breakpoint to a tenth
 # of the gap to the next, so the longest step is about half of PACE_NS. A sine on a small
 # capacitor, paced by its own truncation error, cost about three times as much, with a third of
-# its steps rejected.
-PACE_NS = 40.0
+# its steps rejected. Against a breakpoint every 40 ns, one every 80 ns moved the steepest rise by
+# 0.3% at tt and 0.1% at ss and took a fifth off the run's time points (README, Benches).
+PACE_NS = 80.0
 PACE_WINDOW_NS = {"cold": 15000.0, "room": 9000.0, "hot": 7000.0}
 GRID_PER_DECADE = 20
 GRID_START_NS = 1000.0
@@ -182,34 +183,47 @@ def read_check(counter, time, data):
     return lines
 
 
-def nested(function, terms):
-    text = terms[0]
-    for term in terms[1:]:
-        text = f"{function}({text}, {term})"
-    return text
+def storage_nodes(core):
+    return [f"{core}xarray.xcell_r{row}_c{column}.{node}" for row in range(ROWS) for column in range(COLUMNS)
+            for node in ("q", "qb")]
 
 
-def observers(core):
-    """Highest storage node, largest node difference and highest bitline.
+def bitline_nodes(core):
+    return [f"{core}{side}{column}" for column in range(COLUMNS) for side in ("bl", "blb")]
 
-    Saving all 512 storage nodes over the whole run costs more memory than a run may
-    take, so behavioural sources reduce them to a few waveforms. They drive only their
-    own nodes and load nothing.
+
+def observer_saves(core):
+    """Every storage node and bitline, saved for the observers.
+
+    Behavioural sources that took the maximum of 32 nodes each, nested 31 deep, cost about
+    three quarters of a stress run's CPU time in their derivatives (Design failures, Observer
+    sources). Saved nodes cost nothing while the transient runs: 544 waveforms of about 10000
+    points are some 45 MB.
     """
-    lines = ["* storage-node and bitline observers"]
-    for row in range(ROWS):
-        row_cells = [f"{core}xarray.xcell_r{row}_c{column}" for column in range(COLUMNS)]
-        levels = [f"v({cell}.{node})" for cell in row_cells for node in ("q", "qb")]
-        differences = [f"abs(v({cell}.q) - v({cell}.qb))" for cell in row_cells]
-        lines.append(f"bstorage_row{row} storage_row{row} 0 v={nested('max', levels)}")
-        lines.append(f"bdifference_row{row} difference_row{row} 0 v={nested('max', differences)}")
-    rows = [f"v(storage_row{row})" for row in range(ROWS)]
-    lines.append(f"bstorage_top storage_top 0 v={nested('max', rows + ['v(vdda)'])}")
-    rows = [f"v(difference_row{row})" for row in range(ROWS)]
-    lines.append(f"bdifference_top difference_top 0 v={nested('max', rows)}")
-    bitlines = [f"v({core}{side}{column})" for column in range(COLUMNS) for side in ("bl", "blb")]
-    lines.append(f"bbitline_top bitline_top 0 v={nested('max', bitlines)}")
+    nodes = storage_nodes(core) + bitline_nodes(core)
+    return ["save " + " ".join(f"v({node})" for node in nodes[start:start + 16]) for start in range(0, len(nodes), 16)]
+
+
+def maximum(target, terms):
+    """Control lines that set the vector target to the pointwise maximum of terms."""
+    lines = [f"let {target} = {terms[0]}"]
+    lines += [f"let {target} = ({target} + {term} + abs({target} - {term})) / 2" for term in terms[1:]]
     return lines
+
+
+def bitline_observer(core):
+    """bitline_top, the highest bitline, in the plot of the last transient."""
+    return maximum("bitline_top", [f"v({node})" for node in bitline_nodes(core)])
+
+
+def storage_observers(core):
+    """storage_top, the highest storage node or the rail, and difference_top, the largest
+    difference between a cell's two nodes, in the plot of the last transient."""
+    cells = [f"{core}xarray.xcell_r{row}_c{column}" for row in range(ROWS) for column in range(COLUMNS)]
+    return [
+        *maximum("storage_top", [f"v({node})" for node in storage_nodes(core)] + ["v(vdda)"]),
+        *maximum("difference_top", [f"abs(v({cell}.q) - v({cell}.qb))" for cell in cells]),
+    ]
 
 
 def pullup_draws(core):
@@ -398,8 +412,6 @@ def stress_deck(replay=True):
         "",
         *loads(),
         "",
-        *observers(core),
-        "",
         ".control",
         "let high = @vcounts_high[dc]",
     ]
@@ -425,7 +437,8 @@ def stress_deck(replay=True):
     lines += [
         f"save v(vdd) v(vstress) v(vdda) v(clk) i(vvdd) v(stress_en) {state_nodes}",
         "save " + " ".join(wordlines),
-        "save v(storage_top) v(difference_top) v(bitline_top) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+        "save " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+        *observer_saves(core),
         *pullup_draws(core),
         "",
         "tran 10n $&stop_time 0 $&step_limit",
@@ -452,6 +465,7 @@ def stress_deck(replay=True):
         "* bitlines while held, from 1 us after the hold until 10 ns before its release, because",
         "* meas takes the first point past the window, where precharge is already on",
         "let bitline_hold_mv = -1e6",
+        *bitline_observer(core),
     ]
     for number in range(1, REPOWERS + 3):
         lines += [
@@ -459,7 +473,7 @@ def stress_deck(replay=True):
             f"meas tran hold_end when {hold}=$&half fall={number} td=$&run_start",
             "let hold_settled = hold_start + 1e-6",
             "let hold_released = hold_end - 10e-9",
-            "meas tran level max v(bitline_top) from=$&hold_settled to=$&hold_released",
+            "meas tran level max bitline_top from=$&hold_settled to=$&hold_released",
             "if level * 1e3 gt bitline_hold_mv", "let bitline_hold_mv = level * 1e3", "end",
         ]
     lines += [
@@ -507,11 +521,12 @@ def stress_deck(replay=True):
         "let discharge_ms = (discharge_end - discharge_start) * 1e3",
         "let discharge_mv = -1e6",
         "let node_difference_mv = -1e6",
+        *storage_observers(core),
     ]
     for name, crossing in (("stress_on", 1), ("stress_on", 2), ("op_on", 1)):
         for node, figure in (("storage_top", "discharge_mv"), ("difference_top", "node_difference_mv")):
             lines += [
-                f"meas tran level find v({node}) when {switch[name]}=$&half rise={crossing} td=$&run_start",
+                f"meas tran level find {node} when {switch[name]}=$&half rise={crossing} td=$&run_start",
                 f"if level * 1e3 gt {figure}", f"let {figure} = level * 1e3", "end",
             ]
     lines += [
