@@ -181,11 +181,11 @@ results and in Design failures.
        checks each discharge against its legal time); decay bench at ss and write_cold
    * - stress_ramp read 4.37 V/us at ff from integration error at the top of the ramp.
      - high
-     - A breakpoint every 40 ns over each ramp of the run until the slowest ramp at the
+     - A breakpoint every 80 ns over each ramp of the run until the slowest ramp at the
        temperature has settled. The post script prints the longest step over each ramp until the
-       rail is within 0.1% of its level (ramp_step_ns, about 21 ns) and the longest settling time.
-       The runs with a breakpoint every 20 ns, which halve the step, moved the figure by 0.1 to
-       0.5% (README, Benches).
+       rail is within 0.1% of its level (ramp_step_ns, about 42 ns) and the longest settling time.
+       Runs with a breakpoint every 40 ns, which halve the step, give the halving check (README,
+       Benches).
      - stress bench (locked stress_ramp); runs at both pacings in the README
    * - backdrive read about 20 uA at ff and read_hot from trapezoidal ringing after vdd had started
        to rise.
@@ -220,8 +220,11 @@ results and in Design failures.
        the README. The stress bench paces only the run's ramps, a breakpoint every 40 ns for as
        long as the slowest ramp at its temperature takes, and the control's delay chain clears in
        four segments when the clock falls, which takes about a fifth of the points out of a macro
-       cycle. The budget is still missed (signoff/pending, ci_budget).
-     - README, Benches; the budget misses stand in signoff/pending
+       cycle. The stress benches take their storage-node and bitline maxima from saved nodes after
+       each transient, not from behavioural sources, which cut a stress run by about two thirds
+       (Design failures, Observer sources). The budget is still missed (signoff/pending,
+       ci_budget); the attempts are recorded in CI budget.
+     - README, Benches; CI budget (attempts); the budget misses stand in signoff/pending
    * - The reltol 3e-3 misread was not explained.
      - medium
      - It is integration error through sensing. Every transistor bench keeps reltol at 1e-3 or

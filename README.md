@@ -134,26 +134,30 @@ Transistor sequencer ended the run early). pytest runs the sequencer's own trans
 every corner.
 
 The stress benches run at gmin 1e-18 S with gear. Each ramp of the run is paced by a breakpoint
-every 40 ns, which keeps the step below about 21 ns, for as long as the slowest ramp at the bench's
+every 80 ns, which keeps the step below about 43 ns, for as long as the slowest ramp at the bench's
 temperature takes to settle (15 us at -40 C, 9 us at 27 C and 7 us at 100 C). Each discharge is
 stepped on a breakpoint grid of 20 points a decade. The steepest rise and the longest step are
-taken from the edge that starts the run, restore included. Halving the step moves stress_ramp by
-at most 0.5% (schematic, 2026-12-25):
+taken from the edge that starts the run, restore included. The highest storage node, the largest
+node difference and the highest bitline are taken from saved nodes in the control block after
+each transient (Design failures, Observer sources). Halving the step, a breakpoint every 40 ns,
+moves stress_ramp by at most 1.6% (schematic):
 
-| Corner | stress_ramp, a breakpoint every 40 ns | every 20 ns | longest step over a ramp, ns | settled within 0.1%, us |
+| Corner | stress_ramp, every 80 ns | every 40 ns | longest step over a ramp, ns | settled within 0.1%, us |
 |---|---|---|---|---|
-| tt | 0.4469 V/us | 0.4474 (CI run), 0.4482 | 21.3 | 6.9 |
-| ss | 0.3226 | 0.324 (CI run) | 21.3 | 13.2 |
-| ff | 0.7353 | 0.7344 (CI run) | 21.2 | 5.1 |
-| write_cold | 0.3794 | 0.3776 (CI run) | 21.3 | 11.5 |
-| read_hot | 0.5398 | 0.5389 (CI run) | 21.2 | 6.0 |
+| tt | 0.4487 V/us | 0.4466 | 42.3 | 6.8 |
+| ss | 0.3214 | 0.3163 | 42.6 | 13.1 |
+| ff | 0.7318 | 0.7353 | 42.6 | 5.1 |
+| write_cold | 0.3813 | 0.3782 | 42.4 | 11.5 |
+| read_hot | 0.5411 | 0.5398 | 42.3 | 6.0 |
 
-The runs at 40 ns are `signoff sim signoff/halbit.toml stress --corner C`, those at 20 ns the CI
-run of commit 78becf1 and, at tt, the same command on the current circuit before the pacing
-changed, all before the delay-chain restarts. The CI run of commit 78becf1 took the figure from
-the first clock edge, so its window also held the reset's RESTORE ramp to vdd. The CI run of commit
-2674ebd gives 0.4466 at tt, 0.3163 at ss (2.4% below the run at 20 ns), 0.7353 at ff,
-0.3782 at write_cold and 0.5398 at read_hot, with the longest step over a ramp 21.0 to 21.3 ns.
+The runs every 80 ns are `signoff sim signoff/halbit.toml stress --corner C` on 2026-12-26, those
+every 40 ns the CI run of commit 2674ebd, whose circuit is the same. An earlier halving, 40 against
+20 ns, moved the figure by at most 0.5% outside CI and 2.4% at ss against a CI run. The word-line
+and bitline figures move by less than 0.2 mV between the two pacings: wordline_mv by at most 0.07
+mV, wordline_rail_up_mv by 0.15 mV at ss (0.61 to 0.46 mV) and 0.03 mV elsewhere, and
+bitline_hold_mv by 0.012 mV at tt, where the highest held bitline is now found at a tester-clock
+edge in the GAP. Those figures are a few millivolts or less against limits of 50 and 2 mV, so their
+check is absolute.
 
 At -40 C the legal discharge (2^20 tester cycles, 10.5 s, at ss and write_cold alike, since the
 tester does not know the process) is too long for a transient whose 1 ns edges hold the step limit
