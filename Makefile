@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/halbit.toml
 
-.PHONY: all build typical corners mc stress test layout sta datasheet tables clean
+.PHONY: all build typical corners crossings mc stress rise test layout sta datasheet tables clean
 
 all: build
 
@@ -43,6 +43,34 @@ mc: build
 
 stress:
 	$(PYTHON) -m halbit.stress --shift 40mV --step 20mV
+
+# the records of doc/crossings.rst, outside CI; scripts/crossings.toml adds the corners with
+# passives opposite to the transistors. Every run goes ahead, and the target fails at the end
+# if any row was missed, which hold_snm_rise always is.
+CROSSING_BENCHES := column header decay powerup field model
+crossings: build
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at vdd=1.62 --at temp=-40 \
+	    --out build/crossings/ss_cold || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.62 --at temp=100 \
+	    --out build/crossings/ff_low_supply || status=1; \
+	$(SIGNOFF) sim scripts/crossings.toml $(CROSSING_BENCHES) --corner ff_rc_high \
+	    --out build/crossings/ff_rc_high || status=1; \
+	$(SIGNOFF) sim scripts/crossings.toml $(CROSSING_BENCHES) --corner ss_rc_low \
+	    --out build/crossings/ss_rc_low || status=1; \
+	$(SIGNOFF) sim $(CONFIG) header --corner tt,ss,ff,write_cold,read_hot --at vdd=1.62,1.98 \
+	    --at vstress=2.375,2.625 --out build/crossings/header_supplies || status=1; \
+	exit $$status
+
+# the records of the hold_snm_rise attempts, outside CI
+RISE_PULLDOWNS := 2.0/0.5 3.0/0.5 1.0/0.35 0.42/0.15
+rise:
+	for corner in tt ss ff write_cold read_hot; do \
+	    $(PYTHON) scripts/hold_snm_rise.py --corner $$corner || exit 1; \
+	    for pulldown in $(RISE_PULLDOWNS); do \
+	        $(PYTHON) scripts/hold_snm_rise.py --corner $$corner --pulldown $$pulldown || exit 1; \
+	    done; \
+	done
 
 # Sign-off runs one simulation a core, and no more than the free memory holds: 2.6 GB a
 # replayed whole-macro run, 4.4 GB for the one run with the sequencer as transistors, and 2 GB

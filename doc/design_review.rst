@@ -227,3 +227,24 @@ results and in Design failures.
      - It is integration error through sensing. Every transistor bench keeps reltol at 1e-3 or
        tighter.
      - Design failures, Macro reads depend on the solver tolerance (runs at 1e-4, 1e-3 and 3e-3)
+
+Hold SNM rise and crossings
+---------------------------
+
+The locked hold_snm_rise row reads 2.36 to 3.09% over the five corners against 10%, with the
+bitcell kept as drawn. The model shows that the pull-up moves of the stress can at most balance each
+cell, which gives 4.47 to 6.50% within the 40 mV shift, because the spread of the lobe sum is not
+moved. Three attempts were measured through the model: up to 15 re-power-ups (4.28 to 6.21%), other
+pull-down sizes (no size from 1.0/0.35 to 3.0/0.5 comes near 10%, and 1.0/0.35 brings pfet_share
+to 0.634), and minimum pull-downs, which pass 10% only on a margin that has fallen to between 2 and
+166 mV, outside the model's linear range. The analysis and the attempts are recorded in Hold SNM rise
+attempts (``scripts/hold_snm_rise.py`` at the five corners, model, 2026-12-26). The row stays in
+signoff/pending with its figure, and the stretch row vmin_drop is printed (9.8 to 25.5 mV).
+
+The shortest bench of each block (column, header, decay, powerup, field and model) was run once
+outside CI at slow and cold, at fast and hot with vdd at 1.62 V, and with the passives opposite to
+the transistors at ff and ss. The header bench was also run with vstress at 2.375 and 2.625 V against
+vdd at 1.62 and 1.98 V at every corner's process and temperature. No block stopped working and every
+row was met except hold_snm_rise and the stretch row vmin_drop, so no mend and no new row were
+needed. The runs, their commands and figures are recorded in Crossings (``make crossings``,
+schematic, 2026-12-26).

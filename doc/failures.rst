@@ -471,3 +471,10 @@ Bitcell
 pFET share of hold-lobe variance below 0.6
    With 1.0/0.3 pull-downs the pFET share was 0.56 at ff and 0.57 at write_cold (model bench). Fix:
    pull-downs 1.4/0.35, which gives 0.74 to 0.78.
+
+Hold SNM rise below 10%
+   The model gives a rise of 2.36 to 3.09% over the five corners (model bench, 2026-12-26). The
+   stress moves the two pull-ups in opposite directions, so it can at most balance each cell, and the
+   spread of the lobe sum stays. Balancing every cell within the 40 mV shift gives 4.47 to 6.50%, and
+   15 re-power-ups give 4.28 to 6.21%. No fix with the bitcell kept: open, in signoff/pending (Hold
+   SNM rise attempts).

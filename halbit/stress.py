@@ -70,6 +70,25 @@ class StressModel:
             aged[:, self.pullup_qb] += aging.delvto_change(self.models[self.pullup_qb], -step) * states
         return aged
 
+    def balance(self, draws, shift=None):
+        """Draws after each cell's pull-ups have moved, as stress moves them, to equal lobes at the hold supply.
+
+        With shift given, no pull-up moves by more than shift. This is the most that any
+        schedule of that total shift can give.
+        """
+        draws = np.atleast_2d(np.asarray(draws, dtype=float))
+        direction = np.zeros(len(self.devices))
+        direction[self.pullup_q] = aging.delvto_change(self.models[self.pullup_q], 1.0)
+        direction[self.pullup_qb] = aging.delvto_change(self.models[self.pullup_qb], -1.0)
+        lobes = self.lobes(draws, HOLD_SUPPLY)
+        change = self.slopes[self._supply_index(HOLD_SUPPLY)] @ direction
+        if change[0] == change[1]:
+            raise ModelError("the pull-ups do not move the lobes apart, so the cell cannot be balanced")
+        distance = (lobes[:, 1] - lobes[:, 0]) / (change[0] - change[1])
+        if shift is not None:
+            distance = np.clip(distance, -shift, shift)
+        return draws + distance[:, None] * direction
+
     def hold_margin(self, draws, supply=HOLD_SUPPLY, k=3.0):
         return mean_minus_sigma(self.lobes(draws, supply).min(axis=1), k)
 

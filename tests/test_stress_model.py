@@ -129,3 +129,20 @@ def test_coefficients_from_butterflies_of_the_cell(tmp_path):
     slopes = fitted.slopes[1]
     assert slopes[1, fitted.pullup_q] > 0 > slopes[0, fitted.pullup_q]
     assert fitted.delvto == pytest.approx(np.zeros(6))
+
+
+def test_balance_equalises_the_lobes_of_either_state():
+    draws = np.array([[0.03, -0.01, 0.004], [-0.02, 0.01, -0.006]])
+    lobes = model().lobes(model().balance(draws))
+    assert lobes[:, 0] == pytest.approx(lobes[:, 1])
+    assert not np.allclose(model().lobes(draws)[:, 0], model().lobes(draws)[:, 1])
+
+
+def test_balance_moves_the_pullups_no_further_than_the_shift():
+    draws = np.array([[0.1, 0.0, 0.0], [-0.1, 0.0, 0.0]])
+    moved = model().balance(draws, shift=0.02) - draws
+    # a q-high cell raises the |VTH| of its q pull-up (delvto down) and lowers the other's
+    assert moved[0] == pytest.approx([-0.02, 0.02, 0.0])
+    assert moved[1] == pytest.approx([0.02, -0.02, 0.0])
+    lobes = model().lobes(draws + moved)
+    assert lobes[0, 1] > lobes[0, 0] and lobes[1, 0] > lobes[1, 1]

@@ -70,7 +70,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
 | stress_discharge | at most 100 mV | -0.092 to -0.016 mV; at ss (-0.032) and write_cold (-0.026) from the cold-discharge transient | stress, as above |
 | stress_ramp | at most 1 V/us | 0.316 to 0.735 V/us | stress, as above |
-| hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**) | model, 2026-12-25 (the Python model) |
+| hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**); 4.28 to 6.21 % with 15 re-power-ups, against a ceiling of 4.47 to 6.50 % with every cell balanced (Hold SNM rise attempts) | model, 2026-12-26 (the Python model) |
 | supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-26 (CI run) |
 | vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
 | address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
@@ -110,8 +110,10 @@ failed is listed in signoff/pending, with its reason.
     make typical    # the whole macro at tt: checkerboard and inverse at 20 MHz
     make test       # pytest, then signoff run on each configuration; .ci/run calls this
 
-Other targets: `make corners`, `make mc` and `make stress` (the aging model). `make layout`, `make
-sta` and `make datasheet` are not built yet and stop with a message.
+Other targets: `make corners`, `make mc` and `make stress` (the aging model). `make crossings` runs
+each block's shortest bench at the crossings of process, supply, temperature and passives that the
+corners leave out, and `make rise` the records of the hold_snm_rise attempts. Neither is part of CI.
+`make layout`, `make sta` and `make datasheet` are not built yet and stop with a message.
 
 Benches
 -------
@@ -230,4 +232,5 @@ Open items
 signoff/pending lists every figure that is not met and every part of the specification that is not
 built yet, each with its reason. CI prints it. doc/failures.rst keeps the design failures met so far,
 doc/design_review.rst the review cases and the runs that cover them, and doc/datasheet.rst the pins
-and the legal stress settings.
+and the legal stress settings. doc/crossings.rst records the crossing runs, and
+doc/attempts/hold_snm_rise.rst the analysis and three attempts of the hold SNM rise.
