@@ -198,7 +198,7 @@ with the gain in mV and, where the margin before is positive, as a share:
 At ss the model's grid starts at 0.35 V, because below it the nominal cell has a third stable point
 (Design failures, Wrong lobes at low supply). The gain stays between 4.3 and 7.6 mV at every corner
 and supply, and a rise of 10% is reached only where the margin before is below about 45 to 75 mV.
-At 0.6 V the margin is 165 to 230 mV, so the row would need a gain of 16 to 23 mV, 3.2 to 4.2 times
+At 0.6 V the margin is 165 to 230 mV, so the row would need a gain of 16.5 to 23.0 mV, 3.2 to 4.2 times
 what the correction gives.
 
 The 6-sigma hold Vmin falls by 15.5 mV (tt), 9.8 mV (ss), 12.3 mV (ff), 13.6 mV (write_cold) and
@@ -255,8 +255,8 @@ Attempt 2: other pull-down sizes
 --------------------------------
 
 The pull-downs set the nFET share of the lobe variance and the size of the lobes. Larger pull-downs
-take nFET mismatch out of the lobe sum but also widen the lobes, and a smaller pair does the reverse.
-The nFET sigma is 7.1 mV at the drawn 1.4/0.35, 4.3 mV at 2.0/0.5, 3.3 mV at 3.0/0.5 and 9.3 mV at
+reduce the nFET mismatch and raise the pFET share, and a smaller pair does the reverse. The nFET
+sigma is 7.1 mV at the drawn 1.4/0.35, 4.3 mV at 2.0/0.5, 3.3 mV at 3.0/0.5 and 9.3 mV at
 1.0/0.35.
 
 .. list-table::
@@ -264,7 +264,7 @@ The nFET sigma is 7.1 mV at the drawn 1.4/0.35, 4.3 mV at 2.0/0.5, 3.3 mV at 3.0
 
    * - Pull-downs
      - Corner
-     - Hold SNM before
+     - Hold SNM before, mean-3sigma
      - Rise, 20 mV steps
      - Rise, 15 re-power-ups
      - Rise, every cell balanced
@@ -390,7 +390,7 @@ of the lobe variance.
    :header-rows: 1
 
    * - Corner
-     - Hold SNM before
+     - Hold SNM before, mean-3sigma
      - Sigma
      - Rise, 20 mV steps
      - Rise, 15 re-power-ups
