@@ -60,6 +60,8 @@ crossings: build
 	    --out build/crossings/ss_rc_low || status=1; \
 	$(SIGNOFF) sim $(CONFIG) header --corner tt,ss,ff,write_cold,read_hot --at vdd=1.62,1.98 \
 	    --at vstress=2.375,2.625 --out build/crossings/header_supplies || status=1; \
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt,ss,ff,write_cold,read_hot --at vdd=1.62,1.98 \
+	    --at vstress=2.375,2.625 --out build/crossings/powerup_supplies || status=1; \
 	exit $$status
 
 # the records of the hold_snm_rise attempts, outside CI

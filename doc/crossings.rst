@@ -251,6 +251,38 @@ Powerup
 backdrive more than doubles with fast passives on slow transistors (0.498 against 0.206 uA at the
 ss corner), and stays at half the row's limit. The cause was not looked into.
 
+The powerup bench was run at the same 20 points of vstress and vdd as the header::
+
+   signoff sim signoff/halbit.toml powerup --corner tt,ss,ff,write_cold,read_hot \
+       --at vdd=1.62,1.98 --at vstress=2.375,2.625
+
+Both figures are taken while vdd is held at 0, so the end of vdd does not change them. Each run took
+0.82 to 1.02 minutes, and all 20 meet both rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vstress 2.375 V
+     - vstress 2.625 V
+   * - tt
+     - 0.202 uA, 7.2 mV
+     - 0.220 uA, 6.9 mV
+   * - ss
+     - 0.206 uA, 6.8 mV
+     - 0.224 uA, 6.3 mV
+   * - ff
+     - 0.201 uA, 7.6 mV
+     - 0.219 uA, 7.4 mV
+   * - write_cold
+     - 0.187 uA, 5.5 mV
+     - 0.204 uA, 5.3 mV
+   * - read_hot
+     - 0.217 uA, 8.9 mV
+     - 0.235 uA, 8.6 mV
+
+Each cell gives backdrive and override, the same at vdd 1.62 and 1.98 V.
+
 Field
 -----
 

@@ -243,8 +243,8 @@ signoff/pending with its figure, and the stretch row vmin_drop is printed (9.8 t
 
 The shortest bench of each block (column, header, decay, powerup, field and model) was run once
 outside CI at slow and cold, at fast and hot with vdd at 1.62 V, and with the passives opposite to
-the transistors at ff and ss. The header bench was also run with vstress at 2.375 and 2.625 V against
-vdd at 1.62 and 1.98 V at every corner's process and temperature. No block stopped working and every
-row was met except hold_snm_rise and the stretch row vmin_drop, so no mend and no new row were
-needed. The runs, their commands and figures are recorded in Crossings (``make crossings``,
-schematic, 2026-12-26).
+the transistors at ff and ss. The header and powerup benches were also run with vstress at 2.375
+and 2.625 V against vdd at 1.62 and 1.98 V at every corner's process and temperature. No block
+stopped working and every row was met except hold_snm_rise and the stretch row vmin_drop, so no
+mend and no new row were needed. The runs, their commands and figures are recorded in Crossings
+(``make crossings``, schematic, 2026-12-26).

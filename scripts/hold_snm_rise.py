@@ -14,6 +14,7 @@ PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
 from halbit import kit, netlist, stress  # noqa: E402
+
 SHIFT = 0.040
 REPOWERS = (1, 3, 7, 15)
 SWEEP = np.round(np.arange(0.25, 0.6001, 0.05), 4)
