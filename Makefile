@@ -8,10 +8,13 @@ CONFIG := signoff/halbit.toml
 all: build
 
 build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/address.sp \
-	benches/power.sp benches/stress.sp benches/stress_sequencer.sp benches/field.sp
+	benches/power.sp benches/stress.sp benches/stress_sequencer.sp benches/field.sp benches/offset.sp
 
 cells/array.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
+
+benches/offset.sp: scripts/make_offset_bench.py
+	$(PYTHON) scripts/make_offset_bench.py
 
 # the macro benches replay the sequencer's outputs from an Icarus run of its gate netlist
 benches/macro.sp benches/address.sp benches/power.sp: scripts/make_benches.py build/sequencer/sequencer.v benches/sequencer_cosim.v

@@ -12,18 +12,22 @@ vvss vss 0 0
 * pins through 1 kohm, 100 ps edges, inputs change at the falling clock edge
 vclk clk_drive 0 pulse(0 {vdd} 50n 100p 100p 24.9n 50n)
 rclk clk_drive clk 1k
-vwe we_drive 0 pwl(0 0 25n 0 25.1n {vdd} 75n {vdd} 75.1n 0 125n 0 125.1n {vdd} 175n {vdd} 175.1n 0 225n 0 225.1n {vdd} 275n {vdd} 275.1n 0)
+vwe we_drive 0 pwl(0 0 25n 0 25.1n {vdd} 125n {vdd} 125.1n 0 175n 0 175.1n {vdd} 275n {vdd} 275.1n 0 325n 0 325.1n {vdd} 425n {vdd} 425.1n 0)
 rwe we_drive we 1k
-vdin din_drive 0 pwl(0 0 25n 0 25.1n {vdd} 125n {vdd} 125.1n 0 225n 0 225.1n {vdd})
+vdin din_drive 0 pwl(0 0 25n 0 25.1n {vdd} 75n {vdd} 75.1n 0 225n 0 225.1n {vdd} 375n {vdd} 375.1n 0)
 rdin din_drive din7 1k
-vaddr addr_drive 0 pwl(0 0 25n 0 25.1n {vdd})
-raddr0 addr_drive addr0 1k
-raddr1 addr_drive addr1 1k
-raddr2 addr_drive addr2 1k
-raddr3 addr_drive addr3 1k
-raddr4 addr_drive addr4 1k
+vcolumn column_drive 0 pwl(0 0 25n 0 25.1n {vdd} 75n {vdd} 75.1n 0 125n 0 125.1n {vdd} 225n {vdd} 225.1n 0 275n 0 275.1n {vdd} 375n {vdd} 375.1n 0 425n 0 425.1n {vdd})
+raddr0 column_drive addr0 1k
+vrow row_drive 0 pwl(0 0 25n 0 25.1n {vdd})
+raddr1 row_drive addr1 1k
+raddr2 row_drive addr2 1k
+raddr3 row_drive addr3 1k
+raddr4 row_drive addr4 1k
 
-* write 1, read, write 0, read, write 1, read, all at word 31
+* each read of word 31 follows a write of word 30 on the other column of the pair, so the
+* column select and one data leg of the write driver rise as the read starts
+* write 1, write 0 at word 30, read 1, write 0, write 1 at word 30, read 0, write 1, write 0 at
+* word 30, read 1; din in each read is the value that drives the high bitline's leg
 xcontrol clk vdd vss vss addr0 addr1 addr2 addr3 addr4 vss vss vss vss vss vss vss din7 we
 + ra0 ra1 ra2 ra3 sel0 sel1 sel0_b sel1_b d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_b sae wen lat_g bitline_hold vdd vss control
 xdecoder ra0 ra1 ra2 ra3 wl_en vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss decoder
@@ -102,16 +106,74 @@ xwire_wl13 wl13 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 xwire_wl14 wl14 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 xwire_wl15 wl15 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
-.option klu
-.tran 0.5n 350n 0 1n
-.meas tran access_fall trig v(wl15) val=half rise=4 targ v(dout) val=half td=200n fall=1
-.meas tran access_rise trig v(wl15) val=half rise=6 targ v(dout) val=half td=300n rise=1
-.meas tran rbl_first find v(xslice.rbl) when v(sae)=half rise=1
-.meas tran rblb_first find v(xslice.rblb) when v(sae)=half rise=1
-.meas tran rbl_zero find v(xslice.rbl) when v(sae)=half rise=2
-.meas tran rblb_zero find v(xslice.rblb) when v(sae)=half rise=2
-.meas tran rbl_one find v(xslice.rbl) when v(sae)=half rise=3
-.meas tran rblb_one find v(xslice.rblb) when v(sae)=half rise=3
-.meas tran read_access_ns param='max(access_fall, access_rise) * 1e9'
-.meas tran split_at_sae_mv param='min(min(abs(rbl_first - rblb_first), abs(rbl_zero - rblb_zero)), abs(rbl_one - rblb_one)) * 1000'
+* A breakpoint every 20 ps over the first 3 ns of each read, up to the word line at ss. At the
+* 1 ns limit alone the largest droop, a common-mode dip of a few mV as the clock edge goes
+* through, moved by half when the limit was halved.
+vgrid150 grid150 0 pulse(0 1 150n 20p 20p 0 40p 75)
+vgrid300 grid300 0 pulse(0 1 300n 20p 20p 0 40p 75)
+vgrid450 grid450 0 pulse(0 1 450n 20p 20p 0 40p 75)
+
+.option klu method=gear
+.tran 0.5n 500n 0 1n
+
+.control
+run
+meas tran vdd_level find v(vdd) at=10n
+let half = 0.5 * vdd_level
+let tenth = 0.1 * vdd_level
+
+* read access, word line to latched output, on the reads of 0 and of the second 1
+let wl_read = 0
+let dout_edge = 0
+meas tran wl_read when v(wl15)=$&half rise=6
+meas tran dout_edge when v(dout)=$&half fall=1 td=300n
+let access_fall = dout_edge - wl_read
+meas tran wl_read when v(wl15)=$&half rise=9
+meas tran dout_edge when v(dout)=$&half rise=1 td=450n
+let access_rise = dout_edge - wl_read
+let read_access_ns = 1e9 * max(access_fall, access_rise)
+
+* split at sense enable, every read
+let split_at_sae_mv = 10000
+let read = 1
+while read le 3
+let rbl_level = 0
+let rblb_level = 0
+meas tran rbl_level find v(xslice.rbl) when v(sae)=$&half rise=$&read
+meas tran rblb_level find v(xslice.rblb) when v(sae)=$&half rise=$&read
+if 1000 * abs(rbl_level - rblb_level) lt split_at_sae_mv
+let split_at_sae_mv = 1000 * abs(rbl_level - rblb_level)
+end
+let read = read + 1
+end
+
+* word line down to precharge on, every access
+let wordline_to_precharge_ns = 1000
+let cycle = 1
+while cycle le 9
+let wl_down = 0
+let pre_on = 0
+meas tran wl_down when v(wl15)=$&half fall=$&cycle
+meas tran pre_on when v(pre_b)=$&half fall=$&cycle
+if 1e9 * (pre_on - wl_down) lt wordline_to_precharge_ns
+let wordline_to_precharge_ns = 1e9 * (pre_on - wl_down)
+end
+let cycle = cycle + 1
+end
+
+* bitline droop from the clock edge until the word line starts to rise, reads only
+let bitline_droop_mv = 0
+let edge = 150e-9
+while edge lt 500e-9
+let wl_up = 0
+meas tran wl_up when v(wl15)=$&tenth rise=1 td=$&edge
+meas tran low_bl min v(bl15) from=$&edge to=$&wl_up
+meas tran low_blb min v(blb15) from=$&edge to=$&wl_up
+if 1000 * (vdd_level - min(low_bl, low_blb)) gt bitline_droop_mv
+let bitline_droop_mv = 1000 * (vdd_level - min(low_bl, low_blb))
+end
+let edge = edge + 150e-9
+end
+print read_access_ns split_at_sae_mv wordline_to_precharge_ns bitline_droop_mv
+.endc
 .end
