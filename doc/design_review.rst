@@ -227,3 +227,34 @@ results and in Design failures.
      - It is integration error through sensing. Every transistor bench keeps reltol at 1e-3 or
        tighter.
      - Design failures, Macro reads depend on the solver tolerance (runs at 1e-4, 1e-3 and 3e-3)
+
+Read path against mismatch and timing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The split at sense enable had no offset to be held against, since the sense amplifier is
+untrimmed. The offset bench places 32 slices' precharge, mux and sense amplifier with their
+output loads on one pair of bitlines, each with its own mismatch draw, and steps the split by 1 mV
+a read from -40 to +40 mV. The input offset sigma is 5.76 and 5.88 mV at ss and 5.66 and 5.69 mV
+at read_hot (two samples each, ``signoff sim signoff/halbit.toml offset``, schematic,
+2026-12-26), and halving the step limit to 25 ps moved it by 2.4% at ss. The smallest split at
+sense enable, 666.7 mV in the whole-macro bench at ss, is about 113 sigma, and the 100 mV limit of
+the split rows is 17 sigma. The project row senseamp_offset holds the sigma at 16.6 mV or less,
+which keeps any split that meets those rows at 6 sigma or more. The mean offset, 1.3 to 2.8 mV, is not
+held by a row. It contains about 1.5 mV of bias from the rising staircase (Design failures, Sense
+amplifier offset from the winning node's sag), and halving the step limit moved it from 2.8 to
+4.1 mV at ss.
+
+The order of the word line falling and precharge turning on was not resolved, because the column
+bench took 1 ns trapezoidal steps and the whole-macro bench crosses both edges in one step. The
+column bench now integrates with gear and is fine enough (Design failures, Column read access
+from long steps). The project row wordline_to_precharge takes the time from the word line's 50%
+fall to precharge's 50% turn-on over all nine reads and writes of the column bench at every
+corner, at least 0.1 ns. It reads 0.42 ns at ff and 1.0 ns at ss (``signoff sim
+signoff/halbit.toml column``, five corners, schematic, 2026-12-26), so no timing change was needed.
+
+A read lowered the high bitline before the word line rose, by charge sharing with a write-driver
+stack node left below ground by the previous write (Design failures, Bitline droop from the write
+driver). The enable device is now next to the bitline. The column bench raises the column select
+and a data gate at the start of every read, and the project row bitline_droop holds the largest
+droop of the selected bitlines before the word line rises to 20 mV at every corner. The same runs
+read 0.21 mV at ff to 8.2 mV at ss, against 69.7 mV at tt with the old driver.

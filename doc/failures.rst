@@ -207,8 +207,55 @@ Column read access from long steps
    The column bench integrates with the trapezoidal rule at a 1 ns step limit. At ss and -40 C it
    reads a read access of 1.41 ns and a split of 669.4 mV, where the same deck with gear at a 20 ps
    step limit reads 1.88 ns and 681.0 mV (schematic, 2026-12-25, before the delay-chain restarts).
-   With the restarts the two runs read 1.63 and 1.90 ns. The read_access row holds by a wide
-   margin, but its figure is not fine enough. Open.
+   With the restarts the two runs read 1.63 and 1.90 ns. The read_access row held by a wide
+   margin, but its figure was not fine enough.
+
+   Fix: the column bench integrates with gear at the same 1 ns step limit, and a breakpoint every
+   20 ps covers the first 3 ns of each read. The table gives the bench's present sequence of nine
+   accesses at tt with the old write driver (schematic, 2026-12-26, copies of the run folder of
+   ``signoff sim signoff/halbit.toml column --corner tt`` before the grid was added).
+
+   ==========  ===========  ===========  =================  ===========  ======
+   step limit  read access  split at     word line down to  bitline      CPU, s
+               at tt, ns    sae, mV      precharge on, ns   droop, mV
+   ==========  ===========  ===========  =================  ===========  ======
+   1 ns        1.102        841.0        0.580              69.7         49
+   20 ps       1.090        855.4        0.583              64.7         245
+   5 ps        1.086        848.0        0.583              72.3         847
+   ==========  ===========  ===========  =================  ===========  ======
+
+   Gear at 1 ns is within 1.5% of the 5 ps run on every figure but the droop. With the new write
+   driver at ss, halving the limit to 0.5 ns moved read access by 0.9%, the split by 2.0% and the
+   word-line to precharge time by 2.0%, but it moved the droop, a common-mode dip of 7.1 mV as the
+   clock edge went through, to 1.3 mV in the first read. The grid fixes it: at ss the droop reads
+   8.24 mV with a breakpoint every 20 ps and 8.10 mV every 10 ps, the other figures move by less
+   than 4%, and the run costs no more CPU. At ff, halving both the step limit and the grid
+   spacing moved read access by 0.2%, the split by 1.4% and the word-line to precharge time by
+   1.7%. The droop there is 0.21 mV and moved by 0.63 mV, so its check is absolute against the
+   20 mV limit. The bench now reads a read access of 1.85 ns at ss and -40 C and takes 0.9 to 1.8
+   CPU minutes a run against 0.3 to 0.5 before (``signoff sim signoff/halbit.toml column``, five
+   corners, schematic, 2026-12-26, beside other runs).
+
+Bitline droop from the write driver
+   In a read the selected bitline fell before the word line rose, by up to 121 mV at write_cold
+   and 105 mV at tt in the whole-macro bench, so reads of 1 lost 41 to 70 mV of split against
+   reads of 0 (reads of 0 lose it instead when din is 1). The enable device sat at the bottom of
+   each write-driver stack. When wen fell at the end of a write it pulled the shared stack node
+   (n_wen0) to -0.36 V, and about 0.2 ns after precharge turned off in the next read, sel and
+   din_b rose and connected that node to the bitline. At write_cold n_wen0 jumped to +0.78 V and
+   bl0 fell from 1.67 to 1.55 V with the word line at 0. The column bench did not see it, because
+   its address and data did not change between its cycles.
+
+   Fix: the enable device is placed next to the bitline, over the data device, and one 2.0/0.15
+   select device per column is shared at the bottom, so a read connects the bitline to no stack
+   node. The stack keeps its strength (1.0, 1.0 and 2.0 um in series). The column bench now
+   writes word 30, on the other column of the pair, before each read of word 31, so each read
+   raises sel1 and one data gate as it starts. At tt on that sequence the droop fell from 69.7
+   to 1.9 mV and the smallest split rose from 841.0 to 930.2 mV (gear at a 1 ns step limit, before
+   the grid). The whole-macro bench at ss reads 512 bits with a smallest split of 666.7 mV against
+   621.6 mV before, and a latest dout of 4.76 ns against 4.80 ns (``signoff sim
+   signoff/halbit.toml macro --corner ss``, schematic, 2026-12-26, 21.7 minutes beside other
+   runs). The project row bitline_droop holds the droop to 20 mV at every corner.
 
 Storage-node discharge
 ----------------------
@@ -439,6 +486,17 @@ Wrong lobes at low supply
 Runs outside sign-off differed
    Hold SNM at ff read 169.44 mV by hand and 170.70 mV through sign-off, whose start-up file turns on
    HSPICE compatibility. Fix: the same settings are written into each run folder.
+
+Sense amplifier offset from the winning node's sag
+   The first cut of the offset bench took a read as lost when outb fell through half of vdd. Run
+   without mismatch, every one of its 32 amplifiers read -4.5 mV, and -4.5 mV again with the
+   bitlines swapped, so the figure followed the direction of the staircase and not the circuit.
+   Near the trip point both latch nodes sag together before one wins, and the winner passed half
+   of vdd on its way. With the threshold at a tenth of vdd, a slow decision finished after the
+   recorded split had moved on. Fix: a read is lost when outb falls below a tenth of vdd, and the
+   recorded split moves 0.5 ns before the next sae, so a decision has 4.5 ns to finish. Without
+   mismatch both directions then read +1.5 mV, the same for every amplifier, which shifts the mean
+   and leaves the sigma alone (offset bench at ss, schematic, 2026-12-26).
 
 Population
 ----------
