@@ -252,7 +252,9 @@ Bitline droop from the write driver
    writes word 30, on the other column of the pair, before each read of word 31, so each read
    raises sel1 and one data gate as it starts. At tt on that sequence the droop fell from 69.7
    to 1.9 mV and the smallest split rose from 841.0 to 930.2 mV (gear at a 1 ns step limit, before
-   the grid). The whole-macro bench at ss reads 512 bits with a smallest split of 666.7 mV against
+   the grid). At write_cold, with the grid, it fell from 86.4 to 0.23 mV and the split rose from
+   675.8 to 784.0 mV (``signoff sim signoff/halbit.toml column --corner write_cold`` and a copy of
+   its run folder with the old driver, schematic, 2026-12-26). The whole-macro bench at ss reads 512 bits with a smallest split of 666.7 mV against
    621.6 mV before, and a latest dout of 4.76 ns against 4.80 ns (``signoff sim
    signoff/halbit.toml macro --corner ss``, schematic, 2026-12-26, 21.7 minutes beside other
    runs). The project row bitline_droop holds the droop to 20 mV at every corner.
