@@ -257,7 +257,9 @@ Bitline droop from the write driver
    its run folder with the old driver, schematic, 2026-12-26). The whole-macro bench at ss reads 512 bits with a smallest split of 666.7 mV against
    621.6 mV before, and a latest dout of 4.76 ns against 4.80 ns (``signoff sim
    signoff/halbit.toml macro --corner ss``, schematic, 2026-12-26, 21.7 minutes beside other
-   runs). The project row bitline_droop holds the droop to 20 mV at every corner.
+   runs). The stress bench at tt and the field and decay benches at ff, which hold the bitlines
+   through the same stacks, meet every row with the new driver (schematic, 2026-12-26). The
+   project row bitline_droop holds the droop to 20 mV at every corner.
 
 Storage-node discharge
 ----------------------
