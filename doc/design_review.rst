@@ -231,8 +231,16 @@ results and in Design failures.
        tighter.
      - Design failures, Macro reads depend on the solver tolerance (runs at 1e-4, 1e-3 and 3e-3)
 
+Review of the mismatch rows and the read path
+---------------------------------------------
+
+A review of the schematic after the stress rows were closed found the power-up of the population
+bench decided by its own noise sources, the power-up row without a cell to count, hold_snm_rise
+below its limit for a reason that no sizing removes, and read-path timing that the benches did not
+resolve. Each case is listed below with the row, record or run that covers it.
+
 Hold SNM rise and crossings
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The locked hold_snm_rise row reads 2.36 to 3.09% over the five corners against 10%, with the
 bitcell kept as drawn. The model shows that the pull-up moves of the stress can at most balance each
