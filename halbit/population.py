@@ -1,3 +1,4 @@
+import os
 import sys
 from dataclasses import dataclass, field
 
@@ -6,6 +7,7 @@ import numpy as np
 from halbit import aging, kit, netlist, powerup, ramp, spice, stress
 from halbit.butterfly import Condition, Job, butterflies
 from halbit.statistics import mean_minus_sigma
+from halbit.powerup import RESOLVED_SPLIT
 from halbit.waveform import WaveformError, read_values, read_wrdata
 
 CELLS = 200
@@ -25,10 +27,25 @@ POWER_UPS = 3
 EDGE = 100e-12
 DRIVE = "1k"
 
+# the last ramp starts from the largest node difference that the legal discharge leaves
+RESIDUE = 0.005
+RESIDUE_DISCHARGE = 100e-6
+RESIDUE_WRITE = 2e-6
+
 NOISE_STEP = 50e-9
 NOISE_WINDOW = 20e-6
-NOISE_SUPPLY = 0.3
-PACE_FREQUENCY = 10e6
+NOISE_SUPPLY = 0.45
+
+# decision windows
+WINDOW_LOW = 0.2
+WINDOW_HIGH = 0.65
+UNRESOLVED_RAIL = 0.8
+FALL_STEP = 10e-9
+FALL_WINDOW = 0.5e-6
+ARRAY_LOAD = "1.4p"
+MAXIMUM_STEP = 10e-6
+GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7, 0.8)
+STEP_FRACTION = 0.1
 
 
 class BenchError(RuntimeError):
@@ -40,8 +57,12 @@ class Schedule:
     op_on: list = field(default_factory=list)
     stress_on: list = field(default_factory=list)
     discharge_on: list = field(default_factory=list)
+    bitline_hold: list = field(default_factory=list)
+    residue_write: list = field(default_factory=list)
+    discharge_starts: list = field(default_factory=list)
     ramp_starts: list = field(default_factory=list)
     reads: list = field(default_factory=list)
+    phases: list = field(default_factory=list)
 
     @property
     def end(self):
@@ -49,27 +70,52 @@ class Schedule:
 
 
 def schedule(discharge=DISCHARGE):
-    """Header controls from normal mode through a power-up and two re-power-ups.
+    """Header controls from normal mode through a power-up, two re-power-ups and a residue ramp.
 
     Each stress interval ends with a read of every cell, and the first two reads are
-    followed by an aging step.
+    followed by an aging step. The bitlines are held at 0 through every discharge and
+    gap, as in the macro's stress mode. Before the last ramp every cell is set to a
+    node difference of RESIDUE at the end of its gap.
     """
-    plan = Schedule(op_on=[(0.0, 1)], stress_on=[(0.0, 0)], discharge_on=[(0.0, 0)])
+    plan = Schedule(op_on=[(0.0, 1)], stress_on=[(0.0, 0)], discharge_on=[(0.0, 0)],
+                    bitline_hold=[(0.0, 0)], residue_write=[(0.0, 0)], phases=[(0.0, "normal", 0)])
     time = NORMAL
     _edge(plan.op_on, time, 1, 0)
+    plan.phases.append((time, "break", 0))
     time += BREAK
-    for _ in range(POWER_UPS):
+    for number in range(1, POWER_UPS + 2):
+        residue = number > POWER_UPS
         _edge(plan.discharge_on, time, 0, 1)
-        time += discharge
+        _edge(plan.bitline_hold, time, 0, 1)
+        plan.discharge_starts.append(time)
+        plan.phases.append((time, "discharge", number))
+        time += RESIDUE_DISCHARGE if residue else discharge
         _edge(plan.discharge_on, time, 1, 0)
+        plan.phases.append((time, "gap", number))
         time += GAP
+        if residue:
+            _edge(plan.residue_write, time - RESIDUE_WRITE, 0, 1)
+            _edge(plan.residue_write, time - EDGE, 1, 0)
+        _edge(plan.bitline_hold, time, 1, 0)
         _edge(plan.stress_on, time, 0, 1)
         plan.ramp_starts.append(time)
+        plan.phases.append((time, "ramp", number))
         time += INTERVAL
         plan.reads.append(time)
         _edge(plan.stress_on, time, 1, 0)
+        plan.phases.append((time, "break", number))
         time += BREAK
     return plan
+
+
+def phase_at(plan, instant):
+    """Part of the schedule and power-up number that hold an instant, e.g. ("ramp", 2)."""
+    found = plan.phases[0]
+    for phase in plan.phases:
+        if phase[0] > instant:
+            break
+        found = phase
+    return found[1], found[2]
 
 
 def _edge(points, time, before, after):
@@ -111,7 +157,101 @@ def noise_sigma(cell, header, directory):
     return float(np.sqrt(average / (2 * NOISE_STEP)))
 
 
-def transient_deck(run, cell, plan, sigma):
+@dataclass(frozen=True)
+class Growth:
+    """Growth time constant of a nominal cell at its metastable point against the supply."""
+
+    supplies: tuple
+    constants: tuple
+
+    def at(self, rail):
+        # below the lowest supply the constant only grows, so the lowest one stands in
+        return np.exp(np.interp(rail, self.supplies, np.log(self.constants)))
+
+
+def growth_time_constants(cell, header, directory, supplies=GROWTH_SUPPLIES):
+    """Time constant of the growth of a nominal cell's node split away from its metastable point."""
+    probe = netlist.probe_cell(cell, name="bitcell_probe")
+    lines = ["halbit metastable growth", kit.mismatch_off(header).rstrip(), probe.rstrip()]
+    initial = []
+    for index, supply in enumerate(supplies):
+        ports = {"bl": f"supply{index}", "blb": f"supply{index}", "wl": "0", "vdda": f"supply{index}", "vss": "0"}
+        lines += [f"vsupply{index} supply{index} 0 {supply}",
+                  f"xcell{index} {' '.join(ports[port] for port in cell.ports)} q{index} qb{index} bitcell_probe"]
+        initial.append(f"v(q{index})={supply / 2 + 1e-5} v(qb{index})={supply / 2 - 1e-5}")
+    saved = " ".join(f"v(q{index}) v(qb{index})" for index in range(len(supplies)))
+    lines += [".ic " + " ".join(initial), ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "tran 0.05n 2u 0 0.05n uic", f"wrdata growth.txt {saved}", ".endc", ".end"]
+    spice.ngspice("\n".join(lines) + "\n", directory, "growth")
+    waves = read_wrdata(directory / "growth.txt")
+    constants = []
+    for index, supply in enumerate(supplies):
+        split = waves[f"v(q{index})"] - waves[f"v(qb{index})"]
+        early = np.flatnonzero(split >= 1e-3)
+        late = np.flatnonzero(split >= 1e-2)
+        if early.size == 0 or late.size == 0:
+            raise BenchError(f"a nominal cell at {supply} V did not leave its metastable point in 2 us")
+        constants.append(float((waves.scale[late[0]] - waves.scale[early[0]]) / np.log(10)))
+    return Growth(supplies=tuple(supplies), constants=tuple(constants))
+
+
+def ramp_timing(run, directory):
+    """vdda against the time from a ramp start, with the header alone.
+
+    The array's cells only draw from the rail, so the array's own ramp is no faster
+    than this one.
+    """
+    header_ports = netlist.subckt_ports(run.netlist, "header")
+    if header_ports != HEADER_PORTS:
+        raise BenchError(f"header ports are {header_ports}, the bench drives {HEADER_PORTS}")
+    plan = schedule(discharge=GAP)
+    start = plan.ramp_starts[0]
+    lines = ["halbit ramp timing", run.header.rstrip(), ".option method=gear gmin=1e-18",
+             f".include {run.netlist}", "vvdd vdd 0 {vdd}", "vvstress vstress 0 {vstress}",
+             "xheader " + " ".join("0" if port == "vss" else port for port in HEADER_PORTS) + " header",
+             f"carray vdda 0 {ARRAY_LOAD}"]
+    for control in ("op_on", "stress_on", "discharge_on"):
+        lines.append(f"v{control} {control}_drive 0 {_pwl(getattr(plan, control), run.vdd)}")
+        lines.append(f"r{control} {control}_drive {control} {DRIVE}")
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 10n {start + INTERVAL / 4:.12g} 0 5n", "wrdata timing.txt v(vdda)"]
+    spice.ngspice("\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n", directory, "timing")
+    waves = read_wrdata(directory / "timing.txt")
+    after = waves.scale >= start
+    time, rail = waves.scale[after] - start, waves["v(vdda)"][after]
+    for level in (WINDOW_LOW, WINDOW_HIGH):
+        if not np.any(rail > level):
+            raise BenchError(f"the header alone does not lift vdda past {level} V within {INTERVAL / 4:.3g} s")
+    return time, rail
+
+
+def decision_grid(plan, timing, growth, scale=1.0):
+    """Breakpoints that hold each step under a tenth of the growth time constant.
+
+    The grid runs from a WINDOW_LOW rail to a WINDOW_HIGH rail of the header alone,
+    with its spacing set by the growth time constant at that rail. ngspice lands on each
+    breakpoint and cuts the step after it, so no step is longer than the spacing.
+    """
+    time, rail = timing
+    begin = time[np.flatnonzero(rail > WINDOW_LOW)[0]]
+    end = time[np.flatnonzero(rail > WINDOW_HIGH)[0]]
+    offsets = [begin]
+    while offsets[-1] < end:
+        level = np.interp(offsets[-1], time, rail)
+        offsets.append(offsets[-1] + STEP_FRACTION * scale * float(growth.at(level)))
+    points = []
+    for ramp_start in plan.ramp_starts:
+        points += [(ramp_start + offset, index % 2) for index, offset in enumerate(offsets)]
+
+    # the rail falls 2.5 V in about 0.1 us when each discharge starts, and steps of
+    # 100 ns there drive it 70 mV below ground, so its recovery reads as a steep rise
+    fall = np.arange(0.0, FALL_WINDOW, FALL_STEP * scale)
+    for discharge_start in plan.discharge_starts:
+        points += [(discharge_start + offset, index % 2) for index, offset in enumerate(fall)]
+    return sorted(points)
+
+
+def transient_deck(run, cell, plan, sigma, grid, solver="klu"):
     """One continuous transient of the array on the header, with the aging steps between power-ups."""
     ports = {"bl": "bl", "blb": "blb", "wl": "wl", "vdda": "vdda", "vss": "0"}
     unknown = [port for port in cell.ports if port not in ports]
@@ -122,44 +262,53 @@ def transient_deck(run, cell, plan, sigma):
         raise BenchError(f"header ports are {header_ports}, the bench drives {HEADER_PORTS}")
     connect = {"vss": "0"}
 
-    # KLU solves the 1500-device array in about half the CPU time of the default sparse solver
-    lines = ["halbit population on the array header", run.header.rstrip(), ".option klu", f".include {run.netlist}",
+    # gear, because trapezoidal steps across the discharge ring into the storage nodes;
+    # gmin at 1e-18 S, because the default drains the nodes far faster than their leakage
+    options = "method=gear gmin=1e-18" + (" klu" if solver == "klu" else "")
+    lines = ["halbit population on the array header", run.header.rstrip(), f".option {options}",
+             f".include {run.netlist}",
              netlist.probe_cell(cell, name="bitcell_probe").rstrip(), aging.retemper_netlist().rstrip(),
              "vvdd vdd 0 {vdd}", "vvstress vstress 0 {vstress}",
-             "* bit lines held at the precharge level, word lines low",
-             f"rbl vdd bl {DRIVE}", f"rblb vdd blb {DRIVE}", f"rwl wl 0 {DRIVE}",
              "xheader " + " ".join(connect.get(port, port) for port in HEADER_PORTS) + " header"]
     for control in ("op_on", "stress_on", "discharge_on"):
         lines.append(f"v{control} {control}_drive 0 {_pwl(getattr(plan, control), run.vdd)}")
         lines.append(f"r{control} {control}_drive {control} {DRIVE}")
+
+    # bitlines at vdd, held at 0 through each discharge and gap, word lines low
+    precharge = [(time, 1 - level) for time, level in plan.bitline_hold]
+    lines += [f"vbitline bitline_drive 0 {_pwl(precharge, run.vdd)}",
+              f"rbl bitline_drive bl {DRIVE}", f"rblb bitline_drive blb {DRIVE}", f"rwl wl 0 {DRIVE}"]
 
     # the whole array loads the rail, the first CELLS cells are measured
     nodes = " ".join(ports[port] for port in cell.ports)
     for index in range(ARRAY):
         lines.append(f"xcell{index} {nodes} q{index} qb{index} bitcell_probe")
 
-    # seeded dither currents while the cells decide. Sources with a breakpoint every noise
-    # step (piecewise-linear or trrandom) make ngspice restart each step with backward
-    # Euler, which damps the growth away from the metastable point, so a balanced cell
-    # stays balanced with its crowbar current on the rail. Damped sines set no breakpoint
-    # after their start: each node gets one a ramp, of the noise's rms, at a random
-    # frequency in its band and a random phase, decaying over the noise window.
+    # residue ahead of the last ramp. Switches set q RESIDUE above qb and open at the
+    # ramp start, which a word-line write cannot do: its falling edge kicks both nodes
+    # about 200 mV below ground through the access devices.
+    lines += [f"vresidue_control residue_control 0 {_pwl(plan.residue_write, 1.0)}",
+              f"vresidue residue 0 {RESIDUE}",
+              ".model residue_switch sw vt=0.5 vh=0 ron=1k roff=1e18"]
+    for index in range(CELLS):
+        lines += [f"sresidue_q{index} q{index} residue residue_control 0 residue_switch",
+                  f"sresidue_qb{index} qb{index} 0 residue_control 0 residue_switch"]
+
+    # seeded noise currents from each ramp start. A damped sine with phase 0 is 0 before
+    # its start, so it carries no DC current through the discharge, and sets no
+    # breakpoint after its start.
     rng = np.random.default_rng(run.seed)
     low, high = 1 / NOISE_WINDOW, 1 / (2 * NOISE_STEP)
     for index in range(CELLS):
         for node in (f"q{index}", f"qb{index}"):
             for ramp, start in enumerate(plan.ramp_starts):
                 frequency = float(np.exp(rng.uniform(np.log(10 * low), np.log(high))))
-                phase = float(rng.uniform(0.0, 360.0))
-                lines.append(f"inoise_{node}_{ramp} 0 {node} sin(0 {sigma * np.sqrt(2):.4g} {frequency:.6g} "
-                             f"{start:.12g} {1 / NOISE_WINDOW:.6g} {phase:.2f})")
+                sign = 1 if rng.uniform() < 0.5 else -1
+                lines.append(f"inoise_{node}_{ramp} 0 {node} sin(0 {sign * sigma * np.sqrt(2):.4g} "
+                             f"{frequency:.6g} {start:.12g} {1 / NOISE_WINDOW:.6g} 0)")
 
-    # step pacing: a damped 10 MHz sine across an RC of its own keeps the time step near
-    # 5 ns through each window, without breakpoints, so the integration follows the
-    # growth away from the metastable point where the cells decide
-    for ramp, start in enumerate(plan.ramp_starts):
-        lines += [f"vpace{ramp} pace{ramp} 0 sin(0 1 {PACE_FREQUENCY:.6g} {start:.12g} {1 / NOISE_WINDOW:.6g})",
-                  f"rpace{ramp} pace{ramp} pace{ramp}_rc 1k", f"cpace{ramp} pace{ramp}_rc 0 1p"]
+    # decision windows, a breakpoint grid from a 0.2 V rail until every cell has resolved
+    lines += [f"vgrid grid 0 {_pwl(grid, 1.0)}", "rgrid grid 0 1k"]
 
     # checkerboard data from normal mode, which the first discharge must clear
     lines.append(".ic " + " ".join(f"v(q{i})={run.vdd if i % 2 else 0} v(qb{i})={0 if i % 2 else run.vdd}"
@@ -179,9 +328,9 @@ def transient_deck(run, cell, plan, sigma):
     saved = "vdda " + " ".join(f"v(q{i}) v(qb{i})" for i in range(CELLS))
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
                f"stop when time > {plan.reads[0]:.12g}",
-               f"tran 1u {plan.end:.12g} 0 20u"]
+               f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}"]
     control += aging.readback_commands(paths, "draws.txt", "before")
-    for read in plan.reads[1:]:
+    for read in plan.reads[1:POWER_UPS]:
         control += aging.step_commands(cells)
         control += ["delete all", f"stop when time > {read:.12g}", "resume"]
     control += ["delete all", "resume"]
@@ -204,41 +353,113 @@ def read_draws(path, cell):
     return draws["before"], draws["after"]
 
 
+def window_steps(time, rail, start, end, limit):
+    """Largest step of a decision window, from a WINDOW_LOW rail to end, and its largest share of limit(rail)."""
+    above = np.flatnonzero((time >= start) & (rail > WINDOW_LOW))
+    if above.size == 0:
+        raise BenchError(f"vdda never passes {WINDOW_LOW} V after {start:.6g} s")
+    inside = np.flatnonzero((time >= time[above[0]]) & (time <= end))
+    if inside.size < 2:
+        raise BenchError(f"no time step between a {WINDOW_LOW} V rail and {end:.6g} s")
+    steps = np.diff(time[inside])
+    return float(steps.max()), float(np.max(steps / limit(rail[inside[:-1]])))
+
+
 def main():
     run = spice.run_from_environment("population", ["bitcell", "header"], vdd=1.62, temp=100.0, mismatch=True)
     if not kit.mismatch_on(run.header):
         raise BenchError("the population needs a header with mismatch on (run it with samples)")
+    solver = os.environ.get("HALBIT_SOLVER", "klu")
+    if solver not in ("klu", "sparse"):
+        raise BenchError(f"HALBIT_SOLVER is {solver!r}, not klu or sparse")
+    step_scale = float(os.environ.get("HALBIT_STEP_SCALE", "1"))
     cell = netlist.read_subckt(run.netlist, "bitcell")
     names = [device.name for device in cell.devices]
     models = [device.model for device in cell.devices]
     plan = schedule()
 
-    # model coefficients and noise at this corner, mismatch off
+    # model coefficients, noise and growth at this corner, mismatch off
     model = stress.build(cell, run.header, run.directory, supplies=[HOLD_SUPPLY], name="model")
     sigma = noise_sigma(cell, run.header, run.directory)
-    print(f"storage-node noise: {sigma * 1e9:.3g} nA rms every {NOISE_STEP * 1e9:.0f} ns", file=sys.stderr)
+    print(f"storage-node noise at {NOISE_SUPPLY} V: {sigma * 1e9:.3g} nA rms every {NOISE_STEP * 1e9:.0f} ns",
+          file=sys.stderr)
+    growth = growth_time_constants(cell, run.header, run.directory)
+    timing = ramp_timing(run, run.directory)
+    grid = decision_grid(plan, timing, growth, step_scale)
+    print("growth time constant: " + ", ".join(f"{constant * 1e9:.2f} ns at {supply} V" for supply, constant
+                                               in zip(growth.supplies, growth.constants)), file=sys.stderr)
+    print(f"decision windows: header alone passes {WINDOW_LOW} V "
+          f"{timing[0][np.flatnonzero(timing[1] > WINDOW_LOW)[0]] * 1e6:.3f} us and {WINDOW_HIGH} V "
+          f"{timing[0][np.flatnonzero(timing[1] > WINDOW_HIGH)[0]] * 1e6:.3f} us after each ramp start; "
+          f"{len(grid) // len(plan.ramp_starts)} breakpoints a window at {STEP_FRACTION * step_scale:.3g} of the "
+          f"growth time constant; solver {solver}", file=sys.stderr)
 
-    # power-ups and aging, one transient
+    # power-ups, aging and the residue ramp, one transient
     (run.directory / "draws.txt").unlink(missing_ok=True)
-    spice.ngspice(transient_deck(run, cell, plan, sigma), run.directory, "transient")
+    deck = transient_deck(run, cell, plan, sigma, grid, solver)
+    spice.ngspice(deck, run.directory, "transient")
     waves = read_wrdata(run.directory / "population.txt")
     time, rail = waves.scale, waves["vdda"]
+    q_waves = np.array([waves[f"v(q{i})"] for i in range(CELLS)])
+    qb_waves = np.array([waves[f"v(qb{i})"] for i in range(CELLS)])
+    ramps_count = len(plan.ramp_starts)
     found = ramp.ramps(time, rail, 0.1 * run.vstress, 0.9 * run.vstress)
-    if len(found) != POWER_UPS:
-        raise BenchError(f"found {len(found)} ramps of vdda to {0.9 * run.vstress:.2f} V, expected {POWER_UPS}")
+    if len(found) != ramps_count:
+        raise BenchError(f"found {len(found)} ramps of vdda to {0.9 * run.vstress:.2f} V, expected {ramps_count}")
     reads = np.array(plan.reads)
     rail_at_reads = np.interp(reads, time, rail)
     if np.any(rail_at_reads < 0.9 * run.vstress):
         raise BenchError(f"vdda is at {np.round(rail_at_reads, 3)} V at the reads, short of the stress supply")
-    q = np.array([np.interp(reads, time, waves[f"v(q{i})"]) for i in range(CELLS)])
-    qb = np.array([np.interp(reads, time, waves[f"v(qb{i})"]) for i in range(CELLS)])
-    states = [powerup.states_of(q[:, k], qb[:, k], rail_at_reads[k]) for k in range(POWER_UPS)]
+
+    # node levels before each ramp
+    for number, start in enumerate(plan.ramp_starts, start=1):
+        q_start = np.array([np.interp(start, time, wave) for wave in q_waves])
+        qb_start = np.array([np.interp(start, time, wave) for wave in qb_waves])
+        for index in range(CELLS):
+            print(f"ramp {number} cell {index}: q {q_start[index] * 1e3:.3f} mV, qb {qb_start[index] * 1e3:.3f} mV",
+                  file=sys.stderr)
+        print(f"ramp {number} starts with vdda at {np.interp(start, time, rail) * 1e3:.3f} mV, nodes "
+              f"{min(q_start.min(), qb_start.min()) * 1e3:.3f} to {max(q_start.max(), qb_start.max()) * 1e3:.3f} mV, "
+              f"node difference up to {np.abs(q_start - qb_start).max() * 1e3:.3f} mV", file=sys.stderr)
+
+    # resolution in each decision window: every split past half the rail inside the grid
+    grid_end = max(time for time, _ in grid if time < plan.ramp_starts[0] + INTERVAL) - plan.ramp_starts[0]
+    shares = []
+    for number, (start, read) in enumerate(zip(plan.ramp_starts, reads), start=1):
+        inside = np.flatnonzero((time >= start) & (time <= read))
+        done = np.abs(q_waves[:, inside] - qb_waves[:, inside]) > RESOLVED_SPLIT * rail[inside]
+        # the first sample after which a cell stays resolved
+        last_open = np.where(done.all(axis=1), -1, inside.size - 1 - np.argmax(~done[:, ::-1], axis=1))
+        when = time[inside][np.minimum(last_open + 1, inside.size - 1)]
+        ceiling = time[inside][np.flatnonzero(rail[inside] > UNRESOLVED_RAIL)[0]]
+        late = np.flatnonzero((last_open + 1 >= inside.size) | (when > ceiling))
+        if late.size:
+            raise BenchError(f"ramp {number}: cells {late.tolist()} are unresolved with vdda at {UNRESOLVED_RAIL} V")
+        outside = np.flatnonzero(when > start + grid_end)
+        if outside.size:
+            raise BenchError(f"ramp {number}: cells {outside.tolist()} resolve after the decision window, "
+                             f"{grid_end * 1e6:.3f} us from the ramp start")
+        largest, share = window_steps(time, rail, start, when.max(),
+                                      lambda level: STEP_FRACTION * step_scale * growth.at(level))
+        shares.append(share)
+        print(f"ramp {number}: every cell resolved {(when.max() - start) * 1e6:.3f} us after the ramp start, "
+              f"vdda {np.interp(when.max(), time, rail):.3f} V; largest step {largest * 1e9:.3f} ns, "
+              f"{share:.2f} of the limit", file=sys.stderr)
+    if max(shares) > 1.05:
+        raise BenchError(f"a decision window took a step {max(shares):.2f} times its limit")
+
+    q = np.array([np.interp(reads, time, wave) for wave in q_waves])
+    qb = np.array([np.interp(reads, time, wave) for wave in qb_waves])
+    states = [powerup.states_of(q[:, k], qb[:, k], rail_at_reads[k]) for k in range(ramps_count)]
     for number, state in enumerate(states, start=1):
         print(f"power-up {number}: {int(np.sum(state == 0))} cells unresolved at the read", file=sys.stderr)
-    nodes = {"vdda": rail, **{f"q{i}": waves[f"v(q{i})"] for i in range(CELLS)},
-             **{f"qb{i}": waves[f"v(qb{i})"] for i in range(CELLS)}}
-    for number, (level, node) in enumerate(ramp.highest_at(time, nodes, plan.ramp_starts), start=1):
-        print(f"power-up {number} starts with {node} at {level * 1e3:.1f} mV", file=sys.stderr)
+        if np.any(state == 0):
+            raise BenchError(f"power-up {number}: cells {np.flatnonzero(state == 0).tolist()} unresolved at the read")
+
+    # steepest rise of vdda and where in the run it falls
+    rate, instant = ramp.steepest_rise_at(time, rail)
+    phase, number = phase_at(plan, instant)
+    print(f"steepest rise of vdda: {rate:.4f} V/us at {instant * 1e6:.3f} us, {phase} {number}", file=sys.stderr)
 
     # the aging steps as ngspice applied them, checked against the states it saw
     before, after = read_draws(run.directory / "draws.txt", cell)
@@ -249,7 +470,7 @@ def main():
         stop = int(np.searchsorted(time, reads[k], side="right"))
         if stop >= time.size:
             raise BenchError(f"the transient ends before the stop after the read at {reads[k]:.6g} s")
-        split = np.array([waves[f"v(q{i})"][stop] - waves[f"v(qb{i})"][stop] for i in range(CELLS)])
+        split = q_waves[:, stop] - qb_waves[:, stop]
         seen = np.where(split > 0, 1, -1)
         expected[:, pullup_q] += aging.delvto_change(models[pullup_q], aging.STEP) * seen
         expected[:, pullup_qb] += aging.delvto_change(models[pullup_qb], -aging.STEP) * seen
@@ -265,6 +486,24 @@ def main():
             jobs += [Job(condition, absolute=dict(zip(names, row))) for row in draws]
     results, _ = butterflies(cell, kit.mismatch_off(run.header), run.directory, jobs, name="butterfly")
     read_before, hold_before, read_after, hold_after = (results[k * CELLS:(k + 1) * CELLS] for k in range(4))
+
+    # power-ups against the larger hold lobe of the transistors
+    for number, (state, holds) in enumerate(((states[0], hold_before), (states[2], hold_after),
+                                             (states[3], hold_after)), start=1):
+        gap = np.array([b.q_high - b.q_low for b in holds])
+        larger = np.where(gap > 0, 1, -1)
+        label = ("power-up", "last re-power-up", "residue ramp")[number - 1]
+        agree = state == larger
+        print(f"{label}: {int(agree.sum())} of {CELLS} cells in the larger-lobe state; outside 5 mV of balance "
+              f"{int(np.sum(agree & (np.abs(gap) > 0.005)))} of {int(np.sum(np.abs(gap) > 0.005))}; "
+              f"largest lobe difference of a cell in the smaller-lobe state {np.abs(gap[~agree]).max() * 1e3 if (~agree).any() else 0:.2f} mV",
+              file=sys.stderr)
+    gap_after = np.array([b.q_high - b.q_low for b in hold_after])
+    moved = states[3] != states[2]
+    against = moved & (states[3] == 1)
+    print(f"residue ramp: q written {RESIDUE * 1e3:.0f} mV above qb; {int(moved.sum())} cells differ from the last "
+          f"re-power-up, {int(against.sum())} of them toward the residue, with lobe differences up to "
+          f"{np.abs(gap_after[against]).max() * 1e3 if against.any() else 0:.2f} mV", file=sys.stderr)
 
     # with no qualifying cell the power-up figures are left out, so their rows fail as
     # not measured while the other rows of the run are still judged
@@ -298,7 +537,7 @@ def main():
         print(f"powerup_fraction = {result.fraction:.4f}")
         print(f"powerup_cells = {result.cells}")
         print(f"powerup_misses = {result.misses}")
-    print(f"ramp_v_per_us = {ramp.steepest_rise(time, rail):.4f}")
+    print(f"ramp_v_per_us = {rate:.4f}")
     print(f"hold_model_error_before_mv = {abs(model_before - transistors_before) * 1e3:.2f}")
     print(f"hold_model_error_after_mv = {abs(model_after - transistors_after) * 1e3:.2f}")
     print(f"draw_sigma_error = {max(sigma_errors):.3f}")
@@ -306,7 +545,8 @@ def main():
           f"{transistors_after * 1e3:.2f} mV after; model {model_before * 1e3:.2f} mV before, "
           f"{model_after * 1e3:.2f} mV after", file=sys.stderr)
     flips = int(np.sum(states[2] != states[0]))
-    print(f"cells whose state changed by the last re-power-up: {flips}", file=sys.stderr)
+    model_flips = int(np.sum(model.states(model.age(offsets, SHIFT, aging.STEP)) != model.states(offsets)))
+    print(f"cells whose state changed by the last re-power-up: {flips}, model {model_flips}", file=sys.stderr)
     return 0
 
 

@@ -13,6 +13,11 @@ def steepest_rise(time, volts, window=RISE_WINDOW):
     Falls are ignored. The window keeps the step-size noise of the solver out of the
     figure while a kick of tens of nanoseconds still counts.
     """
+    return steepest_rise_at(time, volts, window)[0]
+
+
+def steepest_rise_at(time, volts, window=RISE_WINDOW):
+    """Steepest rise in V/us, as in steepest_rise, and the start of its window."""
     time, volts = _waveform(time, volts)
     if not window > 0:
         raise RampError(f"window must be positive, not {window!r}")
@@ -20,12 +25,13 @@ def steepest_rise(time, volts, window=RISE_WINDOW):
         raise RampError(f"waveform lasts {time[-1] - time[0]:.3g} s, shorter than the {window:.3g} s window")
 
     starts = time[time <= time[-1] - window]
-    ends = starts + window
-    rise = np.interp(ends, time, volts) - np.interp(starts, time, volts)
-    # sample points inside a window also start one, so short kicks are not missed
-    ends_at_samples = time[time >= time[0] + window]
-    rise_back = np.interp(ends_at_samples, time, volts) - np.interp(ends_at_samples - window, time, volts)
-    return float(max(rise.max(), rise_back.max()) / window * 1e-6)
+    rise = np.interp(starts + window, time, volts) - np.interp(starts, time, volts)
+    # sample points inside a window also end one, so short kicks are not missed
+    ends = time[time >= time[0] + window]
+    rise_back = np.interp(ends, time, volts) - np.interp(ends - window, time, volts)
+    if rise.max() >= rise_back.max():
+        return float(rise.max() / window * 1e-6), float(starts[np.argmax(rise)])
+    return float(rise_back.max() / window * 1e-6), float(ends[np.argmax(rise_back)] - window)
 
 
 def ramps(time, rail, low, high):
