@@ -453,17 +453,39 @@ Ramps stopped at ss with cells at the metastable point
    At ss the population run still stopped after two ramps, with cells at the metastable point. A
    noise source with a breakpoint every 50 ns makes ngspice restart each step with backward Euler,
    whose large steps damp the growth away from an unstable point, so a balanced cell stays balanced
-   with its crowbar current on the rail. Tried: damped sines in place of the piecewise-linear noise,
-   and a 10 MHz pacing source that keeps the steps near 5 ns. With both, one of the two ss
-   samples completes and the other still stops. Open: the rows of that bench stand in signoff/pending.
+   with its crowbar current on the rail. Damped sines in place of the piecewise-linear noise and a
+   10 MHz pacing source through the run let one of the two ss samples complete. Fix: a breakpoint
+   grid over each decision window, spaced at a tenth of the cell's growth time constant at the rail
+   (see Power-up set by the noise sources' offset). Both ss samples complete.
 
-Re-power-up not decided by mismatch
-   After the two aging steps about 130 of the 200 cells change state at the last re-power-up, and
-   the transistors' hold SNM mean-3sigma at 0.6 V falls (204.3 to 195.7 mV at tt) where the model's
-   rises (204.3 to 208.5 mV), so model_hold_after misses by 12.8 to 20.7 mV at tt and read_hot
-   (population bench, schematic, 2026-12-25). With the default sparse solver in place of KLU the same
-   tt samples gave 4.3 to 6.0 mV, so the outcome of a near-balanced cell is set by the noise and the
-   integration rather than by its threshold difference. Open, in signoff/pending.
+Power-up set by the noise sources' offset
+   A damped sine holds its amplitude times sin(phase) before its start time, so with a random phase
+   every storage node carried a DC current of up to 0.46 nA from t = 0. Through the discharge the
+   nodes sat 100 mV apart in the sign of that current, and about 155 of 200 cells powered up in that
+   sign. With the ramps stepped at up to 18 ns and 20 us elsewhere, about 130 cells changed state at
+   the last re-power-up against about 51 in the model, and model_hold_after missed by 12.8 to
+   20.7 mV. Fix: every noise source starts from zero at its ramp, sized from .noise at 0.45 V; the
+   bitlines are held at 0 through each discharge and gap; and each decision window has a breakpoint
+   grid at a tenth of the growth time constant from a 0.2 V rail to a 0.65 V rail. The nodes now
+   enter each ramp within 0.05 mV of each other, and model_hold_after reads 3.4 to 3.7 mV at tt.
+
+Steep rise at the discharge start
+   powerup_ramp read up to 34.3 V/us. The steepest rise was at the start of a discharge, not on a
+   ramp: ngspice took the 2.5 V fall of the rail in one or two steps of 60 to 200 ns, undershot by up
+   to 1 V, and the recovery read as a rise. Fix: a 10 ns breakpoint grid over the first 0.5 us of
+   every discharge.
+
+Residue written through the word lines
+   A word-line write of the 5 mV residue before the last ramp left the nodes 200 mV below ground and
+   up to 13.7 mV apart: the falling word line couples into both nodes through the access devices,
+   unequally with their mismatch. Fix: switches from a 5 mV source and from ground set the nodes and
+   open at the ramp start.
+
+Breakpoint grid after a resumed transient
+   In a transient that has stopped and resumed, ngspice no longer cuts the step after each breakpoint
+   of a grid, so the longest step is the full grid spacing rather than about half of it. The
+   population bench spaces its grid at the step limit, and checks every step of each decision
+   window against the limit at the rail.
 
 Bitcell
 -------

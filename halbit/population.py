@@ -6,7 +6,7 @@ import numpy as np
 
 from halbit import aging, kit, netlist, powerup, ramp, spice, stress
 from halbit.butterfly import Condition, Job, butterflies
-from halbit.statistics import mean_minus_sigma
+from halbit.statistics import lower_bound, mean_minus_sigma
 from halbit.powerup import RESOLVED_SPLIT
 from halbit.waveform import WaveformError, read_values, read_wrdata
 
@@ -31,6 +31,12 @@ DRIVE = "1k"
 RESIDUE = 0.005
 RESIDUE_DISCHARGE = 100e-6
 RESIDUE_WRITE = 2e-6
+
+# cells counted for the power-up state, selected from the kit's distribution
+CANDIDATES = 100_000
+PRESELECT_GAP = 0.030
+CONFIRM_BATCH = 200
+PLACED_MINIMUM = 50
 
 NOISE_STEP = 50e-9
 NOISE_WINDOW = 20e-6
@@ -251,8 +257,58 @@ def decision_grid(plan, timing, growth, scale=1.0):
     return sorted(points)
 
 
-def transient_deck(run, cell, plan, sigma, grid, solver="klu"):
-    """One continuous transient of the array on the header, with the aging steps between power-ups."""
+@dataclass
+class Selection:
+    """Cells drawn with the kit's sigma whose hold lobes are confirmed more than QUALIFYING_GAP apart."""
+
+    seed: int
+    draws: int
+    preselected: int
+    tried: int
+    offsets: np.ndarray
+    gaps: np.ndarray
+
+
+def select_qualifying(cell, model, header, directory, seed, slots=ARRAY - CELLS):
+    """Candidates from the kit's distribution, preselected by the model and confirmed by butterflies.
+
+    Candidates are taken in the order they were drawn, so the confirmed cells are a
+    selection and not a reweighting of the kit's distribution.
+    """
+    names = [device.name for device in cell.devices]
+    candidates = model.sample(CANDIDATES, seed=seed)
+    lobes = model.lobes(candidates)
+    preselected = np.flatnonzero(np.abs(lobes[:, 1] - lobes[:, 0]) > PRESELECT_GAP)
+    hold = Condition("hold", HOLD_SUPPLY, read=False)
+    confirmed, gaps = [], []
+    position = 0
+    while len(confirmed) < slots and position < preselected.size:
+        batch = preselected[position:position + CONFIRM_BATCH]
+        position += batch.size
+        jobs = [Job(hold, absolute=dict(zip(names, model.delvto + candidates[index]))) for index in batch]
+        results, _ = butterflies(cell, header, directory, jobs, name="confirm")
+        for index, result in zip(batch, results):
+            gap = result.q_high - result.q_low
+            if abs(gap) > powerup.QUALIFYING_GAP and len(confirmed) < slots:
+                confirmed.append(index)
+                gaps.append(gap)
+    if len(confirmed) < PLACED_MINIMUM:
+        raise BenchError(f"{len(confirmed)} of {preselected.size} preselected candidates qualify, "
+                         f"fewer than {PLACED_MINIMUM}")
+    return Selection(seed=seed, draws=CANDIDATES, preselected=int(preselected.size), tried=position,
+                     offsets=candidates[confirmed], gaps=np.array(gaps))
+
+
+def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
+    """One continuous transient of the array on the header, with the aging steps between power-ups.
+
+    placed holds the absolute delvto of each device of the cells that follow the first
+    CELLS in the array, written before the transient in place of their kit draws.
+    """
+    placed = np.zeros((0, len(cell.devices))) if placed is None else np.asarray(placed)
+    if CELLS + len(placed) > ARRAY:
+        raise BenchError(f"{len(placed)} placed cells do not fit beside {CELLS} in {ARRAY}")
+    measured = CELLS + len(placed)
     ports = {"bl": "bl", "blb": "blb", "wl": "wl", "vdda": "vdda", "vss": "0"}
     unknown = [port for port in cell.ports if port not in ports]
     if unknown:
@@ -290,7 +346,7 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu"):
     lines += [f"vresidue_control residue_control 0 {_pwl(plan.residue_write, 1.0)}",
               f"vresidue residue 0 {RESIDUE}",
               ".model residue_switch sw vt=0.5 vh=0 ron=1k roff=1e18"]
-    for index in range(CELLS):
+    for index in range(measured):
         lines += [f"sresidue_q{index} q{index} residue residue_control 0 residue_switch",
                   f"sresidue_qb{index} qb{index} 0 residue_control 0 residue_switch"]
 
@@ -299,7 +355,7 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu"):
     # breakpoint after its start.
     rng = np.random.default_rng(run.seed)
     low, high = 1 / NOISE_WINDOW, 1 / (2 * NOISE_STEP)
-    for index in range(CELLS):
+    for index in range(measured):
         for node in (f"q{index}", f"qb{index}"):
             for ramp, start in enumerate(plan.ramp_starts):
                 frequency = float(np.exp(rng.uniform(np.log(10 * low), np.log(high))))
@@ -325,9 +381,15 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu"):
                              pullup_qb=aging.delvto_path(f"xcell{i}.{pullup_qb.name}", pullup_qb.model),
                              model=pullup_q.model) for i in range(CELLS)]
 
-    saved = "vdda " + " ".join(f"v(q{i}) v(qb{i})" for i in range(CELLS))
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
-               f"stop when time > {plan.reads[0]:.12g}",
+    placed_paths = {f"{CELLS + i}.{name}": aging.delvto_path(f"xcell{CELLS + i}.{name}", model)
+                    for i in range(len(placed)) for name, model in devices.items()}
+    saved = "vdda " + " ".join(f"v(q{i}) v(qb{i})" for i in range(measured))
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    for i, row in enumerate(placed):
+        for name, value in zip(devices, row):
+            control.append(f"alter {placed_paths[f'{CELLS + i}.{name}']} = {value:.9g}")
+    control += aging.readback_commands(placed_paths, "placed.txt", "written")
+    control += [f"stop when time > {plan.reads[0]:.12g}",
                f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}"]
     control += aging.readback_commands(paths, "draws.txt", "before")
     for read in plan.reads[1:POWER_UPS]:
@@ -335,6 +397,7 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu"):
         control += ["delete all", f"stop when time > {read:.12g}", "resume"]
     control += ["delete all", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "after")
+    control += aging.readback_commands(placed_paths, "placed.txt", "end")
     control.append(f"wrdata population.txt {saved}")
     return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
 
@@ -365,6 +428,19 @@ def window_steps(time, rail, start, end, limit):
     return float(steps.max()), float(np.max(steps / limit(rail[inside[:-1]])))
 
 
+def read_placed(path, cell, count):
+    values = dict(read_values(path, 3))
+    names = [device.name for device in cell.devices]
+    tables = []
+    for tag in ("written", "end"):
+        missing = [f"{CELLS + i}.{name}" for i in range(count) for name in names
+                   if (tag, f"{CELLS + i}.{name}") not in values]
+        if missing:
+            raise BenchError(f"{path}: no {tag} delvto for {len(missing)} devices, e.g. {missing[0]}")
+        tables.append(np.array([[values[(tag, f"{CELLS + i}.{name}")] for name in names] for i in range(count)]))
+    return tables
+
+
 def main():
     run = spice.run_from_environment("population", ["bitcell", "header"], vdd=1.62, temp=100.0, mismatch=True)
     if not kit.mismatch_on(run.header):
@@ -388,20 +464,33 @@ def main():
     grid = decision_grid(plan, timing, growth, step_scale)
     print("growth time constant: " + ", ".join(f"{constant * 1e9:.2f} ns at {supply} V" for supply, constant
                                                in zip(growth.supplies, growth.constants)), file=sys.stderr)
+    first = plan.ramp_starts[0]
+    window = [time for time, _ in grid if first < time < first + INTERVAL]
     print(f"decision windows: header alone passes {WINDOW_LOW} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_LOW)[0]] * 1e6:.3f} us and {WINDOW_HIGH} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_HIGH)[0]] * 1e6:.3f} us after each ramp start; "
-          f"{len(grid) // len(plan.ramp_starts)} breakpoints a window at {STEP_FRACTION * step_scale:.3g} of the "
+          f"{len(window)} breakpoints a window at {STEP_FRACTION * step_scale:.3g} of the "
           f"growth time constant; solver {solver}", file=sys.stderr)
 
+    # qualifying cells placed in the array beside the kit-drawn ones
+    selection = select_qualifying(cell, model, kit.mismatch_off(run.header), run.directory, run.seed)
+    placed = model.delvto + selection.offsets
+    print(f"qualifying cells: seed {selection.seed}, {selection.draws} draws with the kit's sigma, "
+          f"{selection.preselected} with model lobes more than {PRESELECT_GAP * 1e3:.0f} mV apart, "
+          f"{selection.tried} of them confirmed by butterflies, {len(placed)} more than "
+          f"{powerup.QUALIFYING_GAP * 1e3:.0f} mV apart placed as cells {CELLS} to {CELLS + len(placed) - 1}",
+          file=sys.stderr)
+    measured = CELLS + len(placed)
+
     # power-ups, aging and the residue ramp, one transient
-    (run.directory / "draws.txt").unlink(missing_ok=True)
-    deck = transient_deck(run, cell, plan, sigma, grid, solver)
+    for name in ("draws.txt", "placed.txt"):
+        (run.directory / name).unlink(missing_ok=True)
+    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed)
     spice.ngspice(deck, run.directory, "transient")
     waves = read_wrdata(run.directory / "population.txt")
     time, rail = waves.scale, waves["vdda"]
-    q_waves = np.array([waves[f"v(q{i})"] for i in range(CELLS)])
-    qb_waves = np.array([waves[f"v(qb{i})"] for i in range(CELLS)])
+    q_waves = np.array([waves[f"v(q{i})"] for i in range(measured)])
+    qb_waves = np.array([waves[f"v(qb{i})"] for i in range(measured)])
     ramps_count = len(plan.ramp_starts)
     found = ramp.ramps(time, rail, 0.1 * run.vstress, 0.9 * run.vstress)
     if len(found) != ramps_count:
@@ -415,12 +504,13 @@ def main():
     for number, start in enumerate(plan.ramp_starts, start=1):
         q_start = np.array([np.interp(start, time, wave) for wave in q_waves])
         qb_start = np.array([np.interp(start, time, wave) for wave in qb_waves])
-        for index in range(CELLS):
+        for index in range(measured):
             print(f"ramp {number} cell {index}: q {q_start[index] * 1e3:.3f} mV, qb {qb_start[index] * 1e3:.3f} mV",
                   file=sys.stderr)
         print(f"ramp {number} starts with vdda at {np.interp(start, time, rail) * 1e3:.3f} mV, nodes "
               f"{min(q_start.min(), qb_start.min()) * 1e3:.3f} to {max(q_start.max(), qb_start.max()) * 1e3:.3f} mV, "
-              f"node difference up to {np.abs(q_start - qb_start).max() * 1e3:.3f} mV", file=sys.stderr)
+              f"node difference {np.abs(q_start - qb_start).min() * 1e3:.3f} to "
+              f"{np.abs(q_start - qb_start).max() * 1e3:.3f} mV", file=sys.stderr)
 
     # resolution in each decision window: every split past half the rail inside the grid
     grid_end = max(time for time, _ in grid if time < plan.ramp_starts[0] + INTERVAL) - plan.ramp_starts[0]
@@ -470,12 +560,16 @@ def main():
         stop = int(np.searchsorted(time, reads[k], side="right"))
         if stop >= time.size:
             raise BenchError(f"the transient ends before the stop after the read at {reads[k]:.6g} s")
-        split = q_waves[:, stop] - qb_waves[:, stop]
+        split = q_waves[:CELLS, stop] - qb_waves[:CELLS, stop]
         seen = np.where(split > 0, 1, -1)
         expected[:, pullup_q] += aging.delvto_change(models[pullup_q], aging.STEP) * seen
         expected[:, pullup_qb] += aging.delvto_change(models[pullup_qb], -aging.STEP) * seen
     if np.max(np.abs(after - before - expected)) > 2e-6:
         raise BenchError("the delvto read back after the run differs from the aging steps applied")
+    written, end = read_placed(run.directory / "placed.txt", cell, len(placed))
+    for tag, values in (("written", written), ("end", end)):
+        if np.max(np.abs(values - placed)) > 1e-6:
+            raise BenchError(f"the delvto of the placed cells read back ({tag}) differs from the values written")
 
     # butterflies of every cell on the read-back draws
     read = Condition("read", run.vdd, read=True)
@@ -484,12 +578,14 @@ def main():
     for draws in (before, after):
         for condition in (read, hold):
             jobs += [Job(condition, absolute=dict(zip(names, row))) for row in draws]
+    jobs += [Job(hold, absolute=dict(zip(names, row))) for row in end]
     results, _ = butterflies(cell, kit.mismatch_off(run.header), run.directory, jobs, name="butterfly")
     read_before, hold_before, read_after, hold_after = (results[k * CELLS:(k + 1) * CELLS] for k in range(4))
+    hold_placed = results[4 * CELLS:]
 
     # power-ups against the larger hold lobe of the transistors
-    for number, (state, holds) in enumerate(((states[0], hold_before), (states[2], hold_after),
-                                             (states[3], hold_after)), start=1):
+    for number, (state, holds) in enumerate(((states[0][:CELLS], hold_before), (states[2][:CELLS], hold_after),
+                                             (states[3][:CELLS], hold_after)), start=1):
         gap = np.array([b.q_high - b.q_low for b in holds])
         larger = np.where(gap > 0, 1, -1)
         label = ("power-up", "last re-power-up", "residue ramp")[number - 1]
@@ -499,19 +595,27 @@ def main():
               f"largest lobe difference of a cell in the smaller-lobe state {np.abs(gap[~agree]).max() * 1e3 if (~agree).any() else 0:.2f} mV",
               file=sys.stderr)
     gap_after = np.array([b.q_high - b.q_low for b in hold_after])
-    moved = states[3] != states[2]
-    against = moved & (states[3] == 1)
+    moved = states[3][:CELLS] != states[2][:CELLS]
+    against = moved & (states[3][:CELLS] == 1)
     print(f"residue ramp: q written {RESIDUE * 1e3:.0f} mV above qb; {int(moved.sum())} cells differ from the last "
           f"re-power-up, {int(against.sum())} of them toward the residue, with lobe differences up to "
           f"{np.abs(gap_after[against]).max() * 1e3 if against.any() else 0:.2f} mV", file=sys.stderr)
 
-    # with no qualifying cell the power-up figures are left out, so their rows fail as
-    # not measured while the other rows of the run are still judged
-    try:
-        result = powerup.classify(states[0], [b.q_low for b in hold_before], [b.q_high for b in hold_before])
-    except powerup.PowerUpError as error:
-        result = None
-        print(f"powerup_fraction not printed: {error}", file=sys.stderr)
+    # power-up state of the placed cells, classified on butterflies of their read-back delvto
+    low = np.array([b.q_low for b in hold_placed])
+    high = np.array([b.q_high for b in hold_placed])
+    result = powerup.classify(states[0][CELLS:], low, high)
+    unresolved = int(np.sum(result.qualifying & (states[0][CELLS:] == 0)))
+    wrong = result.misses - unresolved
+    gaps = np.abs(high - low)[result.qualifying]
+    print(f"power-up of the placed cells: {result.cells} counted, lobe differences {gaps.min() * 1e3:.1f} to "
+          f"{gaps.max() * 1e3:.1f} mV (median {np.median(gaps) * 1e3:.1f}); {wrong} in the smaller-lobe state, "
+          f"{unresolved} unresolved; one-sided 95% lower bound of the fraction "
+          f"{lower_bound(result.cells - result.misses, result.cells):.4f}", file=sys.stderr)
+    against = result.qualifying & (result.stronger == -1)
+    print(f"residue ramp, placed cells: {int(np.sum(states[3][CELLS:] == result.stronger))} of {len(placed)} in the "
+          f"larger-lobe state, {int(np.sum(states[3][CELLS:][against] == -1))} of the {int(against.sum())} "
+          f"whose larger lobe the {RESIDUE * 1e3:.0f} mV residue opposes", file=sys.stderr)
 
     # the model on the same draws
     offsets = before - model.delvto
@@ -533,10 +637,10 @@ def main():
 
     print(f"read_snm_before_mv = {mean_minus_sigma([b.snm for b in read_before]) * 1e3:.2f}")
     print(f"read_snm_after_mv = {mean_minus_sigma([b.snm for b in read_after]) * 1e3:.2f}")
-    if result is not None:
-        print(f"powerup_fraction = {result.fraction:.4f}")
-        print(f"powerup_cells = {result.cells}")
-        print(f"powerup_misses = {result.misses}")
+    print(f"powerup_fraction = {result.fraction:.4f}")
+    print(f"powerup_cells = {result.cells}")
+    print(f"powerup_misses = {wrong}")
+    print(f"powerup_unresolved = {unresolved}")
     print(f"ramp_v_per_us = {rate:.4f}")
     print(f"hold_model_error_before_mv = {abs(model_before - transistors_before) * 1e3:.2f}")
     print(f"hold_model_error_after_mv = {abs(model_after - transistors_after) * 1e3:.2f}")
@@ -544,7 +648,7 @@ def main():
     print(f"hold snm mean-3sigma at {HOLD_SUPPLY} V: transistors {transistors_before * 1e3:.2f} mV before, "
           f"{transistors_after * 1e3:.2f} mV after; model {model_before * 1e3:.2f} mV before, "
           f"{model_after * 1e3:.2f} mV after", file=sys.stderr)
-    flips = int(np.sum(states[2] != states[0]))
+    flips = int(np.sum(states[2][:CELLS] != states[0][:CELLS]))
     model_flips = int(np.sum(model.states(model.age(offsets, SHIFT, aging.STEP)) != model.states(offsets)))
     print(f"cells whose state changed by the last re-power-up: {flips}, model {model_flips}", file=sys.stderr)
     return 0

@@ -21,3 +21,16 @@ def test_mean_minus_three_sample_sigmas():
 def test_bad_populations_fail(values, message):
     with pytest.raises(StatisticsError, match=message):
         mean_minus_sigma(values)
+
+
+def test_lower_bound_of_a_fraction():
+    from halbit.statistics import lower_bound
+    # every trial a success: the bound solves p**n = 0.05
+    assert lower_bound(56, 56) == pytest.approx(0.05 ** (1 / 56))
+    # 9 of 10: the binomial upper tail at the bound is 5%
+    bound = lower_bound(9, 10)
+    tail = sum(math.comb(10, k) * bound ** k * (1 - bound) ** (10 - k) for k in (9, 10))
+    assert tail == pytest.approx(0.05, abs=1e-9)
+    assert lower_bound(0, 10) == 0.0
+    with pytest.raises(StatisticsError):
+        lower_bound(11, 10)
