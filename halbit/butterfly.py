@@ -29,7 +29,7 @@ class Job:
     offset: dict = field(default_factory=dict)
 
 
-def butterflies(cell, header, directory, jobs, name="butterfly", slots=SLOTS, tolerant=False):
+def butterflies(cell, header, directory, jobs, name="butterfly", slots=SLOTS, tolerant=False, points=POINTS):
     """Hold or read butterfly of each job by forced-node DC sweeps of the open cell.
 
     Returns the butterflies in the order of the jobs and the nominal delvto of each device.
@@ -84,7 +84,7 @@ def butterflies(cell, header, directory, jobs, name="butterfly", slots=SLOTS, to
                     control.append(f"alter {path} = {job.absolute[device]:.9g}")
                 else:
                     control.append(f"alter {path} = halbit_nominal_{device} + {job.offset.get(device, 0.0):.9g}")
-        step = condition.supply / (POINTS - 1)
+        step = condition.supply / (points - 1)
         control += [f"alter vsupply dc = {condition.supply:.9g}", f"alter vwl dc = {condition.wordline:.9g}",
                     f"dc vinput 0 {condition.supply:.9g} {step:.9g}"]
         filename = f"{name}_{len(files)}.txt"

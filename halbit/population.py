@@ -36,6 +36,7 @@ RESIDUE_WRITE = 2e-6
 CANDIDATES = 100_000
 PRESELECT_GAP = 0.030
 CONFIRM_BATCH = 200
+CONFIRM_POINTS = 201
 PLACED_MINIMUM = 50
 
 NOISE_STEP = 50e-9
@@ -47,10 +48,10 @@ WINDOW_LOW = 0.2
 WINDOW_HIGH = 0.65
 UNRESOLVED_RAIL = 0.8
 FALL_STEP = 10e-9
-FALL_WINDOW = 0.5e-6
+FALL_WINDOW = 0.3e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
-GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7, 0.8)
+GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7)
 STEP_FRACTION = 0.1
 
 
@@ -187,7 +188,7 @@ def growth_time_constants(cell, header, directory, supplies=GROWTH_SUPPLIES):
         initial.append(f"v(q{index})={supply / 2 + 1e-5} v(qb{index})={supply / 2 - 1e-5}")
     saved = " ".join(f"v(q{index}) v(qb{index})" for index in range(len(supplies)))
     lines += [".ic " + " ".join(initial), ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "tran 0.05n 2u 0 0.05n uic", f"wrdata growth.txt {saved}", ".endc", ".end"]
+              "set wr_vecnames", "tran 0.1n 2u 0 0.1n uic", f"wrdata growth.txt {saved}", ".endc", ".end"]
     spice.ngspice("\n".join(lines) + "\n", directory, "growth")
     waves = read_wrdata(directory / "growth.txt")
     constants = []
@@ -220,7 +221,7 @@ def ramp_timing(run, directory):
         lines.append(f"v{control} {control}_drive 0 {_pwl(getattr(plan, control), run.vdd)}")
         lines.append(f"r{control} {control}_drive {control} {DRIVE}")
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran 10n {start + INTERVAL / 4:.12g} 0 5n", "wrdata timing.txt v(vdda)"]
+               f"tran 10n {start + INTERVAL / 4:.12g} 0 20n", "wrdata timing.txt v(vdda)"]
     spice.ngspice("\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n", directory, "timing")
     waves = read_wrdata(directory / "timing.txt")
     after = waves.scale >= start
@@ -250,7 +251,7 @@ def decision_grid(plan, timing, growth, scale=1.0):
         points += [(ramp_start + offset, index % 2) for index, offset in enumerate(offsets)]
 
     # the rail falls 2.5 V in about 0.1 us when each discharge starts, and steps of
-    # 100 ns there drive it 70 mV below ground, so its recovery reads as a steep rise
+    # 60 to 200 ns there drive it below ground, so its recovery reads as a steep rise
     fall = np.arange(0.0, FALL_WINDOW, FALL_STEP * scale)
     for discharge_start in plan.discharge_starts:
         points += [(discharge_start + offset, index % 2) for index, offset in enumerate(fall)]
@@ -286,7 +287,7 @@ def select_qualifying(cell, model, header, directory, seed, slots=ARRAY - CELLS)
         batch = preselected[position:position + CONFIRM_BATCH]
         position += batch.size
         jobs = [Job(hold, absolute=dict(zip(names, model.delvto + candidates[index]))) for index in batch]
-        results, _ = butterflies(cell, header, directory, jobs, name="confirm")
+        results, _ = butterflies(cell, header, directory, jobs, name="confirm", points=CONFIRM_POINTS)
         for index, result in zip(batch, results):
             gap = result.q_high - result.q_low
             if abs(gap) > powerup.QUALIFYING_GAP and len(confirmed) < slots:
@@ -389,8 +390,11 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
         for name, value in zip(devices, row):
             control.append(f"alter {placed_paths[f'{CELLS + i}.{name}']} = {value:.9g}")
     control += aging.readback_commands(placed_paths, "placed.txt", "written")
-    control += [f"stop when time > {plan.reads[0]:.12g}",
-               f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}"]
+    # a stop ahead of the first ramp, so that every decision window runs in a resumed
+    # transient and the grid bounds its steps alike
+    control += [f"stop when time > {plan.ramp_starts[0] - GAP / 2:.12g}",
+                f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}",
+                "delete all", f"stop when time > {plan.reads[0]:.12g}", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "before")
     for read in plan.reads[1:POWER_UPS]:
         control += aging.step_commands(cells)
