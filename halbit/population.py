@@ -47,6 +47,7 @@ NOISE_SUPPLY = 0.45
 WINDOW_LOW = 0.2
 WINDOW_HIGH = 0.65
 UNRESOLVED_RAIL = 0.8
+GROWTH_EXPONENT = 25
 FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
 ARRAY_LOAD = "1.4p"
@@ -235,17 +236,21 @@ def ramp_timing(run, directory):
 def decision_grid(plan, timing, growth, scale=1.0):
     """Breakpoints that hold each step under a tenth of the growth time constant.
 
-    The grid runs from a WINDOW_LOW rail to a WINDOW_HIGH rail of the header alone,
-    with its spacing set by the growth time constant at that rail. ngspice lands on each
-    breakpoint and cuts the step after it, so no step is longer than the spacing.
+    The grid runs from a WINDOW_LOW rail of the header alone, with its spacing set by
+    the growth time constant at that rail, until the rail passes WINDOW_HIGH or a nominal
+    cell would have grown by GROWTH_EXPONENT e-folds, whichever comes first. A balanced
+    cell needs about 12 e-folds from a microvolt split to half of a 0.5 V rail. ngspice
+    lands on each breakpoint, so no step is longer than the spacing.
     """
     time, rail = timing
     begin = time[np.flatnonzero(rail > WINDOW_LOW)[0]]
     end = time[np.flatnonzero(rail > WINDOW_HIGH)[0]]
     offsets = [begin]
-    while offsets[-1] < end:
+    exponent = 0.0
+    while offsets[-1] < end and exponent < GROWTH_EXPONENT:
         level = np.interp(offsets[-1], time, rail)
         offsets.append(offsets[-1] + STEP_FRACTION * scale * float(growth.at(level)))
+        exponent += STEP_FRACTION * scale
     points = []
     for ramp_start in plan.ramp_starts:
         points += [(ramp_start + offset, index % 2) for index, offset in enumerate(offsets)]

@@ -73,8 +73,11 @@ def test_decision_grid_follows_the_growth_time_constant():
     start = plan.ramp_starts[0]
     window = times[(times > start) & (times < start + population.INTERVAL)] - start
     assert window[0] == pytest.approx(population.WINDOW_LOW / 0.4e6, abs=2e-9)
-    assert window[-1] == pytest.approx(population.WINDOW_HIGH / 0.4e6, abs=5e-9)
     spacing = np.diff(window)
+    # the grid ends at WINDOW_HIGH or after GROWTH_EXPONENT e-folds of growth
+    exponent = spacing.size * population.STEP_FRACTION
+    assert (window[-1] == pytest.approx(population.WINDOW_HIGH / 0.4e6, abs=5e-9)
+            or exponent == pytest.approx(population.GROWTH_EXPONENT, abs=0.11))
     assert np.allclose(spacing, population.STEP_FRACTION * growth.at(0.4e6 * window[:-1]), rtol=1e-6)
     # a finer grid over the fall of the rail at each discharge start
     for discharge in plan.discharge_starts:
@@ -85,6 +88,19 @@ def test_decision_grid_follows_the_growth_time_constant():
     assert growth.at(0.2) == pytest.approx(80e-9)
     halved = population.decision_grid(plan, timing, growth, scale=0.5)
     assert len(halved) == pytest.approx(2 * len(grid), rel=0.01)
+    halved_window = [point for point, _ in halved if start < point < start + population.INTERVAL]
+    assert halved_window[-1] - start == pytest.approx(window[-1], abs=5e-9)
+
+
+def test_decision_grid_stops_after_the_growth_exponent():
+    plan = population.schedule()
+    time = np.linspace(0, 5e-6, 5001)
+    growth = population.Growth(supplies=(0.4, 0.6), constants=(10e-9, 5e-9))
+    grid = population.decision_grid(plan, (time, 0.4e6 * time), growth)
+    start = plan.ramp_starts[0]
+    window = [point - start for point, _ in grid if start < point < start + population.INTERVAL]
+    assert len(window) - 1 == pytest.approx(population.GROWTH_EXPONENT / population.STEP_FRACTION, abs=1)
+    assert 0.4e6 * window[-1] < population.WINDOW_HIGH
 
 
 def test_noise_starts_from_zero(tmp_path):
