@@ -7,7 +7,6 @@ import numpy as np
 from halbit import aging, kit, netlist, powerup, ramp, spice, stress
 from halbit.butterfly import Condition, Job, butterflies
 from halbit.statistics import lower_bound, mean_minus_sigma
-from halbit.powerup import RESOLVED_SPLIT
 from halbit.waveform import WaveformError, read_values, read_wrdata
 
 CELLS = 200
@@ -474,12 +473,12 @@ def main():
     print("growth time constant: " + ", ".join(f"{constant * 1e9:.2f} ns at {supply} V" for supply, constant
                                                in zip(growth.supplies, growth.constants)), file=sys.stderr)
     first = plan.ramp_starts[0]
-    window = [time for time, _ in grid if first < time < first + INTERVAL]
+    window = [time - first for time, _ in grid if first < time < first + INTERVAL]
     print(f"decision windows: header alone passes {WINDOW_LOW} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_LOW)[0]] * 1e6:.3f} us and {WINDOW_HIGH} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_HIGH)[0]] * 1e6:.3f} us after each ramp start; "
-          f"{len(window)} breakpoints a window at {STEP_FRACTION * step_scale:.3g} of the "
-          f"growth time constant; solver {solver}", file=sys.stderr)
+          f"{len(window)} breakpoints a window to {window[-1] * 1e6:.3f} us at {STEP_FRACTION * step_scale:.3g} "
+          f"of the growth time constant; solver {solver}", file=sys.stderr)
 
     # qualifying cells placed in the array beside the kit-drawn ones
     selection = select_qualifying(cell, model, kit.mismatch_off(run.header), run.directory, run.seed)
@@ -526,7 +525,7 @@ def main():
     shares = []
     for number, (start, read) in enumerate(zip(plan.ramp_starts, reads), start=1):
         inside = np.flatnonzero((time >= start) & (time <= read))
-        done = np.abs(q_waves[:, inside] - qb_waves[:, inside]) > RESOLVED_SPLIT * rail[inside]
+        done = np.abs(q_waves[:, inside] - qb_waves[:, inside]) > powerup.RESOLVED_SPLIT * rail[inside]
         # the first sample after which a cell stays resolved
         last_open = np.where(done.all(axis=1), -1, inside.size - 1 - np.argmax(~done[:, ::-1], axis=1))
         when = time[inside][np.minimum(last_open + 1, inside.size - 1)]
