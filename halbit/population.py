@@ -44,15 +44,17 @@ NOISE_SUPPLY = 0.45
 
 # decision windows
 WINDOW_LOW = 0.2
-WINDOW_HIGH = 0.65
+WINDOW_HIGH = 0.8
 UNRESOLVED_RAIL = 0.8
 GROWTH_EXPONENT = 25
 FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
-GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7)
+GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7, 0.8)
 STEP_FRACTION = 0.1
+# the array's rail can run a little ahead of the header's alone
+GRID_SHARE = 0.9
 
 
 class BenchError(RuntimeError):
@@ -235,11 +237,11 @@ def ramp_timing(run, directory):
 def decision_grid(plan, timing, growth, scale=1.0):
     """Breakpoints that hold each step under a tenth of the growth time constant.
 
-    The grid runs from a WINDOW_LOW rail of the header alone, with its spacing set by
-    the growth time constant at that rail, until the rail passes WINDOW_HIGH or a nominal
-    cell would have grown by GROWTH_EXPONENT e-folds, whichever comes first. A balanced
-    cell needs about 12 e-folds from a microvolt split to half of a 0.5 V rail. ngspice
-    lands on each breakpoint, so no step is longer than the spacing.
+    The grid runs from a WINDOW_LOW rail of the header alone, spaced at GRID_SHARE of
+    the step limit at the rail, until the rail passes WINDOW_HIGH or a nominal cell
+    would have grown by GROWTH_EXPONENT e-folds, whichever comes first. A balanced cell
+    needs about 12 e-folds from a microvolt split to half of a 0.5 V rail. ngspice lands
+    on each breakpoint, so no step is longer than the spacing.
     """
     time, rail = timing
     begin = time[np.flatnonzero(rail > WINDOW_LOW)[0]]
@@ -248,8 +250,9 @@ def decision_grid(plan, timing, growth, scale=1.0):
     exponent = 0.0
     while offsets[-1] < end and exponent < GROWTH_EXPONENT:
         level = np.interp(offsets[-1], time, rail)
-        offsets.append(offsets[-1] + STEP_FRACTION * scale * float(growth.at(level)))
-        exponent += STEP_FRACTION * scale
+        spacing = GRID_SHARE * STEP_FRACTION * scale * float(growth.at(level))
+        offsets.append(offsets[-1] + spacing)
+        exponent += spacing / float(growth.at(level))
     points = []
     for ramp_start in plan.ramp_starts:
         points += [(ramp_start + offset, index % 2) for index, offset in enumerate(offsets)]

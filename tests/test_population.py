@@ -75,10 +75,11 @@ def test_decision_grid_follows_the_growth_time_constant():
     assert window[0] == pytest.approx(population.WINDOW_LOW / 0.4e6, abs=2e-9)
     spacing = np.diff(window)
     # the grid ends at WINDOW_HIGH or after GROWTH_EXPONENT e-folds of growth
-    exponent = spacing.size * population.STEP_FRACTION
+    exponent = spacing.size * population.GRID_SHARE * population.STEP_FRACTION
     assert (window[-1] == pytest.approx(population.WINDOW_HIGH / 0.4e6, abs=5e-9)
             or exponent == pytest.approx(population.GROWTH_EXPONENT, abs=0.11))
-    assert np.allclose(spacing, population.STEP_FRACTION * growth.at(0.4e6 * window[:-1]), rtol=1e-6)
+    assert np.allclose(spacing, population.GRID_SHARE * population.STEP_FRACTION * growth.at(0.4e6 * window[:-1]),
+                       rtol=1e-6)
     # a finer grid over the fall of the rail at each discharge start
     for discharge in plan.discharge_starts:
         fall = times[(times >= discharge) & (times < discharge + population.FALL_WINDOW)]
@@ -99,7 +100,8 @@ def test_decision_grid_stops_after_the_growth_exponent():
     grid = population.decision_grid(plan, (time, 0.4e6 * time), growth)
     start = plan.ramp_starts[0]
     window = [point - start for point, _ in grid if start < point < start + population.INTERVAL]
-    assert len(window) - 1 == pytest.approx(population.GROWTH_EXPONENT / population.STEP_FRACTION, abs=1)
+    intervals = population.GROWTH_EXPONENT / (population.GRID_SHARE * population.STEP_FRACTION)
+    assert len(window) - 1 == pytest.approx(intervals, abs=1)
     assert 0.4e6 * window[-1] < population.WINDOW_HIGH
 
 
