@@ -227,3 +227,63 @@ results and in Design failures.
      - It is integration error through sensing. Every transistor bench keeps reltol at 1e-3 or
        tighter.
      - Design failures, Macro reads depend on the solver tolerance (runs at 1e-4, 1e-3 and 3e-3)
+
+Power-up decided by mismatch
+----------------------------
+
+A review of the landed population bench on a cut-down copy at tt found the power-up set by the
+bench rather than by each cell's mismatch. The bench is described in Population bench. Figures
+below are from `signoff sim signoff/halbit.toml population --corner C --samples 2` at the five
+corners (schematic, 2026-12-26) unless named otherwise.
+
+Noise with a DC part. The damped-sine noise sources held amplitude times sin(phase) before their
+start, so every storage node carried up to 0.46 nA from t = 0 and about 155 of 200 cells powered up
+in the sign of the residue it left. Every noise source now has phase 0 and starts at its ramp, and
+its rms comes from .noise of the nominal cell at 0.45 V (0.20 nA at ss and read_hot, 1.17 nA at
+ff). The bench prints every cell's node levels before each ramp. Before the first three ramps the
+two nodes of every cell are within 0.12 mV of each other at every corner. Covered by
+test_noise_starts_from_zero and the population runs' logs.
+
+Steps longer than the growth time constant. Each decision window has a breakpoint grid that holds
+every step under a tenth of the growth time constant of a nominal cell at the rail (17.1 ns at
+0.6 V at tt, 39.3 ns at ss, 7.6 ns at ff), from a 0.2 V rail until a 0.8 V rail or 25 e-folds of
+growth. A cell unresolved at a 0.8 V rail or resolved after its grid fails the run with its index,
+and every step of the window is checked against its limit at the rail (at most 0.94 of it). Every
+cell resolved by a 0.44 to 0.71 V rail. Covered by
+test_decision_grid_follows_the_growth_time_constant, test_decision_grid_stops_after_the_growth_exponent
+and the population runs. The halving run is in Benches of the README.
+
+Bitlines and word lines. The bitlines are held at 0 through every discharge and gap and the word
+lines stay low, as in the macro's stress mode. Covered by
+test_bitlines_held_through_every_discharge_and_gap.
+
+powerup_ramp. The steep window was at the start of each re-power-up's discharge: ngspice took the
+2.5 V fall of the rail in one or two steps of 60 to 200 ns, overshot it, and the recovery read as a
+rise of up to 34.3 V/us (1.06 to 1.16 V/us at tt once the decision windows were gridded). A 10 ns
+grid over the first 0.3 us of every discharge removes it. The steepest rise now falls on a ramp at
+every corner, and the bench prints its time and part of the run. Covered by the locked row
+powerup_ramp (0.333 to 0.666 V/us).
+
+ss samples stopping after two ramps. Both ss samples complete all four ramps, and every row of the
+bench has a value at ss. Covered by the population runs at ss.
+
+Re-power-up from the worst legal residue. A fourth ramp starts with q 5 mV above qb in every cell
+(4.97 to 5.02 mV at the ramp start), set by switches that open at the ramp start. Of the placed
+cells whose larger lobe the residue opposes, 296 of 297 over the ten samples still settle in their
+larger-lobe state. Among the kit-drawn cells the count in the larger-lobe state after the residue
+ramp is within 12 of that after the last re-power-up, on the same draws. Covered by the population
+runs' logs (residue ramp lines).
+
+Sparse solver against KLU. The tt samples with the default sparse solver are recorded against KLU in
+Benches of the README.
+
+model_hold_before and model_hold_after. Met at every corner, 0.00 to 0.48 mV and 1.19 to 4.19 mV.
+The noise still decides the cells within a few millivolts of balance: between the last re-power-up
+and the residue ramp, on the same draws, 15 to 38 kit-drawn cells of 200 change state against the
+residue, and 70 to 121 change state at the last re-power-up against 40 to 47 in the model. Covered
+by the locked rows.
+
+powerup_state. About one kit-drawn cell in 300 to 750 qualifies, so a 200-cell sample held none.
+The row is now counted on 55 or 56 cells a sample selected from the kit's distribution and placed
+in the array's unmeasured slots (Population bench, Qualifying cells). Covered by the locked row
+powerup_state (0.927 to 1.000).

@@ -455,8 +455,8 @@ Ramps stopped at ss with cells at the metastable point
    whose large steps damp the growth away from an unstable point, so a balanced cell stays balanced
    with its crowbar current on the rail. Damped sines in place of the piecewise-linear noise and a
    10 MHz pacing source through the run let one of the two ss samples complete. Fix: a breakpoint
-   grid over each decision window, spaced at a tenth of the cell's growth time constant at the rail
-   (see Power-up set by the noise sources' offset). Both ss samples complete.
+   grid over each decision window, spaced by the cell's growth time constant at the rail (see
+   Power-up set by the noise sources' offset). Both ss samples complete.
 
 Power-up set by the noise sources' offset
    A damped sine holds its amplitude times sin(phase) before its start time, so with a random phase
@@ -466,8 +466,9 @@ Power-up set by the noise sources' offset
    the last re-power-up against about 51 in the model, and model_hold_after missed by 12.8 to
    20.7 mV. Fix: every noise source starts from zero at its ramp, sized from .noise at 0.45 V; the
    bitlines are held at 0 through each discharge and gap; and each decision window has a breakpoint
-   grid at a tenth of the growth time constant from a 0.2 V rail to a 0.65 V rail. The nodes now
-   enter each ramp within 0.05 mV of each other, and model_hold_after reads 3.4 to 3.7 mV at tt.
+   grid that holds every step under a tenth of the growth time constant at the rail, from a 0.2 V
+   rail until every cell has resolved (Population bench). The nodes now enter each ramp within
+   0.07 mV of each other, and model_hold_after is met at every corner.
 
 Steep rise at the discharge start
    powerup_ramp read up to 34.3 V/us. The steepest rise was at the start of a discharge, not on a
@@ -483,9 +484,16 @@ Residue written through the word lines
 
 Breakpoint grid after a resumed transient
    In a transient that has stopped and resumed, ngspice no longer cuts the step after each breakpoint
-   of a grid, so the longest step is the full grid spacing rather than about half of it. The
-   population bench spaces its grid at the step limit, and checks every step of each decision
-   window against the limit at the rail.
+   of a grid, so the longest step is the full grid spacing rather than about half of it, and the
+   first ramp was stepped unlike the others. Fix: the population run also stops and resumes before
+   the first ramp, its grid is spaced at 0.9 of the step limit, and every step of each decision
+   window is checked against the limit at the rail.
+
+Decision grid ended before the cells resolved at read_hot
+   With the grid ending at a 0.65 V rail of the header alone, one read_hot cell resolved after it and
+   a step read 1.06 times its limit, as the array's rail ran slightly ahead of the header's. Fix: the
+   grid runs to a 0.8 V rail or 25 e-folds of a nominal cell's growth, whichever comes first (every
+   cell resolved within 9 to 16 e-folds), at 0.9 of the step limit.
 
 Bitcell
 -------

@@ -61,12 +61,12 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | read_access | at most 5 ns | 1.63 ns at -40 C, 1.40 ns at 100 C; 1.90 ns at -40 C with gear at a 20 ps step limit (Design failures, Column read access from long steps) | column, ss, 2026-12-26 (CI run) |
 | function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-26 (CI run) |
 | function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-26 (CI run) |
-| read_snm_before | at least 80 mV | 320.8 to 404.9 mV; no value from one ss sample (**unmet**) | population, five corners, two samples each, 2026-12-25 |
-| read_snm_after | at least 80 mV | 319.6 to 405.1 mV; no value from one ss sample (**unmet**) | population, as above |
-| powerup_state | at least 0.9 | no value: no cell of any sample qualifies (**unmet**) | population, as above |
-| powerup_ramp | at most 1 V/us | 0.46 to 34.3 V/us (**unmet**) | population, as above |
-| model_hold_before | at most 10 mV | 0.00 to 0.48 mV; no value from one ss sample (**unmet**) | population, as above |
-| model_hold_after | at most 10 mV | 0.53 to 20.7 mV (**unmet** at tt and read_hot) | population, as above |
+| read_snm_before | at least 80 mV | 320.8 (read_hot) to 404.9 mV (write_cold) | population, five corners, two samples each, 2026-12-26 |
+| read_snm_after | at least 80 mV | 321.5 to 405.3 mV | population, as above |
+| powerup_state | at least 0.9 | 0.927 (ff, 51 of 55 counted cells) to 1.000; 55 or 56 cells selected from the kit's distribution a sample | population, as above |
+| powerup_ramp | at most 1 V/us | 0.333 (ss) to 0.666 V/us (ff) | population, as above |
+| model_hold_before | at most 10 mV | 0.00 to 0.48 mV | population, as above |
+| model_hold_after | at most 10 mV | 1.19 to 4.19 mV | population, as above |
 | stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
 | stress_discharge | at most 100 mV | -0.092 to -0.016 mV; at ss (-0.032) and write_cold (-0.026) from the cold-discharge transient | stress, as above |
 | stress_ramp | at most 1 V/us | 0.316 to 0.735 V/us | stress, as above |
@@ -92,7 +92,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
 | header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
 | pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
-| draw_sigma | at most 3 | 0.98 to 1.72; no value from one ss sample (**unmet**) | population, as above |
+| draw_sigma | at most 3 | 0.98 to 1.72 | population, as above |
 
 At ss and write_cold the discharge figures come from the stress bench's second transient, which
 runs the legal 10.5 s discharge (Benches). The sequencer's bench, reset test and flow rows have no
@@ -179,7 +179,7 @@ the same day shared the machine. The budget of the whole run is 200 CPU minutes.
 | macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 24.5 (25.7, 24.3, 25.2, 24.0) | 19 a corner | **over** |
 | address (address-unique pass, 64 cycles, gear) | tt | 11.9 | 9 | **over** |
 | power (32 cycles) | tt | 4.3 | 5 | |
-| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 7.3, 7.4 (9.3, 6.3; 9.0, 8.1; 7.2, 5.4; 7.8, 8.0) | 2.5 a sample | **over** |
+| population (two samples a corner, see below) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.7 (2.7, 2.6; 2.3, 2.2; WC1, WC2; 2.6, 2.4) | 2.5 a sample | **over** by 1 to 8% at tt, ss and read_hot |
 | stress | tt (ss, ff, write_cold, read_hot) | 11.9 (27.8, 10.1, 26.0, 9.7) | 35 for all, with stress_sequencer and powerup | **over** |
 | stress_sequencer (trtol=1) | tt | 42.5 | in the stress line | **over** |
 | powerup | every corner | 1.0 each | in the stress line | |
@@ -190,9 +190,20 @@ the same day shared the machine. The budget of the whole run is 200 CPU minutes.
 | decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.7 each | as above | |
 | pytest (138 tests, the sequencer's transistor deck at five corners among them) | | 20.8 of wall time | 5 | **over** |
 
-At -40 C the stress run holds the cold-discharge transient, about 15 of its minutes at ss. The
-population samples took a third of their time in the CI run before this one, although their decks
-did not change; the cause was not looked into.
+At -40 C the stress run holds the cold-discharge transient, about 15 of its minutes at ss.
+
+The population minutes are from its own runs of 2026-12-26 (`signoff sim signoff/halbit.toml
+population --corner C --samples 2 -j 2`, two runs at a time, schematic), not from the CI run, where
+it took 5.4 to 9.3 minutes a sample. Its ten samples take TOTAL minutes. A tt sample spends about
+1.4 minutes in its transient (about 4950 points), 0.7 in the 856 butterflies of its rows and 0.5
+in the 600 or 800 confirmation butterflies of the qualifying cells (Population bench).
+
+The population bench's checks at tt, both samples (schematic, 2026-12-26):
+
+| Run | read_snm_after_mv | powerup_fraction | ramp_v_per_us | hold_model_error_after_mv | Minutes a sample |
+|---|---|---|---|---|---|
+| as signed off (KLU, grid at 0.9 of a tenth of the growth time constant) | 367.81, 368.60 | 1, 1 | 0.4558, 0.4681 | 2.58, 2.79 | 2.7, 2.7 |
+HALVING_AND_SPARSE
 
 In the whole-macro benches the time step stays near 55 ps for as long as the delay chain
 switches. A 50 ns cycle took about 230 points and 11 s of CPU with gear at tt, 96 points of them
