@@ -51,6 +51,8 @@ FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
+# ngspice merges breakpoints closer than this share of the step limit
+BREAK_MERGE = 5e-5
 GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7, 0.8)
 STEP_FRACTION = 0.1
 # the array's rail can run a little ahead of the header's alone
@@ -307,7 +309,7 @@ def select_qualifying(cell, model, header, directory, seed, slots=ARRAY - CELLS)
                      offsets=candidates[confirmed], gaps=np.array(gaps))
 
 
-def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
+def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None, maximum_step=MAXIMUM_STEP):
     """One continuous transient of the array on the header, with the aging steps between power-ups.
 
     placed holds the absolute delvto of each device of the cells that follow the first
@@ -400,7 +402,7 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
     # a stop ahead of the first ramp, so that every decision window runs in a resumed
     # transient and the grid bounds its steps alike
     control += [f"stop when time > {plan.ramp_starts[0] - GAP / 2:.12g}",
-                f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}",
+                f"tran 1u {plan.end:.12g} 0 {maximum_step:.6g}",
                 "delete all", f"stop when time > {plan.reads[0]:.12g}", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "before")
     for read in plan.reads[1:POWER_UPS]:
@@ -477,11 +479,15 @@ def main():
                                                in zip(growth.supplies, growth.constants)), file=sys.stderr)
     first = plan.ramp_starts[0]
     window = [time - first for time, _ in grid if first < time < first + INTERVAL]
+    # the step limit of the run is lowered where it would merge the closest breakpoints
+    spacing = float(np.diff([time for time, _ in grid]).min())
+    maximum_step = min(MAXIMUM_STEP, spacing / (2 * BREAK_MERGE))
     print(f"decision windows: header alone passes {WINDOW_LOW} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_LOW)[0]] * 1e6:.3f} us and {WINDOW_HIGH} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_HIGH)[0]] * 1e6:.3f} us after each ramp start; "
           f"{len(window)} breakpoints a window to {window[-1] * 1e6:.3f} us at {STEP_FRACTION * step_scale:.3g} "
-          f"of the growth time constant; solver {solver}", file=sys.stderr)
+          f"of the growth time constant, closest {spacing * 1e9:.3f} ns; step limit {maximum_step * 1e6:.3g} us; "
+          f"solver {solver}", file=sys.stderr)
 
     # qualifying cells placed in the array beside the kit-drawn ones
     selection = select_qualifying(cell, model, kit.mismatch_off(run.header), run.directory, run.seed)
@@ -496,7 +502,7 @@ def main():
     # power-ups, aging and the residue ramp, one transient
     for name in ("draws.txt", "placed.txt"):
         (run.directory / name).unlink(missing_ok=True)
-    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed)
+    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed, maximum_step)
     spice.ngspice(deck, run.directory, "transient")
     waves = read_wrdata(run.directory / "population.txt")
     time, rail = waves.scale, waves["vdda"]
