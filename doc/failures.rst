@@ -489,6 +489,11 @@ Breakpoint grid after a resumed transient
    the first ramp, its grid is spaced at 0.9 of the step limit, and every step of each decision
    window is checked against the limit at the rail.
 
+Breakpoints merged in the halving run
+   With the grid spacing halved at tt, steps reached 1.34 times their limit: ngspice merges
+   breakpoints closer than 5e-5 of the step limit, 0.5 ns at 10 us, and the halved grid came to
+   0.43 ns near its end. Fix: the run's step limit is at most the closest spacing over 1e-4.
+
 Decision grid ended before the cells resolved at read_hot
    With the grid ending at a 0.65 V rail of the header alone, one read_hot cell resolved after it and
    a step read 1.06 times its limit, as the array's rail ran slightly ahead of the header's. Fix: the

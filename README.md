@@ -203,7 +203,18 @@ The population bench's checks at tt, both samples (schematic, 2026-12-26):
 | Run | read_snm_after_mv | powerup_fraction | ramp_v_per_us | hold_model_error_after_mv | Minutes a sample |
 |---|---|---|---|---|---|
 | as signed off (KLU, grid at 0.9 of a tenth of the growth time constant) | 367.81, 368.60 | 1, 1 | 0.4558, 0.4681 | 2.58, 2.79 | 2.7, 2.7 |
-HALVING_AND_SPARSE
+| grid spacing halved (HALBIT_STEP_SCALE=0.5) | 368.02, 368.86 | 1, 1 | 0.4562, 0.4671 | 2.53, 3.17 | 3.4, 3.6 |
+| default sparse solver (HALBIT_SOLVER=sparse) | 367.81, 368.63 | 1, 1 | 0.4559, 0.4681 | 2.58, 3.02 | 3.0, 2.8 |
+
+Halving the grid moves every figure by less than 0.3% except hold_model_error_after_mv of the second
+sample, which moves by 0.38 mV (14% of itself, 4% of its 10 mV limit): the transistors' hold SNM
+mean-3sigma after the aging steps moves from 205.10 to 204.72 mV (0.19%). At the power-up 7 and 10
+of the 200 kit-drawn cells take the other state, most of them within 6 mV of balance, and none of
+the placed cells. The sparse solver gives the same power-up states in both samples. At the first
+re-power-up it gives the same states in the first sample and differs in 19 cells in the second, so
+that sample's aged draws and hold_model_error_after_mv (3.02 against 2.79 mV) differ. The states of
+the near-balanced cells are set by the noise and the integration together, and move the figure by
+a few tenths of a millivolt.
 
 In the whole-macro benches the time step stays near 55 ps for as long as the delay chain
 switches. A 50 ns cycle took about 230 points and 11 s of CPU with gear at tt, 96 points of them
