@@ -49,6 +49,7 @@ UNRESOLVED_RAIL = 0.8
 GROWTH_EXPONENT = 25
 FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
+READ_WINDOW = 0.3e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
 # ngspice merges breakpoints closer than this share of the step limit
@@ -264,6 +265,13 @@ def decision_grid(plan, timing, growth, scale=1.0):
     fall = np.arange(0.0, FALL_WINDOW, FALL_STEP * scale)
     for discharge_start in plan.discharge_starts:
         points += [(discharge_start + offset, index % 2) for index, offset in enumerate(fall)]
+
+    # the stress switch turns off at each read, where the run stops for the aging step.
+    # A 25 ns step there once took every cell to its metastable point and the rail to
+    # 0.8 V, and the aging step read the scrambled states.
+    turn_off = np.arange(2 * EDGE, READ_WINDOW, FALL_STEP * scale)
+    for read in plan.reads[:-1]:
+        points += [(read + offset, index % 2) for index, offset in enumerate(turn_off)]
     return sorted(points)
 
 
@@ -578,6 +586,10 @@ def main():
         if stop >= time.size:
             raise BenchError(f"the transient ends before the stop after the read at {reads[k]:.6g} s")
         split = q_waves[:CELLS, stop] - qb_waves[:CELLS, stop]
+        if rail[stop] < 0.9 * run.vstress or np.any(np.abs(split) < powerup.RESOLVED_SPLIT * rail[stop]):
+            raise BenchError(f"at the stop after read {k + 1} vdda is {rail[stop]:.3f} V and cells "
+                             f"{np.flatnonzero(np.abs(split) < powerup.RESOLVED_SPLIT * rail[stop]).tolist()} "
+                             f"are unresolved, so the aging step took no valid state")
         seen = np.where(split > 0, 1, -1)
         expected[:, pullup_q] += aging.delvto_change(models[pullup_q], aging.STEP) * seen
         expected[:, pullup_qb] += aging.delvto_change(models[pullup_qb], -aging.STEP) * seen

@@ -80,10 +80,14 @@ def test_decision_grid_follows_the_growth_time_constant():
             or exponent == pytest.approx(population.GROWTH_EXPONENT, abs=0.11))
     assert np.allclose(spacing, population.GRID_SHARE * population.STEP_FRACTION * growth.at(0.4e6 * window[:-1]),
                        rtol=1e-6)
-    # a finer grid over the fall of the rail at each discharge start
+    # a finer grid over the fall of the rail at each discharge start, and over the turn-off
+    # of the stress switch at each read the run stops at
     for discharge in plan.discharge_starts:
         fall = times[(times >= discharge) & (times < discharge + population.FALL_WINDOW)]
         assert np.allclose(np.diff(fall), population.FALL_STEP)
+    for read in plan.reads[:-1]:
+        turn_off = times[(times > read) & (times < read + population.READ_WINDOW)]
+        assert turn_off.size > 20 and np.allclose(np.diff(turn_off), population.FALL_STEP)
     assert np.all(np.diff(times) > 0)
     # the constant below the lowest supply is held at its value there
     assert growth.at(0.2) == pytest.approx(80e-9)
