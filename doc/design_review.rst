@@ -257,12 +257,14 @@ Bitlines and word lines. The bitlines are held at 0 through every discharge and 
 lines stay low, as in the macro's stress mode. Covered by
 test_bitlines_held_through_every_discharge_and_gap.
 
-powerup_ramp. The steep window was at the start of each re-power-up's discharge: ngspice took the
-2.5 V fall of the rail in one or two steps of 60 to 200 ns, overshot it, and the recovery read as a
-rise of up to 34.3 V/us (1.06 to 1.16 V/us at tt once the decision windows were gridded). A 10 ns
-grid over the first 0.3 us of every discharge removes it. The steepest rise now falls on a ramp at
-every corner, and the bench prints its time and part of the run. Covered by the locked row
-powerup_ramp (0.333 to 0.666 V/us).
+powerup_ramp. The steep window was just after the second read in five of the six steep samples,
+where the run stops for the aging step and the stress switch turns off, and at a discharge start
+in the sixth. ngspice stepped 25 to 200 ns across the switch's turn-off or the rail's 2.5 V fall,
+and the rail's recovery read as a rise of up to 34.3 V/us. A 10 ns grid covers the first 0.3 us
+after each discharge start and each aging stop, and the bench checks that the state the aging step
+reads is resolved at full rail. The steepest rise now falls on a ramp at every corner, and the
+bench prints its time and part of the run. Covered by the locked row powerup_ramp and Design
+failures, Steep rise at the aging stops and discharge starts.
 
 ss samples stopping after two ramps. Both ss samples complete all four ramps, and every row of the
 bench has a value at ss. Covered by the population runs at ss.

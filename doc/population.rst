@@ -61,10 +61,13 @@ whichever comes first. A balanced cell needs about 12 e-folds from a microvolt s
 breakpoint, so its longest step is the whole gap of the grid. The aging steps resume the run before
 the later ramps, so the run also stops and resumes just before the first ramp, and every window
 is stepped alike. A 10 ns grid covers the first 0.3 us of every discharge, where the rail falls
-2.5 V. The run is otherwise limited to 10 us steps.
+2.5 V, and the first 0.3 us after each read the run stops at, where the stress switch turns off.
+The run is otherwise limited to 10 us steps, or less where that would merge the closest
+breakpoints (ngspice merges those closer than 5e-5 of the step limit).
 
 The run fails, naming the cells, when a cell is still unresolved (nodes less than half the rail
-apart) with vdda at 0.8 V or resolves after the end of its grid. It also fails when any step of a
+apart) with vdda at 0.8 V or resolves after the end of its grid, or when vdda is below 0.9 of
+vstress or a cell is unresolved at the point where an aging step reads the states. It also fails when any step of a
 decision window, from a 0.2 V rail until every cell has resolved, exceeds a tenth of the growth
 time constant at the rail by more than 5%.
 

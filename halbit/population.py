@@ -413,8 +413,14 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None, maxi
                 f"tran 1u {plan.end:.12g} 0 {maximum_step:.6g}",
                 "delete all", f"stop when time > {plan.reads[0]:.12g}", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "before")
-    for read in plan.reads[1:POWER_UPS]:
-        control += aging.step_commands(cells)
+    # each aging step takes the states at the stop after a read and is applied halfway
+    # through the next discharge: altered at full rail, the 200 cells' charges kicked
+    # vdda by about 100 mV, and its recovery read as a rise of 8.8 V/us
+    for number, read in enumerate(plan.reads[1:POWER_UPS], start=1):
+        middle = plan.discharge_starts[number] + DISCHARGE / 2
+        control += aging.state_commands(cells)
+        control += ["delete all", f"stop when time > {middle:.12g}", "resume"]
+        control += aging.step_commands(cells, stored=True)
         control += ["delete all", f"stop when time > {read:.12g}", "resume"]
     control += ["delete all", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "after")
