@@ -38,7 +38,9 @@ at vdd otherwise.
        project row node_difference)
 
 After reads 1 and 2 the ON-side pFET of each of the first 200 cells is shifted by +20 mV in |VTH|
-and the OFF-side pFET by -20 mV, from the state ngspice reads at the stop.
+and the OFF-side pFET by -20 mV. The run stops after the read to take each cell's state, and the
+shift is written 1 ms into the next discharge, with the rail held at 0. Written at full rail, the
+changed device charges kick vdda by about 100 mV.
 
 Noise and decision windows
 --------------------------

@@ -50,6 +50,8 @@ GROWTH_EXPONENT = 25
 FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
 READ_WINDOW = 0.3e-6
+# the run stops this long before each read to take the states for an aging step
+STATE_LEAD = 1e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
 # ngspice merges breakpoints closer than this share of the step limit
@@ -266,9 +268,8 @@ def decision_grid(plan, timing, growth, scale=1.0):
     for discharge_start in plan.discharge_starts:
         points += [(discharge_start + offset, index % 2) for index, offset in enumerate(fall)]
 
-    # the stress switch turns off at each read, where the run stops for the aging step.
-    # A 25 ns step there once took every cell to its metastable point and the rail to
-    # 0.8 V, and the aging step read the scrambled states.
+    # the stress switch turns off at each read. A 25 ns step there once took every cell
+    # to its metastable point and the rail to 0.8 V.
     turn_off = np.arange(2 * EDGE, READ_WINDOW, FALL_STEP * scale)
     for read in plan.reads[:-1]:
         points += [(read + offset, index % 2) for index, offset in enumerate(turn_off)]
@@ -411,17 +412,18 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None, maxi
     # transient and the grid bounds its steps alike
     control += [f"stop when time > {plan.ramp_starts[0] - GAP / 2:.12g}",
                 f"tran 1u {plan.end:.12g} 0 {maximum_step:.6g}",
-                "delete all", f"stop when time > {plan.reads[0]:.12g}", "resume"]
+                "delete all", f"stop when time > {plan.reads[0] - STATE_LEAD:.12g}", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "before")
-    # each aging step takes the states at the stop after a read and is applied halfway
-    # through the next discharge: altered at full rail, the 200 cells' charges kicked
-    # vdda by about 100 mV, and its recovery read as a rise of 8.8 V/us
+    # each aging step takes the states at a stop 1 us before a read and is applied
+    # halfway through the next discharge, with the rail held at 0. A transient resumed
+    # just after the stress switch starts to turn off kicked vdda about 100 mV down,
+    # and its recovery read as a rise of 8 V/us.
     for number, read in enumerate(plan.reads[1:POWER_UPS], start=1):
         middle = plan.discharge_starts[number] + DISCHARGE / 2
         control += aging.state_commands(cells)
         control += ["delete all", f"stop when time > {middle:.12g}", "resume"]
         control += aging.step_commands(cells, stored=True)
-        control += ["delete all", f"stop when time > {read:.12g}", "resume"]
+        control += ["delete all", f"stop when time > {read - STATE_LEAD:.12g}", "resume"]
     control += ["delete all", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "after")
     control += aging.readback_commands(placed_paths, "placed.txt", "end")
@@ -587,13 +589,13 @@ def main():
     expected = np.zeros_like(before)
     pullup_q, pullup_qb = model.pullup_q, model.pullup_qb
     for k in range(POWER_UPS - 1):
-        # ngspice took the state at the first time point past the read, where it stopped
-        stop = int(np.searchsorted(time, reads[k], side="right"))
+        # ngspice took the state at the first time point past its stop ahead of the read
+        stop = int(np.searchsorted(time, reads[k] - STATE_LEAD, side="right"))
         if stop >= time.size:
-            raise BenchError(f"the transient ends before the stop after the read at {reads[k]:.6g} s")
+            raise BenchError(f"the transient ends before the stop ahead of the read at {reads[k]:.6g} s")
         split = q_waves[:CELLS, stop] - qb_waves[:CELLS, stop]
         if rail[stop] < 0.9 * run.vstress or np.any(np.abs(split) < powerup.RESOLVED_SPLIT * rail[stop]):
-            raise BenchError(f"at the stop after read {k + 1} vdda is {rail[stop]:.3f} V and cells "
+            raise BenchError(f"at the stop ahead of read {k + 1} vdda is {rail[stop]:.3f} V and cells "
                              f"{np.flatnonzero(np.abs(split) < powerup.RESOLVED_SPLIT * rail[stop]).tolist()} "
                              f"are unresolved, so the aging step took no valid state")
         seen = np.where(split > 0, 1, -1)
