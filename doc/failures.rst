@@ -472,14 +472,18 @@ Power-up set by the noise sources' offset
 
 Steep rise at the aging stops and discharge starts
    powerup_ramp read up to 34.3 V/us. In five of the six steep samples of the CI run of 2026-12-26
-   the rise came just after the second read, where the run stops for the aging step and the stress
-   switch turns off: ngspice stepped 25 to 60 ns across the turn-off, vdda fell (to 1.46 V at tt)
+   the rise came just after the second read, where the stress switch turns off and the run stopped
+   for its aging step: ngspice stepped 25 to 60 ns across the turn-off, vdda fell (to 1.46 V at tt)
    and recovered at 10 to 34 V/us. A later ff run fell to 0.8 V with every cell at its metastable
-   point, and the aging step read the scrambled states (model_hold_after 17.9 mV). In the sixth
-   sample, and at tt once the decision windows had their grid (1.06 to 1.16 V/us), the rise came at
-   a discharge start, where steps of 60 to 200 ns across the 2.5 V fall overshot it. Fix: a 10 ns
-   grid over the first 0.3 us after each discharge start and after each read the run stops at, and
-   the bench fails unless vdda is at full rail and every cell resolved where the aging step reads.
+   point, and the aging step read the scrambled states (model_hold_after 17.9 mV). With the
+   turn-off stepped at 10 ns, resuming the transient there still kicked vdda 100 mV down at ff (8
+   V/us), while the header alone stepped at 0.5 ns shows no dip. Writing the aging shifts at full
+   rail kicked it as well. In the sixth sample, and at tt once the decision windows had their grid
+   (1.06 to 1.16 V/us), the rise came at a discharge start, where steps of 60 to 200 ns across the
+   2.5 V fall overshot it. Fix: the run takes the states 1 us before each read and writes the
+   shifts 1 ms into the next discharge; a 10 ns grid covers the first 0.3 us after each discharge
+   start and each read; the bench fails unless vdda is at full rail and every cell resolved where
+   the states are taken.
 
 Residue written through the word lines
    A word-line write of the 5 mV residue before the last ramp left the nodes 200 mV below ground and

@@ -38,9 +38,10 @@ at vdd otherwise.
        project row node_difference)
 
 After reads 1 and 2 the ON-side pFET of each of the first 200 cells is shifted by +20 mV in |VTH|
-and the OFF-side pFET by -20 mV. The run stops after the read to take each cell's state, and the
-shift is written 1 ms into the next discharge, with the rail held at 0. Written at full rail, the
-changed device charges kick vdda by about 100 mV.
+and the OFF-side pFET by -20 mV. The run stops 1 us before the read to take each cell's state, and
+the shift is written 1 ms into the next discharge, with the rail held at 0. Written at full rail,
+the changed device charges kick vdda, and so does a transient resumed while the stress switch
+turns off.
 
 Noise and decision windows
 --------------------------
@@ -69,7 +70,7 @@ breakpoints (ngspice merges those closer than 5e-5 of the step limit).
 
 The run fails, naming the cells, when a cell is still unresolved (nodes less than half the rail
 apart) with vdda at 0.8 V or resolves after the end of its grid, or when vdda is below 0.9 of
-vstress or a cell is unresolved at the point where an aging step reads the states. It also fails when any step of a
+vstress or a cell is unresolved where the states for an aging step are taken. It also fails when any step of a
 decision window, from a 0.2 V rail until every cell has resolved, exceeds a tenth of the growth
 time constant at the rail by more than 5%.
 
