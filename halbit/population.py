@@ -273,6 +273,12 @@ def decision_grid(plan, timing, growth, scale=1.0):
     turn_off = np.arange(2 * EDGE, READ_WINDOW, FALL_STEP * scale)
     for read in plan.reads[:-1]:
         points += [(read + offset, index % 2) for index, offset in enumerate(turn_off)]
+
+    # the same grid where the run resumes after taking the states ahead of each read:
+    # at ss a first step of 200 ns there took every cell to its metastable point
+    resume = np.arange(-2 * FALL_STEP, READ_WINDOW, FALL_STEP * scale)
+    for read in plan.reads[:POWER_UPS - 1]:
+        points += [(read - STATE_LEAD + offset, index % 2) for index, offset in enumerate(resume)]
     return sorted(points)
 
 
