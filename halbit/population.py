@@ -500,7 +500,7 @@ def main():
     print("growth time constant: " + ", ".join(f"{constant * 1e9:.2f} ns at {supply} V" for supply, constant
                                                in zip(growth.supplies, growth.constants)), file=sys.stderr)
     first = plan.ramp_starts[0]
-    window = [time - first for time, _ in grid if first < time < first + INTERVAL]
+    window = [time - first for time, _ in grid if first < time < first + INTERVAL / 2]
     # the step limit of the run is lowered where it would merge the closest breakpoints
     spacing = float(np.diff([time for time, _ in grid]).min())
     maximum_step = min(MAXIMUM_STEP, spacing / (2 * BREAK_MERGE))
@@ -552,7 +552,7 @@ def main():
               f"{np.abs(q_start - qb_start).max() * 1e3:.3f} mV", file=sys.stderr)
 
     # resolution in each decision window: every split past half the rail inside the grid
-    grid_end = max(time for time, _ in grid if time < plan.ramp_starts[0] + INTERVAL) - plan.ramp_starts[0]
+    grid_end = max(time for time, _ in grid if time < plan.ramp_starts[0] + INTERVAL / 2) - plan.ramp_starts[0]
     shares = []
     for number, (start, read) in enumerate(zip(plan.ramp_starts, reads), start=1):
         inside = np.flatnonzero((time >= start) & (time <= read))
