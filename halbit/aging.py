@@ -50,15 +50,7 @@ class AgingCell:
     model: str
 
 
-def state_commands(cells):
-    """Control lines that keep each cell's state at the last time point, for step_commands(stored=True)."""
-    lines = ["let halbit_last = length(time) - 1"]
-    for index, cell in enumerate(cells):
-        lines.append(f"let halbit_state_{index} = 2*(({cell.q}[halbit_last] - {cell.qb}[halbit_last]) gt 0) - 1")
-    return lines
-
-
-def step_commands(cells, step=STEP, stored=False):
+def step_commands(cells, step=STEP):
     """Control lines for one aging step at the last time point of a paused transient.
 
     Each cell's state is read from its storage nodes. The pull-up that holds the high
@@ -67,14 +59,12 @@ def step_commands(cells, step=STEP, stored=False):
     kit's value, which holds the corner shift and the mismatch draw.
     """
     lines = ["let halbit_last = length(time) - 1"]
-    for index, cell in enumerate(cells):
-        state = f"halbit_state_{index}" if stored else "halbit_state"
-        if not stored:
-            lines.append(f"let halbit_state = 2*(({cell.q}[halbit_last] - {cell.qb}[halbit_last]) gt 0) - 1")
+    for cell in cells:
+        lines.append(f"let halbit_state = 2*(({cell.q}[halbit_last] - {cell.qb}[halbit_last]) gt 0) - 1")
         for path, on_in_state in ((cell.pullup_q, 1), (cell.pullup_qb, -1)):
             coefficient = delvto_change(cell.model, step * on_in_state)
             lines.append(f"let halbit_value = {path}")
-            lines.append(f"alter {path} = halbit_value + ({coefficient:.6g})*{state}")
+            lines.append(f"alter {path} = halbit_value + ({coefficient:.6g})*halbit_state")
     # a resumed transient keeps each device's temperature-processed parameters, so the
     # instance alters take effect only after an altermod, which reruns that processing
     lines.append(f"altermod {RETEMPER_MODEL} rsh = 1")

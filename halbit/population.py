@@ -49,13 +49,8 @@ UNRESOLVED_RAIL = 0.8
 GROWTH_EXPONENT = 25
 FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
-READ_WINDOW = 0.3e-6
-# the run stops this long before each read to take the states for an aging step
-STATE_LEAD = 1e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
-# ngspice merges breakpoints closer than this share of the step limit
-BREAK_MERGE = 5e-5
 GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7, 0.8)
 STEP_FRACTION = 0.1
 # the array's rail can run a little ahead of the header's alone
@@ -267,18 +262,6 @@ def decision_grid(plan, timing, growth, scale=1.0):
     fall = np.arange(0.0, FALL_WINDOW, FALL_STEP * scale)
     for discharge_start in plan.discharge_starts:
         points += [(discharge_start + offset, index % 2) for index, offset in enumerate(fall)]
-
-    # the stress switch turns off at each read. A 25 ns step there once took every cell
-    # to its metastable point and the rail to 0.8 V.
-    turn_off = np.arange(2 * EDGE, READ_WINDOW, FALL_STEP * scale)
-    for read in plan.reads[:-1]:
-        points += [(read + offset, index % 2) for index, offset in enumerate(turn_off)]
-
-    # the same grid where the run resumes after taking the states ahead of each read:
-    # at ss a first step of 200 ns there took every cell to its metastable point
-    resume = np.arange(-2 * FALL_STEP, READ_WINDOW, FALL_STEP * scale)
-    for read in plan.reads[:POWER_UPS - 1]:
-        points += [(read - STATE_LEAD + offset, index % 2) for index, offset in enumerate(resume)]
     return sorted(points)
 
 
@@ -324,7 +307,7 @@ def select_qualifying(cell, model, header, directory, seed, slots=ARRAY - CELLS)
                      offsets=candidates[confirmed], gaps=np.array(gaps))
 
 
-def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None, maximum_step=MAXIMUM_STEP):
+def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
     """One continuous transient of the array on the header, with the aging steps between power-ups.
 
     placed holds the absolute delvto of each device of the cells that follow the first
@@ -417,19 +400,12 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None, maxi
     # a stop ahead of the first ramp, so that every decision window runs in a resumed
     # transient and the grid bounds its steps alike
     control += [f"stop when time > {plan.ramp_starts[0] - GAP / 2:.12g}",
-                f"tran 1u {plan.end:.12g} 0 {maximum_step:.6g}",
-                "delete all", f"stop when time > {plan.reads[0] - STATE_LEAD:.12g}", "resume"]
+                f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}",
+                "delete all", f"stop when time > {plan.reads[0]:.12g}", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "before")
-    # each aging step takes the states at a stop 1 us before a read and is applied
-    # halfway through the next discharge, with the rail held at 0. A transient resumed
-    # just after the stress switch starts to turn off kicked vdda about 100 mV down,
-    # and its recovery read as a rise of 8 V/us.
-    for number, read in enumerate(plan.reads[1:POWER_UPS], start=1):
-        middle = plan.discharge_starts[number] + DISCHARGE / 2
-        control += aging.state_commands(cells)
-        control += ["delete all", f"stop when time > {middle:.12g}", "resume"]
-        control += aging.step_commands(cells, stored=True)
-        control += ["delete all", f"stop when time > {read - STATE_LEAD:.12g}", "resume"]
+    for read in plan.reads[1:POWER_UPS]:
+        control += aging.step_commands(cells)
+        control += ["delete all", f"stop when time > {read:.12g}", "resume"]
     control += ["delete all", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "after")
     control += aging.readback_commands(placed_paths, "placed.txt", "end")
@@ -500,16 +476,12 @@ def main():
     print("growth time constant: " + ", ".join(f"{constant * 1e9:.2f} ns at {supply} V" for supply, constant
                                                in zip(growth.supplies, growth.constants)), file=sys.stderr)
     first = plan.ramp_starts[0]
-    window = [time - first for time, _ in grid if first < time < first + INTERVAL / 2]
-    # the step limit of the run is lowered where it would merge the closest breakpoints
-    spacing = float(np.diff([time for time, _ in grid]).min())
-    maximum_step = min(MAXIMUM_STEP, spacing / (2 * BREAK_MERGE))
+    window = [time - first for time, _ in grid if first < time < first + INTERVAL]
     print(f"decision windows: header alone passes {WINDOW_LOW} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_LOW)[0]] * 1e6:.3f} us and {WINDOW_HIGH} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_HIGH)[0]] * 1e6:.3f} us after each ramp start; "
           f"{len(window)} breakpoints a window to {window[-1] * 1e6:.3f} us at {STEP_FRACTION * step_scale:.3g} "
-          f"of the growth time constant, closest {spacing * 1e9:.3f} ns; step limit {maximum_step * 1e6:.3g} us; "
-          f"solver {solver}", file=sys.stderr)
+          f"of the growth time constant; solver {solver}", file=sys.stderr)
 
     # qualifying cells placed in the array beside the kit-drawn ones
     selection = select_qualifying(cell, model, kit.mismatch_off(run.header), run.directory, run.seed)
@@ -524,7 +496,7 @@ def main():
     # power-ups, aging and the residue ramp, one transient
     for name in ("draws.txt", "placed.txt"):
         (run.directory / name).unlink(missing_ok=True)
-    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed, maximum_step)
+    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed)
     spice.ngspice(deck, run.directory, "transient")
     waves = read_wrdata(run.directory / "population.txt")
     time, rail = waves.scale, waves["vdda"]
@@ -552,7 +524,7 @@ def main():
               f"{np.abs(q_start - qb_start).max() * 1e3:.3f} mV", file=sys.stderr)
 
     # resolution in each decision window: every split past half the rail inside the grid
-    grid_end = max(time for time, _ in grid if time < plan.ramp_starts[0] + INTERVAL / 2) - plan.ramp_starts[0]
+    grid_end = max(time for time, _ in grid if time < plan.ramp_starts[0] + INTERVAL) - plan.ramp_starts[0]
     shares = []
     for number, (start, read) in enumerate(zip(plan.ramp_starts, reads), start=1):
         inside = np.flatnonzero((time >= start) & (time <= read))
@@ -595,15 +567,11 @@ def main():
     expected = np.zeros_like(before)
     pullup_q, pullup_qb = model.pullup_q, model.pullup_qb
     for k in range(POWER_UPS - 1):
-        # ngspice took the state at the first time point past its stop ahead of the read
-        stop = int(np.searchsorted(time, reads[k] - STATE_LEAD, side="right"))
+        # ngspice took the state at the first time point past the read, where it stopped
+        stop = int(np.searchsorted(time, reads[k], side="right"))
         if stop >= time.size:
-            raise BenchError(f"the transient ends before the stop ahead of the read at {reads[k]:.6g} s")
+            raise BenchError(f"the transient ends before the stop after the read at {reads[k]:.6g} s")
         split = q_waves[:CELLS, stop] - qb_waves[:CELLS, stop]
-        if rail[stop] < 0.9 * run.vstress or np.any(np.abs(split) < powerup.RESOLVED_SPLIT * rail[stop]):
-            raise BenchError(f"at the stop ahead of read {k + 1} vdda is {rail[stop]:.3f} V and cells "
-                             f"{np.flatnonzero(np.abs(split) < powerup.RESOLVED_SPLIT * rail[stop]).tolist()} "
-                             f"are unresolved, so the aging step took no valid state")
         seen = np.where(split > 0, 1, -1)
         expected[:, pullup_q] += aging.delvto_change(models[pullup_q], aging.STEP) * seen
         expected[:, pullup_qb] += aging.delvto_change(models[pullup_qb], -aging.STEP) * seen

@@ -27,16 +27,6 @@ def test_step_commands_shift_each_pullup_by_the_state():
     assert not any(line.startswith("reset") for line in lines)
 
 
-def test_stored_states_shift_each_pullup():
-    cells = [aging.AgingCell(q=f"v(q{i})", qb=f"v(qb{i})", pullup_q=f"@a{i}[delvto]", pullup_qb=f"@b{i}[delvto]",
-                             model=PFET) for i in range(2)]
-    kept = aging.state_commands(cells)
-    assert "let halbit_state_1 = 2*((v(q1)[halbit_last] - v(qb1)[halbit_last]) gt 0) - 1" in kept
-    lines = aging.step_commands(cells, step=0.02, stored=True)
-    assert "alter @a1[delvto] = halbit_value + (-0.02)*halbit_state_1" in lines
-    assert not any(line.startswith("let halbit_state ") for line in lines)
-
-
 @pytest.mark.parametrize("model", [NFET, PFET])
 def test_higher_threshold_lowers_drain_current(model, tmp_path):
     nodes = "d g 0 0" if model == NFET else "d g vdd vdd"

@@ -71,7 +71,7 @@ def test_decision_grid_follows_the_growth_time_constant():
     grid = population.decision_grid(plan, timing, growth)
     times = np.array([point for point, _ in grid])
     start = plan.ramp_starts[0]
-    window = times[(times > start) & (times < start + population.INTERVAL / 2)] - start
+    window = times[(times > start) & (times < start + population.INTERVAL)] - start
     assert window[0] == pytest.approx(population.WINDOW_LOW / 0.4e6, abs=2e-9)
     spacing = np.diff(window)
     # the grid ends at WINDOW_HIGH or after GROWTH_EXPONENT e-folds of growth
@@ -80,24 +80,16 @@ def test_decision_grid_follows_the_growth_time_constant():
             or exponent == pytest.approx(population.GROWTH_EXPONENT, abs=0.11))
     assert np.allclose(spacing, population.GRID_SHARE * population.STEP_FRACTION * growth.at(0.4e6 * window[:-1]),
                        rtol=1e-6)
-    # a finer grid over the fall of the rail at each discharge start, and over the turn-off
-    # of the stress switch at each read the run stops at
+    # a finer grid over the fall of the rail at each discharge start
     for discharge in plan.discharge_starts:
         fall = times[(times >= discharge) & (times < discharge + population.FALL_WINDOW)]
         assert np.allclose(np.diff(fall), population.FALL_STEP)
-    for read in plan.reads[:-1]:
-        turn_off = times[(times > read) & (times < read + population.READ_WINDOW)]
-        assert turn_off.size > 20 and np.allclose(np.diff(turn_off), population.FALL_STEP)
-    for read in plan.reads[:population.POWER_UPS - 1]:
-        resume = read - population.STATE_LEAD
-        around = times[(times > resume - 50e-9) & (times < resume + population.READ_WINDOW)]
-        assert around.size > 20 and np.allclose(np.diff(around), population.FALL_STEP)
     assert np.all(np.diff(times) > 0)
     # the constant below the lowest supply is held at its value there
     assert growth.at(0.2) == pytest.approx(80e-9)
     halved = population.decision_grid(plan, timing, growth, scale=0.5)
     assert len(halved) == pytest.approx(2 * len(grid), rel=0.01)
-    halved_window = [point for point, _ in halved if start < point < start + population.INTERVAL / 2]
+    halved_window = [point for point, _ in halved if start < point < start + population.INTERVAL]
     assert halved_window[-1] - start == pytest.approx(window[-1], abs=5e-9)
 
 
@@ -107,7 +99,7 @@ def test_decision_grid_stops_after_the_growth_exponent():
     growth = population.Growth(supplies=(0.4, 0.6), constants=(10e-9, 5e-9))
     grid = population.decision_grid(plan, (time, 0.4e6 * time), growth)
     start = plan.ramp_starts[0]
-    window = [point - start for point, _ in grid if start < point < start + population.INTERVAL / 2]
+    window = [point - start for point, _ in grid if start < point < start + population.INTERVAL]
     intervals = population.GROWTH_EXPONENT / (population.GRID_SHARE * population.STEP_FRACTION)
     assert len(window) - 1 == pytest.approx(intervals, abs=1)
     assert 0.4e6 * window[-1] < population.WINDOW_HIGH
