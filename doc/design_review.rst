@@ -258,13 +258,12 @@ lines stay low, as in the macro's stress mode. Covered by
 test_bitlines_held_through_every_discharge_and_gap.
 
 powerup_ramp. The steep window was just after the second read in five of the six steep samples,
-where the stress switch turns off and the run stopped for its aging step, and at a discharge start
-in the sixth. Long steps across the turn-off or the rail's 2.5 V fall, a transient resumed during
-the turn-off, and aging shifts written at full rail each kicked vdda, and its recovery read as a
-rise of up to 34.3 V/us. The run now takes the states 1 us before each read and writes the shifts
-1 ms into the next discharge, and a 10 ns grid covers the first 0.3 us after each discharge start
-and each read. The bench prints the time and part of the run of the steepest rise. Covered by the
-locked row powerup_ramp and Design failures, Steep rise at the aging stops and discharge starts.
+where the stress switch turns off and the run stops for its aging step, and at a discharge start
+in the sixth. A 10 ns grid over the first 0.3 us of every discharge removes the second. In the
+recorded runs the steepest rise falls on a ramp at every corner (0.333 to 0.666 V/us), and the
+bench prints its time and part of the run. The event at the aging stops depends on the step
+sequence there and is open (Design failures, Steep rise at the aging stops and discharge starts;
+signoff/pending). Covered by the locked row powerup_ramp.
 
 ss samples stopping after two ramps. Both ss samples complete all four ramps, and every row of the
 bench has a value at ss. Covered by the population runs at ss.

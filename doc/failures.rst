@@ -472,18 +472,19 @@ Power-up set by the noise sources' offset
 
 Steep rise at the aging stops and discharge starts
    powerup_ramp read up to 34.3 V/us. In five of the six steep samples of the CI run of 2026-12-26
-   the rise came just after the second read, where the stress switch turns off and the run stopped
+   the rise came just after the second read, where the stress switch turns off and the run stops
    for its aging step: ngspice stepped 25 to 60 ns across the turn-off, vdda fell (to 1.46 V at tt)
-   and recovered at 10 to 34 V/us. A later ff run fell to 0.8 V with every cell at its metastable
-   point, and the aging step read the scrambled states (model_hold_after 17.9 mV). With the
-   turn-off stepped at 10 ns, resuming the transient there still kicked vdda 100 mV down at ff (8
-   V/us), while the header alone stepped at 0.5 ns shows no dip. Writing the aging shifts at full
-   rail kicked it as well. In the sixth sample, and at tt once the decision windows had their grid
-   (1.06 to 1.16 V/us), the rise came at a discharge start, where steps of 60 to 200 ns across the
-   2.5 V fall overshot it. Fix: the run takes the states 1 us before each read and writes the
-   shifts 1 ms into the next discharge; a 10 ns grid covers the first 0.3 us after each discharge
-   start and each read; the bench fails unless vdda is at full rail and every cell resolved where
-   the states are taken.
+   and recovered at 10 to 34 V/us. In the sixth sample, and at tt once the decision windows had
+   their grid (1.06 to 1.16 V/us), the rise came at a discharge start, where steps of 60 to 200 ns
+   across the 2.5 V fall overshot it. Fix for the discharge starts: a 10 ns grid over their first
+   0.3 us. Open for the aging stops: no run of the bench as it stands shows the event, but it
+   depends on the step sequence. With the run's step limit at 8.5 us in place of 10 us, one ff
+   sample fell to 0.8 V at the second read with every cell at its metastable point, and the aging
+   step read the scrambled states (model_hold_after 17.9 mV). A 10 ns grid over the turn-off still
+   left a 100 mV kick at ff when the run resumed there (8 V/us), writing the shifts at full rail
+   kicked it as well, and taking the states 1 us before the read, with or without a 10 ns grid
+   there, held both ss samples at 1.75 V with every cell at its metastable point. The header
+   alone, stepped at 0.5 ns across the same turn-off, shows no dip, so the resume is suspected.
 
 Residue written through the word lines
    A word-line write of the 5 mV residue before the last ramp left the nodes 200 mV below ground and
@@ -501,7 +502,9 @@ Breakpoint grid after a resumed transient
 Breakpoints merged in the halving run
    With the grid spacing halved at tt, steps reached 1.34 times their limit: ngspice merges
    breakpoints closer than 5e-5 of the step limit, 0.5 ns at 10 us, and the halved grid came to
-   0.43 ns near its end. Fix: the run's step limit is at most the closest spacing over 1e-4.
+   0.43 ns near its end. The halving run was made with the run's step limit at the closest spacing
+   over 1e-4 (5.7 us). The bench keeps 10 us, because the lower limit moved the steps at the aging
+   stops (see Steep rise at the aging stops and discharge starts).
 
 Decision grid ended before the cells resolved at read_hot
    With the grid ending at a 0.65 V rail of the header alone, one read_hot cell resolved after it and

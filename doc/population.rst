@@ -38,10 +38,8 @@ at vdd otherwise.
        project row node_difference)
 
 After reads 1 and 2 the ON-side pFET of each of the first 200 cells is shifted by +20 mV in |VTH|
-and the OFF-side pFET by -20 mV. The run stops 1 us before the read to take each cell's state, and
-the shift is written 1 ms into the next discharge, with the rail held at 0. Written at full rail,
-the changed device charges kick vdda, and so does a transient resumed while the stress switch
-turns off.
+and the OFF-side pFET by -20 mV, from the state ngspice reads where the run stops just after the
+read.
 
 Noise and decision windows
 --------------------------
@@ -64,13 +62,10 @@ whichever comes first. A balanced cell needs about 12 e-folds from a microvolt s
 breakpoint, so its longest step is the whole gap of the grid. The aging steps resume the run before
 the later ramps, so the run also stops and resumes just before the first ramp, and every window
 is stepped alike. A 10 ns grid covers the first 0.3 us of every discharge, where the rail falls
-2.5 V, and the first 0.3 us after each read the run stops at, where the stress switch turns off.
-The run is otherwise limited to 10 us steps, or less where that would merge the closest
-breakpoints (ngspice merges those closer than 5e-5 of the step limit).
+2.5 V. The run is otherwise limited to 10 us steps.
 
 The run fails, naming the cells, when a cell is still unresolved (nodes less than half the rail
-apart) with vdda at 0.8 V or resolves after the end of its grid, or when vdda is below 0.9 of
-vstress or a cell is unresolved where the states for an aging step are taken. It also fails when any step of a
+apart) with vdda at 0.8 V or resolves after the end of its grid. It also fails when any step of a
 decision window, from a 0.2 V rail until every cell has resolved, exceeds a tenth of the growth
 time constant at the rail by more than 5%.
 

@@ -179,7 +179,7 @@ the same day shared the machine. The budget of the whole run is 200 CPU minutes.
 | macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 24.5 (25.7, 24.3, 25.2, 24.0) | 19 a corner | **over** |
 | address (address-unique pass, 64 cycles, gear) | tt | 11.9 | 9 | **over** |
 | power (32 cycles) | tt | 4.3 | 5 | |
-| population (two samples a corner, see below) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.7 (2.7, 2.6; 2.3, 2.2; WC1, WC2; 2.6, 2.4) | 2.5 a sample | **over** by 1 to 8% at tt, ss and read_hot |
+| population (two samples a corner, see below) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.6 (2.7, 2.6; 2.3, 2.2; WC1, WC2; 2.6, 2.4) | 2.5 a sample | **over** at tt, ss and read_hot |
 | stress | tt (ss, ff, write_cold, read_hot) | 11.9 (27.8, 10.1, 26.0, 9.7) | 35 for all, with stress_sequencer and powerup | **over** |
 | stress_sequencer (trtol=1) | tt | 42.5 | in the stress line | **over** |
 | powerup | every corner | 1.0 each | in the stress line | |
@@ -198,11 +198,13 @@ it took 5.4 to 9.3 minutes a sample. Its ten samples take TOTAL minutes. A tt sa
 1.4 minutes in its transient (about 4950 points), 0.7 in the 856 butterflies of its rows and 0.5
 in the 600 or 800 confirmation butterflies of the qualifying cells (Population bench).
 
-The population bench's checks at tt, both samples (schematic, 2026-12-26):
+The population bench's checks at tt, both samples (schematic, 2026-12-26). The halved run also
+lowers the run's step limit to 5.7 us, to keep ngspice from merging the halved grid's breakpoints
+(Design failures, Breakpoints merged in the halving run).
 
 | Run | read_snm_after_mv | powerup_fraction | ramp_v_per_us | hold_model_error_after_mv | Minutes a sample |
 |---|---|---|---|---|---|
-| as signed off (KLU, grid at 0.9 of a tenth of the growth time constant) | 367.81, 368.60 | 1, 1 | 0.4558, 0.4681 | 2.58, 2.79 | 2.7, 2.7 |
+| as signed off (KLU, grid at 0.9 of a tenth of the growth time constant) | 367.81, 368.60 | 1, 1 | 0.4558, 0.4681 | 2.58, 2.79 | 2.7, 2.6 |
 | grid spacing halved (HALBIT_STEP_SCALE=0.5) | 368.02, 368.86 | 1, 1 | 0.4562, 0.4671 | 2.53, 3.17 | 3.4, 3.6 |
 | default sparse solver (HALBIT_SOLVER=sparse) | 367.81, 368.63 | 1, 1 | 0.4559, 0.4681 | 2.58, 3.02 | 3.0, 2.8 |
 
