@@ -278,7 +278,7 @@ runs' logs (residue ramp lines).
 Sparse solver against KLU. The tt samples with the default sparse solver are recorded against KLU in
 Benches of the README.
 
-model_hold_before and model_hold_after. Met at every corner, 0.00 to 0.48 mV and 1.19 to 4.19 mV.
+model_hold_before and model_hold_after. Met at every corner, 0.00 to 0.48 mV and 1.18 to 4.19 mV.
 The noise still decides the cells within a few millivolts of balance: between the last re-power-up
 and the residue ramp, on the same draws, 15 to 38 kit-drawn cells of 200 change state against the
 residue, and 70 to 121 change state at the last re-power-up against 40 to 47 in the model. Covered

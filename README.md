@@ -66,7 +66,7 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | powerup_state | at least 0.9 | 0.927 (ff, 51 of 55 counted cells) to 1.000; 55 or 56 cells selected from the kit's distribution a sample | population, as above |
 | powerup_ramp | at most 1 V/us | 0.333 (ss) to 0.666 V/us (ff) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV | population, as above |
-| model_hold_after | at most 10 mV | 1.19 to 4.19 mV | population, as above |
+| model_hold_after | at most 10 mV | 1.18 to 4.19 mV | population, as above |
 | stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
 | stress_discharge | at most 100 mV | -0.092 to -0.016 mV; at ss (-0.032) and write_cold (-0.026) from the cold-discharge transient | stress, as above |
 | stress_ramp | at most 1 V/us | 0.316 to 0.735 V/us | stress, as above |
@@ -179,7 +179,7 @@ the same day shared the machine. The budget of the whole run is 200 CPU minutes.
 | macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 24.5 (25.7, 24.3, 25.2, 24.0) | 19 a corner | **over** |
 | address (address-unique pass, 64 cycles, gear) | tt | 11.9 | 9 | **over** |
 | power (32 cycles) | tt | 4.3 | 5 | |
-| population (two samples a corner, see below) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.6 (2.7, 2.6; 2.3, 2.2; WC1, WC2; 2.6, 2.4) | 2.5 a sample | **over** at tt, ss and read_hot |
+| population (two samples a corner, see below) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.6 (2.7, 2.6; 2.3, 2.2; 2.4, 2.4; 2.6, 2.4) | 2.5 a sample | **over** at tt, ss and read_hot |
 | stress | tt (ss, ff, write_cold, read_hot) | 11.9 (27.8, 10.1, 26.0, 9.7) | 35 for all, with stress_sequencer and powerup | **over** |
 | stress_sequencer (trtol=1) | tt | 42.5 | in the stress line | **over** |
 | powerup | every corner | 1.0 each | in the stress line | |
@@ -194,7 +194,7 @@ At -40 C the stress run holds the cold-discharge transient, about 15 of its minu
 
 The population minutes are from its own runs of 2026-12-26 (`signoff sim signoff/halbit.toml
 population --corner C --samples 2 -j 2`, two runs at a time, schematic), not from the CI run, where
-it took 5.4 to 9.3 minutes a sample. Its ten samples take TOTAL minutes. A tt sample spends about
+it took 5.4 to 9.3 minutes a sample. Its ten samples take 24.9 minutes against 25. A tt sample spends about
 1.4 minutes in its transient (about 4950 points), 0.7 in the 856 butterflies of its rows and 0.5
 in the 600 or 800 confirmation butterflies of the qualifying cells (Population bench).
 
