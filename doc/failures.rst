@@ -468,7 +468,7 @@ Power-up set by the noise sources' offset
    bitlines are held at 0 through each discharge and gap; and each decision window has a breakpoint
    grid that holds every step under a tenth of the growth time constant at the rail, from a 0.2 V
    rail until every cell has resolved (Population bench). The nodes now enter each ramp within
-   0.07 mV of each other, and model_hold_after is met at every corner.
+   0.12 mV of each other, and model_hold_after is met at every corner.
 
 Steep rise at the aging stops and discharge starts
    powerup_ramp read up to 34.3 V/us. In five of the six steep samples of the CI run of 2026-12-26
