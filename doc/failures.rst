@@ -515,17 +515,64 @@ Ramps stopped at ss with cells at the metastable point
    At ss the population run still stopped after two ramps, with cells at the metastable point. A
    noise source with a breakpoint every 50 ns makes ngspice restart each step with backward Euler,
    whose large steps damp the growth away from an unstable point, so a balanced cell stays balanced
-   with its crowbar current on the rail. Tried: damped sines in place of the piecewise-linear noise,
-   and a 10 MHz pacing source that keeps the steps near 5 ns. With both, one of the two ss
-   samples completes and the other still stops. Open: the rows of that bench stand in signoff/pending.
+   with its crowbar current on the rail. Damped sines in place of the piecewise-linear noise and a
+   10 MHz pacing source through the run let one of the two ss samples complete. Fix: a breakpoint
+   grid over each decision window, spaced by the cell's growth time constant at the rail (see
+   Power-up set by the noise sources' offset). Both ss samples complete.
 
-Re-power-up not decided by mismatch
-   After the two aging steps about 130 of the 200 cells change state at the last re-power-up, and
-   the transistors' hold SNM mean-3sigma at 0.6 V falls (204.3 to 195.7 mV at tt) where the model's
-   rises (204.3 to 208.5 mV), so model_hold_after misses by 12.8 to 20.7 mV at tt and read_hot
-   (population bench, schematic, 2026-12-25). With the default sparse solver in place of KLU the same
-   tt samples gave 4.3 to 6.0 mV, so the outcome of a near-balanced cell is set by the noise and the
-   integration rather than by its threshold difference. Open, in signoff/pending.
+Power-up set by the noise sources' offset
+   A damped sine holds its amplitude times sin(phase) before its start time, so with a random phase
+   every storage node carried a DC current of up to 0.46 nA from t = 0. Through the discharge the
+   nodes sat 100 mV apart in the sign of that current, and about 155 of 200 cells powered up in that
+   sign. With the ramps stepped at up to 18 ns and 20 us elsewhere, about 130 cells changed state at
+   the last re-power-up against about 51 in the model, and model_hold_after missed by 12.8 to
+   20.7 mV. Fix: every noise source starts from zero at its ramp, sized from .noise at 0.45 V; the
+   bitlines are held at 0 through each discharge and gap; and each decision window has a breakpoint
+   grid that holds every step under a tenth of the growth time constant at the rail, from a 0.2 V
+   rail until every cell has resolved (Population bench). The nodes now enter each ramp within
+   0.12 mV of each other, and model_hold_after is met at every corner.
+
+Steep rise at the aging stops and discharge starts
+   powerup_ramp read up to 34.3 V/us. In five of the six steep samples of the CI run of 2026-12-26
+   the rise came just after the second read, where the stress switch turns off and the run stops
+   for its aging step: ngspice stepped 25 to 60 ns across the turn-off, vdda fell (to 1.46 V at tt)
+   and recovered at 10 to 34 V/us. In the sixth sample, and at tt once the decision windows had
+   their grid (1.06 to 1.16 V/us), the rise came at a discharge start, where steps of 60 to 200 ns
+   across the 2.5 V fall overshot it. Fix for the discharge starts: a 10 ns grid over their first
+   0.3 us. Open for the aging stops: no run of the bench as it stands shows the event, but it
+   depends on the step sequence. With the run's step limit at 8.5 us in place of 10 us, one ff
+   sample fell to 0.8 V at the second read with every cell at its metastable point, and the aging
+   step read the scrambled states (model_hold_after 17.9 mV). A 10 ns grid over the turn-off still
+   left a 100 mV kick at ff when the run resumed there (8 V/us), writing the shifts at full rail
+   kicked it as well, and taking the states 1 us before the read, with or without a 10 ns grid
+   there, held both ss samples at 1.75 V with every cell at its metastable point. The header
+   alone, stepped at 0.5 ns across the same turn-off, shows no dip, so the resume is suspected.
+
+Residue written through the word lines
+   A word-line write of the 5 mV residue before the last ramp left the nodes 200 mV below ground and
+   up to 13.7 mV apart: the falling word line couples into both nodes through the access devices,
+   unequally with their mismatch. Fix: switches from a 5 mV source and from ground set the nodes and
+   open at the ramp start.
+
+Breakpoint grid after a resumed transient
+   In a transient that has stopped and resumed, ngspice no longer cuts the step after each breakpoint
+   of a grid, so the longest step is the full grid spacing rather than about half of it, and the
+   first ramp was stepped unlike the others. Fix: the population run also stops and resumes before
+   the first ramp, its grid is spaced at 0.9 of the step limit, and every step of each decision
+   window is checked against the limit at the rail.
+
+Breakpoints merged in the halving run
+   With the grid spacing halved at tt, steps reached 1.34 times their limit: ngspice merges
+   breakpoints closer than 5e-5 of the step limit, 0.5 ns at 10 us, and the halved grid came to
+   0.43 ns near its end. The halving run was made with the run's step limit at the closest spacing
+   over 1e-4 (5.7 us). The bench keeps 10 us, because the lower limit moved the steps at the aging
+   stops (see Steep rise at the aging stops and discharge starts).
+
+Decision grid ended before the cells resolved at read_hot
+   With the grid ending at a 0.65 V rail of the header alone, one read_hot cell resolved after it and
+   a step read 1.06 times its limit, as the array's rail ran slightly ahead of the header's. Fix: the
+   grid runs to a 0.8 V rail or 25 e-folds of a nominal cell's growth, whichever comes first (every
+   cell resolved within 9 to 16 e-folds), at 0.9 of the step limit.
 
 Bitcell
 -------
