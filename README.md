@@ -179,35 +179,33 @@ and node_difference_mv by 0.0011 and 0.0004 mV. Doubling the grid to 40 points a
 by 0.0088 and 0.0009 mV at ss, close to that bound (cut-down runs of the second transient,
 schematic, 2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
-Minutes of each run in the CI run of 2026-12-26 (commit 2674ebd, schematic), from its run folder's
+Minutes of each run in the CI run of 2026-12-26 (commit ffe1170, schematic), from its run folder's
 times. Sign-off ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so
-each figure is close to the run's CPU time. For its first 25 minutes another whole-macro run of
-the same day shared the machine. The budget of the whole run is 200 CPU minutes.
+each figure is close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
 
 | Bench | Corner | Minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 24.5 (25.7, 24.3, 25.2, 24.0) | 19 a corner | **over** |
-| address (address-unique pass, 64 cycles, gear) | tt | 11.9 | 9 | **over** |
-| power (32 cycles) | tt | 4.3 | 5 | |
-| population (two samples a corner, see below) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.6 (2.7, 2.6; 2.3, 2.2; 2.4, 2.4; 2.6, 2.4) | 2.5 a sample | **over** at tt, ss and read_hot |
-| stress | tt (ss, ff, write_cold, read_hot) | 11.9 (27.8, 10.1, 26.0, 9.7) | 35 for all, with stress_sequencer and powerup | **over** |
-| stress_sequencer (trtol=1) | tt | 42.5 | in the stress line | **over** |
-| powerup | every corner | 1.0 each | in the stress line | |
-| field (gear, pull-up draws) | ss (write_cold, ff) | 2.2 (2.0, 1.9) | 6 for all | |
-| column (gear, since 2026-12-26) | seven runs | 0.9 to 1.8 each, 0.9 at ss with one other run beside it (column, five corners, 2026-12-26) | 12 for column, header, decay and model | **over** |
-| offset (32 slices a sample, since 2026-12-26) | ss and read_hot, two samples each | 0.8 to 1.8 each (offset, 2026-12-26) | none set | |
-| model | tt (other corners) | 0.9 (0.6 to 1.0) | as above | |
-| header | every corner | 0.2 each | as above | |
-| decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.7 each | as above | |
-| pytest (138 tests, the sequencer's transistor deck at five corners among them) | | 20.8 of wall time | 5 | **over** |
+| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 22.4 (24.2, 22.3, 23.1, 22.5) | 19 a corner | **over** |
+| address (address-unique pass, 64 cycles, gear) | tt | 11.3 | 9 | **over** |
+| power (32 cycles) | tt | 4.1 | 5 | |
+| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.6 (3.1, 2.9; 2.6, 2.8; 2.8, 2.6; 2.9, 2.7) | 2.5 a sample, 25 for all | **over** (27.7) |
+| stress | tt (ss, ff, write_cold, read_hot) | 5.6 (12.4, 4.5, 10.2, 4.0) | 35 for all, with stress_sequencer and powerup | **over** (36.7 for stress alone) |
+| stress_sequencer (trtol=1) | tt | SEQMIN | in the stress line | **over** |
+| powerup | every corner | 0.9 to 1.0 each | in the stress line | |
+| field (gear, pull-up draws) | ss (write_cold, ff) | 2.0 (1.9, 1.8) | 6 for all | |
+| column (gear, a 20 ps grid over each read) | seven runs | 0.7 to 1.1 each, 6.2 in all | 12 for column, header, decay and model | |
+| offset (32 slices a sample) | ss and read_hot, two samples each | 0.8 to 0.9 each | none set | |
+| model | tt (other corners) | 0.9 (0.6 to 1.1) | with column | |
+| header | every corner | 0.2 each | with column | |
+| decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.7 each | with column | |
+| pytest (151 tests, the sequencer's transistor deck at five corners among them) | | 19.0 of wall time | 5 | **over** |
 
-At -40 C the stress run holds the cold-discharge transient, about 15 of its minutes at ss.
-
-The population minutes are from its own runs of 2026-12-26 (`signoff sim signoff/halbit.toml
-population --corner C --samples 2 -j 2`, two runs at a time, schematic), not from the CI run, where
-it took 5.4 to 9.3 minutes a sample. Its ten samples take 24.9 minutes against 25. A tt sample spends about
-1.4 minutes in its transient (about 4950 points), 0.7 in the 856 butterflies of its rows and 0.5
-in the 600 or 800 confirmation butterflies of the qualifying cells (Population bench).
+The column, header, decay and model runs add to 14.7 minutes against their 12 with the model, and
+to 18.1 with the offset bench, which has no budget line. At -40 C the stress run holds the
+cold-discharge transient, about 5.4 of its minutes at ss and write_cold (stress, ss and
+write_cold, 2026-12-26). A population sample spends about 1.4 minutes in its transient (about 4950
+points at tt), 0.7 in the 856 butterflies of its rows and 0.5 in the 600 or 800 confirmation
+butterflies of the qualifying cells (Population bench).
 
 The population bench's checks at tt, both samples (schematic, 2026-12-26). The halved run also
 lowers the run's step limit to 5.7 us, to keep ngspice from merging the halved grid's breakpoints
