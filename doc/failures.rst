@@ -310,6 +310,18 @@ Written cells flipped in the decay bench
    writes, so the flip was integration error. Fix: that grid, and the project row decay_writes
    counts every cell that does not hold its written value.
 
+Decay-bench write lost after the write-driver change
+   With the write driver's enable next to the bitline, one of the 64 writes of the decay bench at
+   tt (column 1, row 5, in the run at gmin 1e-19) left its cell at 0, and the project row
+   decay_writes read 1 (CI run of commit ffe1170, schematic, 2026-12-26). The bench writes its 16
+   words with the precharge off throughout, so the leg that one write pulled low keeps its bitline
+   low at the next write of the other value, and the cell sees both bitlines near ground. A copy
+   that opens the precharge between the writes and pulses the write enable around each word line,
+   as a write cycle of the control does, read every cell at ss, write_cold, tt and read_hot, but
+   left 3 cells of column 0 unwritten at ff in the run at gmin 1e-18 (``signoff sim
+   signoff/halbit.toml decay``, schematic, 2026-12-26). Open, in signoff/pending (decay_writes). The
+   whole-macro benches, which write through the control, read every bit at every corner.
+
 Bitlines released before the word lines fell
    A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
    Fix: the bitlines stay at 0 about 1 ns longer than the word lines.

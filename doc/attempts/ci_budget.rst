@@ -13,6 +13,8 @@ attempt     commit    CPU minutes  wall, min     verdict of sign-off
 1           88cae66   349          86.5          SIGNOFF OPEN
 2           78becf1   377          72.9          SIGNOFF FAIL (field rows at ff not listed)
 3           2674ebd   368          82.5          SIGNOFF OPEN
+4           ffe1170   268          48.3          SIGNOFF FAIL (decay_writes at tt not listed)
+4           90d5b84   256          47.1          SIGNOFF OPEN
 ==========  ========  ===========  ============  ==========================================
 
 Attempt 1
@@ -45,3 +47,28 @@ as the slowest ramp of the temperature takes to settle. At -40 C a second transi
 The macro bench took 24.0 to 25.7 minutes a corner under the load of the CI run, against 17.4 to
 19.9 beside one other run, and stress_sequencer, at trtol=1 and 42.5 minutes, started 40 minutes
 into the run, since sign-off starts its runs in the order of the rows, and set its end.
+
+Attempt 4
+---------
+
+The stress benches took the highest storage node, the largest node difference and the highest
+bitline from behavioural sources, each the maximum of 32 nodes nested 31 deep, and those sources
+cost about three quarters of a stress run. The benches now save the nodes and take the maxima in
+the control block after each transient (Design failures, Observer sources), and pace the ramps
+every 80 ns, which moved stress_ramp by at most 1.6% against 40 ns. The stress run fell from 9.7 to
+27.8 minutes a corner to 4.0 to 12.4, and stress_sequencer from 42.5 to 22.3. The population bench
+steps its decision windows on breakpoint grids in place of a pacing source through the run
+(Population bench) and took 2.6 to 3.1 minutes a sample against 5.4 to 9.3. The row of
+stress_sequencer comes first among the project rows, and it started 25 minutes into the run
+against 40.
+
+The same runs carry the column bench at gear with a 20 ps grid over each read and the offset
+bench, which the read-path rows need (6.2 and 3.4 minutes). The macro bench took 22.3 to 24.2
+minutes a corner under the load of the run, against 24.0 to 25.7 in attempt 3 with the same
+circuit. The macro bench (114.5 minutes over its five corners), stress_sequencer (22.3) and pytest
+(19.0, nearly all of it the sequencer's transistor deck at five corners) hold the run above 200 CPU
+minutes. stress_sequencer, the longest single run, still set the end of the run, about 15 minutes
+after every other run had ended. The second run of attempt 4 (commit 90d5b84) has the same
+circuits and benches, with the decay_writes miss listed in signoff/pending. In it the stress runs
+took 3.9 to 11.4 minutes a corner, stress_sequencer 23.0, the population 2.4 to 2.8 a sample and
+the macro bench 20.4 to 22.6 a corner.

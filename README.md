@@ -58,30 +58,30 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
-| read_access | at most 5 ns | 1.85 ns at -40 C, 1.61 ns at 100 C (gear, Design failures, Column read access from long steps) | column, ss, 2026-12-26 |
+| read_access | at most 5 ns | 1.85 ns at -40 C, 1.60 ns at 100 C (gear, a 20 ps grid over each read) | column, ss, 2026-12-26 (CI run) |
 | function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-26 (CI run) |
 | function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-26 (CI run) |
-| read_snm_before | at least 80 mV | 320.8 (read_hot) to 404.9 mV (write_cold) | population, five corners, two samples each, 2026-12-26 |
+| read_snm_before | at least 80 mV | 320.8 (read_hot) to 404.9 mV (write_cold) | population, five corners, two samples each, 2026-12-26 (CI run) |
 | read_snm_after | at least 80 mV | 321.5 to 405.3 mV | population, as above |
 | powerup_state | at least 0.9 | 0.927 (ff, 51 of 55 counted cells) to 1.000; 55 or 56 cells selected from the kit's distribution a sample | population, as above |
 | powerup_ramp | at most 1 V/us | 0.333 (ss) to 0.666 V/us (ff) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV | population, as above |
 | model_hold_after | at most 10 mV | 1.18 to 4.19 mV | population, as above |
-| stress_wordline | at most 50 mV | 6.4 (ss) to 20.4 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
-| stress_discharge | at most 100 mV | -0.092 to -0.016 mV; at ss (-0.032) and write_cold (-0.026) from the cold-discharge transient | stress, as above |
-| stress_ramp | at most 1 V/us | 0.316 to 0.735 V/us | stress, as above |
+| stress_wordline | at most 50 mV | 7.5 (ss) to 22.3 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
+| stress_discharge | at most 100 mV | -0.092 to -0.017 mV; at ss and write_cold from the cold-discharge transient | stress, as above |
+| stress_ramp | at most 1 V/us | 0.325 to 0.732 V/us | stress, as above |
 | hold_snm_rise | at least 10 % | 2.36 to 3.09 % over the five corners (**unmet**); 4.28 to 6.21 % with 15 re-power-ups, against a ceiling of 4.47 to 6.50 % with every cell balanced (Hold SNM rise attempts) | model, 2026-12-26 (the Python model) |
-| supply_current | at most 100 uA | 45.6 uA | power, tt, 2026-12-26 (CI run) |
-| vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, 2026-12-25 (the Python model) |
-| address_errors | at most 0 | 0 | address, tt, 2026-12-25 |
-| split_at_sae | at least 100 mV | 666.7 at ss with the write driver's enable next to the bitline; 621.6 (ss) to 1145.8 mV (ff) before that change | macro, ss, gear, 2026-12-26; before it, macro, five corners, gear, 2026-12-26 (CI run) |
-| column_split_at_sae | at least 100 mV | 682.2 (ss) to 1129.4 mV (ff) | column, five corners, 2026-12-26 |
-| senseamp_offset | at most 16.6 mV | 5.76 to 5.88 mV at ss, 5.66 to 5.69 mV at read_hot | offset, ss and read_hot, two samples each, 2026-12-26 |
-| wordline_to_precharge | at least 0.1 ns | 0.422 (ff) to 0.995 ns (ss) | column, five corners, 2026-12-26 |
-| bitline_droop | at most 20 mV | 0.21 (ff) to 8.2 mV (ss) | column, five corners, 2026-12-26 |
-| wordline_rail_up | at most 50 mV | 0.57 to 0.94 mV | stress, as above |
-| node_difference | at most 5 mV | 0.0050 to 0.080 mV; at ss (0.0068) and write_cold (0.027) from the cold-discharge transient | stress, as above |
-| vdda_lowest | at least -100 mV | -10.3 to -7.3 mV | stress, as above |
+| supply_current | at most 100 uA | 44.9 uA | power, tt, 2026-12-26 (CI run) |
+| vmin_drop (stretch) | at least 50 mV | 9.8 to 25.5 mV | model, five corners, 2026-12-26 (CI run) (the Python model) |
+| address_errors | at most 0 | 0 | address, tt, 2026-12-26 (CI run) |
+| split_at_sae | at least 100 mV | 666.7 (ss) to 1175.4 mV (ff) | macro, five corners, gear, 2026-12-26 (CI run) |
+| column_split_at_sae | at least 100 mV | 682.2 (ss) to 1129.4 mV (ff) | column, five corners, 2026-12-26 (CI run) |
+| senseamp_offset | at most 16.6 mV | 5.76 to 5.88 mV at ss, 5.66 to 5.69 mV at read_hot | offset, ss and read_hot, two samples each, 2026-12-26 (CI run) |
+| wordline_to_precharge | at least 0.1 ns | 0.422 (ff) to 0.995 ns (ss) | column, five corners, 2026-12-26 (CI run) |
+| bitline_droop | at most 20 mV | 0.21 (ff) to 8.2 mV (ss) | column, as above |
+| wordline_rail_up | at most 50 mV | 0.53 to 1.14 mV | stress, five corners, 2026-12-26 (CI run) |
+| node_difference | at most 5 mV | 0.0050 to 0.083 mV; at ss and write_cold from the cold-discharge transient | stress, as above |
+| vdda_lowest | at least -100 mV | -10.4 to -7.3 mV | stress, as above |
 | restore_vdda | at least 0.95 | 1.00 | stress, as above |
 | restore_errors | at most 0 | 0 | stress, as above |
 | backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-26 (CI run) |
@@ -89,12 +89,13 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | state_length | at most 0 | 0 | stress, five corners, 2026-12-26 (CI run) |
 | state_length_transistors | at most 0 | 0 | stress_sequencer, tt, trtol=1, 2026-12-26 (CI run) |
 | bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-26 (CI run) |
-| decay_gmin | at most 1 % | 0.0028 % at ss, 0.00005 % at write_cold | decay, ss (2026-12-24) and write_cold (2026-12-25) |
-| field_restore_vdda | at least 0.95 | 0.998 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-26 (CI run) |
+| decay_gmin | at most 1 % | 0.072 % at ss, 0.032 % at write_cold | decay, ss and write_cold, 2026-12-26 (CI run) |
+| decay_writes | at most 0 | 1 at tt (**unmet**), 0 at the other corners | decay, five corners, 2026-12-26 (CI run) |
+| field_restore_vdda | at least 0.95 | 0.999 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-26 (CI run) |
 | field_errors | at most 0 | 0 | field, as above |
-| header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-25 |
-| header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-25 |
-| pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-25 |
+| header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-26 (CI run) |
+| header_vdda_lowest | at least -100 mV | -9.8 to -7.8 mV | header, five corners, 2026-12-26 (CI run) |
+| pfet_share | at least 0.6 | 0.743 to 0.935 | model, five corners, 2026-12-26 (CI run) (the Python model) |
 | draw_sigma | at most 3 | 0.98 to 1.72 | population, as above |
 
 At ss and write_cold the discharge figures come from the stress bench's second transient, which
@@ -179,33 +180,32 @@ and node_difference_mv by 0.0011 and 0.0004 mV. Doubling the grid to 40 points a
 by 0.0088 and 0.0009 mV at ss, close to that bound (cut-down runs of the second transient,
 schematic, 2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
-Minutes of each run in the CI run of 2026-12-26 (commit ffe1170, schematic), from its run folder's
+Minutes of each run in the CI run of 2026-12-26 (commit 90d5b84, schematic), from its run folder's
 times. Sign-off ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so
 each figure is close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
 
 | Bench | Corner | Minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 22.4 (24.2, 22.3, 23.1, 22.5) | 19 a corner | **over** |
+| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 20.9 (22.6, 21.1, 22.1, 20.4) | 19 a corner | **over** (107.1) |
 | address (address-unique pass, 64 cycles, gear) | tt | 11.3 | 9 | **over** |
-| power (32 cycles) | tt | 4.1 | 5 | |
-| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 2.7, 2.6 (3.1, 2.9; 2.6, 2.8; 2.8, 2.6; 2.9, 2.7) | 2.5 a sample, 25 for all | **over** (27.7) |
-| stress | tt (ss, ff, write_cold, read_hot) | 5.6 (12.4, 4.5, 10.2, 4.0) | 35 for all, with stress_sequencer and powerup | **over** (36.7 for stress alone) |
-| stress_sequencer (trtol=1) | tt | SEQMIN | in the stress line | **over** |
-| powerup | every corner | 0.9 to 1.0 each | in the stress line | |
-| field (gear, pull-up draws) | ss (write_cold, ff) | 2.0 (1.9, 1.8) | 6 for all | |
-| column (gear, a 20 ps grid over each read) | seven runs | 0.7 to 1.1 each, 6.2 in all | 12 for column, header, decay and model | |
-| offset (32 slices a sample) | ss and read_hot, two samples each | 0.8 to 0.9 each | none set | |
-| model | tt (other corners) | 0.9 (0.6 to 1.1) | with column | |
+| power (32 cycles) | tt | 4.2 | 5 | |
+| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 2.8, 2.6 (2.7, 2.6; 2.5, 2.5; 2.5, 2.4; 2.8, 2.4) | 2.5 a sample, 25 for all | **over** (25.8) |
+| stress | tt (ss, ff, write_cold, read_hot) | 4.9 (11.4, 4.1, 10.2, 3.9) | 35 for all, with stress_sequencer and powerup | **over** (62.3 in all) |
+| stress_sequencer (trtol=1) | tt | 23.0 | in the stress line | |
+| powerup | every corner | 0.9 to 1.0 each, 4.8 in all | in the stress line | |
+| field (gear, pull-up draws) | ss (write_cold, ff) | 1.9 (1.8, 1.7) | 6 for all | |
+| column (gear, a 20 ps grid over each read) | seven runs | 0.6 to 1.1 each, 6.5 in all | 12 for column, header, decay and model | **over** (14.7) |
+| offset (32 slices a sample) | ss and read_hot, two samples each | 0.8 to 1.1 each, 3.6 in all | none set | |
+| model | tt (other corners) | 0.9 (0.6 to 1.0) | with column | |
 | header | every corner | 0.2 each | with column | |
 | decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.7 each | with column | |
-| pytest (151 tests, the sequencer's transistor deck at five corners among them) | | 19.0 of wall time | 5 | **over** |
+| pytest (151 tests, the sequencer's transistor deck at five corners among them) | | 17.6 of wall time | 5 | **over** |
 
-The column, header, decay and model runs add to 14.7 minutes against their 12 with the model, and
-to 18.1 with the offset bench, which has no budget line. At -40 C the stress run holds the
-cold-discharge transient, about 5.4 of its minutes at ss and write_cold (stress, ss and
-write_cold, 2026-12-26). A population sample spends about 1.4 minutes in its transient (about 4950
-points at tt), 0.7 in the 856 butterflies of its rows and 0.5 in the 600 or 800 confirmation
-butterflies of the qualifying cells (Population bench).
+The offset bench has no budget line. At -40 C the stress run holds the cold-discharge transient,
+about 5.4 of its minutes at ss and write_cold (stress, ss and write_cold, 2026-12-26). A population
+sample spends about 1.4 minutes in its transient (about 4950 points at tt), 0.7 in the 856
+butterflies of its rows and 0.5 in the 600 or 800 confirmation butterflies of the qualifying cells
+(Population bench).
 
 The population bench's checks at tt, both samples (schematic, 2026-12-26). The halved run also
 lowers the run's step limit to 5.7 us, to keep ngspice from merging the halved grid's breakpoints
@@ -232,30 +232,39 @@ switches. A 50 ns cycle took about 230 points and 11 s of CPU with gear at tt, 9
 after the falling clock edge, which ran through all 14 stages of the chain. The control now clears
 the chain in four segments when the clock falls, and a cycle takes about 183 points (Design
 failures, Macro bench over its CPU budget with gear). Alone beside one other run the macro bench
-took 17.4 to 19.9 minutes a corner, and under CI load 24.0 to 25.7. The trapezoidal rule takes
+took 17.4 to 19.9 minutes a corner, and under CI load 24.0 to 25.7 before the stress benches' observer
+sources went and 20.4 to 22.6 after. The trapezoidal rule takes
 about 40% fewer points, but its sense timing and splits are not fine enough (Design failures,
 Trapezoidal rule for the read benches). The reset with RESTORE from the 2 us tester clock takes
 about 1500 points, under a minute of CPU.
 
-The stress bench spends most of its time on the step pacing over its ramps and on its ten 20 MHz
-cycles, and stress_sequencer runs the sequencer's 289 cells as transistors at trtol=1. Sign-off
-starts its runs in the order of the specification's rows, not of the benches, so the
-stress_sequencer run started 40 minutes into the CI run and set its end. The sequencer's
-transistor deck in pytest takes about 4200 points a corner at 12 to 20 ps steps after each clock
-edge, as its flops switch under trtol=1. The misses stand in signoff/pending (ci_budget).
+A stress run at tt takes about 7200 points: about 1460 over its ten 20 MHz cycles, 2000 over the
+paced ramps and 2150 over the three discharges. stress_sequencer runs the sequencer's 289 cells as
+transistors at trtol=1 and takes about 14700 points, about 200 of them after each tester-clock
+edge as the flops switch. Sign-off starts its runs in the order of the specification's rows, then
+of the project's rows, so stress_sequencer's row comes first among the project's, and the run
+started 23 minutes into the CI run and set its end, about 15 minutes after every other run. The sequencer's transistor deck in pytest
+takes about 4200 points a corner at 12 to 20 ps steps after each clock edge, as its flops switch
+under trtol=1. At trtol=3 the same deck takes about 2770 points a corner and gives the same states
+at all five corners, with output edges within 41 ps of those at trtol=1 (schematic, 2026-12-26),
+but trtol=1 is kept, because the default setting once gave wrong counts at ss and ff. The misses
+stand in signoff/pending (ci_budget), and the attempts are recorded in CI budget.
 
 Sign-off runs one simulation a core, and no more than the free memory holds (make test prints both):
 2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
 it, so seven at once on 8 cores and 23 GB.
 
-One whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, commit 2674ebd) took 4950 s
-of wall time, 82.5 minutes, and 368 CPU minutes (user and system, from `/usr/bin/time`) on the 8
-cores: **over** the budget of 200 CPU minutes and 30 minutes of wall time, and on a 2-core machine
-it would not finish inside CI's 120 minutes. The macro bench (about 124 run minutes), the stress
-benches with stress_sequencer (about 128) and the population (77) take most of it. CI prints its
-own wall time as its last line. pytest passed all 138 tests. The last line of sign-off was
-`SIGNOFF OPEN halbit (not signed off)`: everything that failed is listed in signoff/pending. Only
-`SIGNOFF PASS` is signed off. The commits after 2674ebd change documents and a comment only.
+One whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, commit 90d5b84) took 2824 s
+of wall time, 47.1 minutes, and 256 CPU minutes (user and system, from `/usr/bin/time`) on the 8
+cores: **over** the budget of 200 CPU minutes and 30 minutes of wall time. On a 2-core machine the
+same work would take about 128 minutes at two runs at a time, over CI's 120. The macro bench (107
+run minutes), the stress benches with stress_sequencer and powerup (62) and the population (26)
+take most of it. CI prints its own wall time as its last line. pytest passed all 151 tests. The
+last line of sign-off was `SIGNOFF OPEN halbit (not signed off)`: everything that failed is listed
+in signoff/pending. Only `SIGNOFF PASS` is signed off. The run before it, on commit ffe1170 with the
+same circuits and benches, took 2896 s and 268 CPU minutes and ended `SIGNOFF FAIL`, because
+decay_writes at tt was not yet listed in signoff/pending. The commits after 90d5b84 change
+documents only.
 
 Open items
 ----------
