@@ -158,7 +158,8 @@ moves stress_ramp by at most 1.6% (schematic):
 | read_hot | 0.5411 | 0.5398 | 42.3 | 6.0 |
 
 The runs every 80 ns are `signoff sim signoff/halbit.toml stress --corner C` on 2026-12-26, those
-every 40 ns the CI run of commit 2674ebd, whose circuit is the same. An earlier halving, 40 against
+every 40 ns the CI run of commit 2674ebd, whose circuit is the same; the CI run of commit 90d5b84,
+with the write driver's enable next to the bitline, gives 0.325 to 0.732 V/us. An earlier halving, 40 against
 20 ns, moved the figure by at most 0.5% outside CI and 2.4% at ss against a CI run. The word-line
 and bitline figures move by less than 0.2 mV between the two pacings: wordline_mv by at most 0.07
 mV, wordline_rail_up_mv by 0.15 mV at ss (0.61 to 0.46 mV) and 0.03 mV elsewhere, and
@@ -273,4 +274,5 @@ signoff/pending lists every figure that is not met and every part of the specifi
 built yet, each with its reason. CI prints it. doc/failures.rst keeps the design failures met so far,
 doc/design_review.rst the review cases and the runs that cover them, and doc/datasheet.rst the pins
 and the legal stress settings. doc/crossings.rst records the crossing runs, and
-doc/attempts/hold_snm_rise.rst the analysis and three attempts of the hold SNM rise.
+doc/attempts/hold_snm_rise.rst the analysis and three attempts of the hold SNM rise, and
+doc/attempts/ci_budget.rst the attempts at the CI budget.
