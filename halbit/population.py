@@ -204,15 +204,19 @@ def growth_time_constants(cell, header, directory, supplies=GROWTH_SUPPLIES):
     return Growth(supplies=tuple(supplies), constants=tuple(constants))
 
 
+def check_header(run):
+    header_ports = netlist.subckt_ports(run.netlist, "header")
+    if header_ports != HEADER_PORTS:
+        raise BenchError(f"header ports are {header_ports}, the bench drives {HEADER_PORTS}")
+
+
 def ramp_timing(run, directory):
     """vdda against the time from a ramp start, with the header alone.
 
     The array's cells only draw from the rail, so the array's own ramp is no faster
     than this one.
     """
-    header_ports = netlist.subckt_ports(run.netlist, "header")
-    if header_ports != HEADER_PORTS:
-        raise BenchError(f"header ports are {header_ports}, the bench drives {HEADER_PORTS}")
+    check_header(run)
     plan = schedule(discharge=GAP)
     start = plan.ramp_starts[0]
     lines = ["halbit ramp timing", run.header.rstrip(), ".option method=gear gmin=1e-18",
@@ -321,9 +325,7 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
     unknown = [port for port in cell.ports if port not in ports]
     if unknown:
         raise BenchError(f"bitcell ports the bench cannot connect: {unknown}")
-    header_ports = netlist.subckt_ports(run.netlist, "header")
-    if header_ports != HEADER_PORTS:
-        raise BenchError(f"header ports are {header_ports}, the bench drives {HEADER_PORTS}")
+    check_header(run)
     connect = {"vss": "0"}
 
     # gear, because trapezoidal steps across the discharge ring into the storage nodes;
@@ -413,18 +415,22 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
     return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
 
 
-def read_draws(path, cell):
-    values = {}
-    for (tag, key), value in read_values(path, 3):
-        values[(tag, key)] = value
+def read_tagged(path, cell, tags, cells):
+    """delvto read back for each tag, a row a cell in the order of cells and a column a device."""
+    values = dict(read_values(path, 3))
     names = [device.name for device in cell.devices]
-    draws = {}
-    for tag in ("before", "after"):
-        missing = [f"{i}.{name}" for i in range(CELLS) for name in names if (tag, f"{i}.{name}") not in values]
+    tables = []
+    for tag in tags:
+        missing = [f"{i}.{name}" for i in cells for name in names if (tag, f"{i}.{name}") not in values]
         if missing:
             raise BenchError(f"{path}: no {tag} delvto for {len(missing)} devices, e.g. {missing[0]}")
-        draws[tag] = np.array([[values[(tag, f"{i}.{name}")] for name in names] for i in range(CELLS)])
-    return draws["before"], draws["after"]
+        tables.append(np.array([[values[(tag, f"{i}.{name}")] for name in names] for i in cells]))
+    return tables
+
+
+def read_draws(path, cell):
+    before, after = read_tagged(path, cell, ("before", "after"), range(CELLS))
+    return before, after
 
 
 def window_steps(time, rail, start, end, limit):
@@ -440,16 +446,7 @@ def window_steps(time, rail, start, end, limit):
 
 
 def read_placed(path, cell, count):
-    values = dict(read_values(path, 3))
-    names = [device.name for device in cell.devices]
-    tables = []
-    for tag in ("written", "end"):
-        missing = [f"{CELLS + i}.{name}" for i in range(count) for name in names
-                   if (tag, f"{CELLS + i}.{name}") not in values]
-        if missing:
-            raise BenchError(f"{path}: no {tag} delvto for {len(missing)} devices, e.g. {missing[0]}")
-        tables.append(np.array([[values[(tag, f"{CELLS + i}.{name}")] for name in names] for i in range(count)]))
-    return tables
+    return read_tagged(path, cell, ("written", "end"), range(CELLS, CELLS + count))
 
 
 def main():

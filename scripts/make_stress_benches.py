@@ -53,7 +53,7 @@ DISCHARGE_EDGE_NS = 4 * 5e-5 * DISCHARGE_STEP_LIMIT_NS
 # of the gap to the next, so the longest step is about half of PACE_NS. A sine on a small
 # capacitor, paced by its own truncation error, cost about three times as much, with a third of
 # its steps rejected. Against a breakpoint every 40 ns, one every 80 ns moved the steepest rise by
-# 0.3% at tt and 0.1% at ss and took a fifth off the run's time points (README, Benches).
+# at most 1.6% over the five corners and took a fifth off the run's time points (README, Benches).
 PACE_NS = 80.0
 PACE_WINDOW_NS = {"cold": 15000.0, "room": 9000.0, "hot": 7000.0}
 GRID_PER_DECADE = 20
@@ -183,9 +183,12 @@ def read_check(counter, time, data):
     return lines
 
 
+def cell_paths(core):
+    return [f"{core}xarray.xcell_r{row}_c{column}" for row in range(ROWS) for column in range(COLUMNS)]
+
+
 def storage_nodes(core):
-    return [f"{core}xarray.xcell_r{row}_c{column}.{node}" for row in range(ROWS) for column in range(COLUMNS)
-            for node in ("q", "qb")]
+    return [f"{cell}.{node}" for cell in cell_paths(core) for node in ("q", "qb")]
 
 
 def bitline_nodes(core):
@@ -219,10 +222,9 @@ def bitline_observer(core):
 def storage_observers(core):
     """storage_top, the highest storage node or the rail, and difference_top, the largest
     difference between a cell's two nodes, in the plot of the last transient."""
-    cells = [f"{core}xarray.xcell_r{row}_c{column}" for row in range(ROWS) for column in range(COLUMNS)]
     return [
         *maximum("storage_top", [f"v({node})" for node in storage_nodes(core)] + ["v(vdda)"]),
-        *maximum("difference_top", [f"abs(v({cell}.q) - v({cell}.qb))" for cell in cells]),
+        *maximum("difference_top", [f"abs(v({cell}.q) - v({cell}.qb))" for cell in cell_paths(core)]),
     ]
 
 

@@ -265,7 +265,9 @@ last line of sign-off was `SIGNOFF OPEN halbit (not signed off)`: everything tha
 in signoff/pending. Only `SIGNOFF PASS` is signed off. The run before it, on commit ffe1170 with the
 same circuits and benches, took 2896 s and 268 CPU minutes and ended `SIGNOFF FAIL`, because
 decay_writes at tt was not yet listed in signoff/pending. The commits after 90d5b84 change
-documents only.
+documents, and one refactor of the population bench and the stress-bench generator that leaves
+every generated deck unchanged and gives the same figures in a population run at tt, both samples
+(pytest and `signoff sim signoff/halbit.toml population --corner tt --samples 2`, 2026-12-26).
 
 Open items
 ----------
