@@ -3,15 +3,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/halbit.toml
 
-.PHONY: all build typical corners crossings mc stress rise test layout sta datasheet tables clean
+.PHONY: all build typical corners crossings mc stress rise test layout layout_plots sta datasheet tables clean
 
 all: build
 
-build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/address.sp \
-	benches/power.sp benches/stress.sp benches/stress_sequencer.sp benches/field.sp benches/offset.sp
+GDS := build/gds/bitcell.gds build/gds/array.gds
 
-cells/array.spice: scripts/make_array.py
+build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells/array.spice benches/macro.sp benches/address.sp \
+	benches/power.sp benches/stress.sp benches/stress_sequencer.sp benches/field.sp benches/offset.sp \
+	benches/array_split.sp $(GDS)
+
+cells/array.spice cells/array_wires.spice &: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
+
+benches/array_split.sp: scripts/make_array_bench.py
+	$(PYTHON) scripts/make_array_bench.py
+
+$(GDS) &: layout/draw_array.py
+	$(PYTHON) layout/draw_array.py
 
 benches/offset.sp: scripts/make_offset_bench.py
 	$(PYTHON) scripts/make_offset_bench.py
@@ -100,7 +109,15 @@ test: build
 tables:
 	$(PYTHON) scripts/tables.py
 
-layout sta datasheet:
+# the bitcell and the array drawn, then judged in their own configuration: DRC in Magic and
+# KLayout, LVS, extraction and the array's row, about 1.5 minutes on 3 cores
+layout: $(GDS) benches/array_split.sp
+	$(SIGNOFF) run signoff/array.toml
+
+layout_plots: $(GDS)
+	$(PYTHON) layout/plot_layout.py --pdk-root $(or $(PDK_ROOT),/opt/pdk)
+
+sta datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 clean:

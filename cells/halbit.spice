@@ -1,5 +1,6 @@
 * halbit top level
 .include array.spice
+.include array_wires.spice
 .include slice.spice
 .include decoder.spice
 .include control.spice
@@ -16,6 +17,7 @@ xcontrol clk ctl_clk_en bl_hold stress_en addr0 addr1 addr2 addr3 addr4 din0 din
 * rows
 xdecoder ra0 ra1 ra2 ra3 wl_en wl_off wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss decoder
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vss array
+xarray_wires bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss array_wires
 
 * bit slices, bit b on columns 2b and 2b+1
 xslice0 bl0 blb0 bl1 blb1 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g bitline_hold d0 dout0 vdd vss slice
