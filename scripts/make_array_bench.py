@@ -45,13 +45,17 @@ meas tran wordline_edge when v(wl{row})=$&half rise=1
 let read_at = wordline_edge + 1n
 meas tran bl_level find v(bl{column}) at=$&read_at
 meas tran blb_level find v(blb{column}) at=$&read_at
+let split_level = vdd_level - 0.1
+meas tran split_edge when v(bl{column})=$&split_level fall=1
 meas tran q_after find v(xdut.xcell_r{row}_c{column}.q) at=5n
 let split_mv = 1000 * (blb_level - bl_level)
 if q_after > 0.5 * vdd_level
   echo "array_split: the far cell flipped during the read"
   quit 1
 end
+let split_100mv_ps = 1e12 * (split_edge - wordline_edge)
 echo "far_split_mv = $&split_mv"
+echo "split_100mv_ps = $&split_100mv_ps"
 .endc
 .end
 """
