@@ -599,3 +599,32 @@ Hold SNM rise below 10%
    spread of the lobe sum stays. Balancing every cell within the 40 mV shift gives 4.47 to 6.50%, and
    15 re-power-ups give 4.28 to 6.21%. No fix with the bitcell kept: open, in signoff/pending (Hold
    SNM rise attempts).
+
+Layout
+------
+
+Mirrored tap implants over the next row's diffusion
+   At a cell height of 1.61 um the array had 960 implant width errors in Magic, while the cell alone
+   was clean. The p-tap and n-tap implants reach 0.25 um past the cell edge to enclose the taps,
+   but the butting line of the mirrored row lay only 0.18 um inside, so each tap implant of one row
+   covered 0.07 um of the other row's opposite implant. Fix: the cell is as tall as the butting line
+   plus 0.25 um (1.68 um), so the mirrored implant ends exactly at the butting line
+   (``signoff run signoff/array.toml``, 2026-12-26).
+
+Implant corners between the taps and the pull-ups
+   Magic's full rules passed the cell, but KLayout's deck found n-implant and p-implant spaced
+   0.17 um against 0.38 um (nsdm.1, psdm.1) where the butting line of the pull-down's p-tap met that
+   of the pull-up's n-tap, four implant corners meeting like a checkerboard. Fix: the p-tap butts
+   only the inner 0.9 um of the pull-down source, and the outer part of the n-diffusion runs on to
+   the cell edge, so the n-implant above the taps is one piece with the n-tap's.
+
+Word-line contact implants of mirrored rows
+   The npc around the word-line contacts of two mirrored rows lay 0.21 um apart across the row edge,
+   against 0.27 um (npc.2, KLayout only). Fix: each npc runs to the row edge, where it merges with
+   the neighbour's.
+
+Diffusion notch at the pull-down drain
+   A shelf of diffusion added below the pull-down drain for two more contacts left a 0.205 um notch
+   beside the access device (diff/tap.3) and a contact 0.05 um from the diffusion edge
+   (licon.5c). Fix: the shelf is gone, the pull-down gate moved up by 15 nm, and the three drain
+   contacts sit in one row inside the wide diffusion.
