@@ -351,3 +351,59 @@ driver). The enable device is now next to the bitline. The column bench raises t
 and a data gate at the start of every read, and the project row bitline_droop holds the largest
 droop of the selected bitlines before the word line rises to 20 mV at every corner. The same runs
 read 0.21 mV at ff to 8.2 mV at ss, against 69.7 mV at tt with the old driver.
+
+Review of the layout plan and the population noise
+--------------------------------------------------
+
+Before the array was drawn, a review read the plan's layout section against the landed schematic,
+benches and sign-off configuration, and a later reading of the population bench found its noise
+unlike the white noise that .noise describes. The bitcell and the array are now drawn and signed
+off in their own analog configuration, and the macro's benches keep the schematic bitcell until
+they move onto its extraction (signoff/pending, layout_benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20: the extracted bitcell renumbers its devices and carries C lines, so benches that read or
+       alter pull-ups by schematic name would be void, and taking the schematic instead would hide
+       it.
+     - high
+     - q and qb are labelled on li, and the extraction keeps them: the array bench sets and reads the
+       far cell through ``xdut.xcell_r15_c15.q`` on the extracted array. The macro's benches stay on
+       the schematic bitcell, and say so, until they find devices by connection.
+     - array configuration (array_split, extracted); signoff/pending layout_benches for the rest
+   * - 21: listing the array with its layout in the macro's configuration flattens it and breaks the
+       probes of the cells inside it.
+     - high
+     - The macro's configuration does not list the array. The array's wiring and LVS are judged in
+       the array configuration, where LVS matches 1536 devices and 50 ports.
+     - array configuration (drc, lvs, pex), ``signoff run signoff/array.toml``, 2026-12-26
+   * - 22: a bitcell without taps of its own fails DRC and LVS as a listed block, and ports labelled
+       as buses give no extraction.
+     - high
+     - A butted p-tap at each pull-down source and a butted n-tap at each pull-up source, an n-well
+       strip 1.5 um wide, and ports labelled bl, blb, wl, vdda and vss on metal, as the schematic
+       names them. The cell passes Magic's full DRC, KLayout's deck and LVS alone.
+     - array configuration (drc, lvs of bitcell)
+   * - 23: the and3_4 word-line driver gives 278 to 309 ps into a drawn line against 200 ps, and a
+       folded pull-down would lower pfet_share.
+     - medium
+     - The pull-down is drawn as one 1.4/0.35 finger (the extraction reads w=1.4 l=0.35). The drawn
+       word line is 88.5 um with 23.3 fF of wire, above the 12 to 21 fF that the case assumed, so the
+       drive-8 stage must be sized against the extraction. The stage and the far-end rise row come
+       with the benches on the extracted cell.
+     - signoff/pending layout_benches
+   * - 24: dummy cells at the edge add devices and fail LVS, and estimated wire capacitors left
+       beside an extraction count the wire twice.
+     - medium
+     - Dummy poly only: the edge columns face a mirrored cell's poly without diffusion, the edge rows
+       a poly stripe, and LVS finds exactly 256 x 6 devices. The array netlist has no wire
+       estimates; the schematic benches keep the same estimates at the top level
+       (array_wires), so no schematic figure moved (power at tt: 44.934 uA, schematic,
+       2026-12-26, as before). The array configuration takes about 3 CPU minutes.
+     - array configuration; README CPU table
