@@ -1,5 +1,6 @@
 halbit storage-node decay after a discharge, bitlines held at 0 by the slice
 .include ../cells/slice.spice
+.include ../cells/decoder.spice
 
 * ngspice puts gmin across every junction, and the default 1e-12 S drains a node at 0.1 V with
 * 100 fA, more than the cold leakage that sets the decay. The run is repeated at a tenth of it.
@@ -8,7 +9,7 @@ halbit storage-node decay after a discharge, bitlines held at 0 by the slice
 * gear with a breakpoint grid, 20 points a decade of the time after the discharge edge from 1 ns
 * The writes get a grid of 50 ns, because with longer steps a whole column once flipped with its
 * word lines low.
-.option method=gear
+.option klu method=gear
 vtime_grid time_grid 0 pwl(
 + 0 0 19.5u 0m 19.55u 1m 19.6u 0m 19.65u 1m 19.7u 0m 19.75u 1m 19.8u 0m
 + 19.85u 1m 19.9u 0m 19.95u 1m 20u 0m 20.05u 1m 20.1u 0m 20.15u 1m 20.2u 0m
@@ -87,66 +88,38 @@ xheader vdd vstress vdda op_on 0 discharge_on 0 header
 * the other 224 cells of the array as their share of its measured 1.5 pF
 xarray_rest vdda 0 sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
-* control outputs through the control block's output buffers
-* Both columns are selected for the writes, so a word-line pulse writes its two cells. From the
-* discharge edge the outputs are those of bitline_hold: precharge and read mux off, both
-* write-driver legs on. Between the writes the column address is 0.
-vpre_source pre_source 0 pwl(0 0 19.5u 0 19.5001u {vdd} 28.5u {vdd} 28.5001u 0 32u 0 32.0001u {vdd})
-vwen_source wen_source 0 pwl(0 0 19.6u 0 19.6001u {vdd} 28.4u {vdd} 28.4001u 0 32u 0 32.0001u {vdd})
-vselect_source select_source 0 pwl(0 0 19.6u 0 19.6001u {vdd} 28.4u {vdd} 28.4001u 0 32u 0
-+ 32.0001u {vdd})
-xpre_buf pre_source 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_8
-xwen_buf wen_source 0 0 vdd vdd wen sky130_fd_sc_hd__buf_4
-xhold_buf hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
-xsel0 hold_source vdd 0 0 vdd vdd sel0 sky130_fd_sc_hd__or2_4
-xsel1 select_source hold_source 0 0 vdd vdd sel1 sky130_fd_sc_hd__or2_4
-xsel0_b hold_source 0 0 0 vdd vdd sel0_b sky130_fd_sc_hd__or2_4
-xsel1_b hold_source vdd 0 0 vdd vdd sel1_b sky130_fd_sc_hd__or2_4
+* the control's output stage and the decoder
+* The control's flop outputs, word-line pulse (wl_raw) and precharge window (pre_access) are
+* sources that the control section fills with the write cycles. From the discharge edge
+* bitline_hold turns precharge and read mux off and both write-driver legs on.
+vaq0 aq0 0 pwl(0 0 1 0)
+vra0 ra0 0 pwl(0 0 1 0)
+vra1 ra1 0 pwl(0 0 1 0)
+vra2 ra2 0 pwl(0 0 1 0)
+vra3 ra3 0 pwl(0 0 1 0)
+vwl_raw wl_raw 0 pwl(0 0 1 0)
+vpre_access pre_access 0 pwl(0 0 1 0)
+vnormal_source normal_source 0 pwl(0 0 5u 0 5.0001u {vdd} 30u {vdd} 30.0001u 0)
+xwordline_off normal_source 0 0 vdd vdd wordline_off sky130_fd_sc_hd__inv_2
+xhold_buf hold_source 0 0 vdd vdd bitline_hold sky130_fd_sc_hd__buf_4
+xsel1 aq0 bitline_hold 0 0 vdd vdd sel1 sky130_fd_sc_hd__or2_4
+xsel0 bitline_hold aq0 0 0 vdd vdd sel0 sky130_fd_sc_hd__or2b_4
+xsel0_b aq0 bitline_hold 0 0 vdd vdd sel0_b sky130_fd_sc_hd__or2_4
+xsel1_b bitline_hold aq0 0 0 vdd vdd sel1_b sky130_fd_sc_hd__or2b_4
+xpre_hold pre_access bitline_hold 0 0 vdd vdd pre_raw sky130_fd_sc_hd__or2_1
+xpre_buf pre_raw 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_8
+xwl_buf wl_raw 0 0 vdd vdd wl_en sky130_fd_sc_hd__buf_2
+xwen wl_raw vdd 0 0 vdd vdd wen_access sky130_fd_sc_hd__and2_1
+xwen_hold wen_access bitline_hold 0 0 vdd vdd wen_raw sky130_fd_sc_hd__or2_1
+xwen_buf wen_raw 0 0 vdd vdd wen sky130_fd_sc_hd__buf_4
 xsae_buf 0 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 xlat_buf 0 0 0 vdd vdd lat_g sky130_fd_sc_hd__buf_2
+xdecoder ra0 ra1 ra2 ra3 wl_en wordline_off wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
++ wl13 wl14 wl15 vdd 0 decoder
 
-* row k is written with k mod 2
-vdata data_source 0 pwl(0 0 20.5u 0 20.5001u {vdd} 21u {vdd} 21.0001u 0 21.5u 0 21.5001u {vdd}
-+ 22u {vdd} 22.0001u 0 22.5u 0 22.5001u {vdd} 23u {vdd} 23.0001u 0 23.5u 0 23.5001u {vdd} 24u {vdd}
-+ 24.0001u 0 24.5u 0 24.5001u {vdd} 25u {vdd} 25.0001u 0 25.5u 0 25.5001u {vdd} 26u {vdd} 26.0001u 0
-+ 26.5u 0 26.5001u {vdd} 27u {vdd} 27.0001u 0 27.5u 0 27.5001u {vdd})
-xdata_buf data_source 0 0 vdd vdd data sky130_fd_sc_hd__buf_1
-xslice bl0 blb0 bl1 blb1 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g hold data dout vdd 0 slice
+* row k holds k mod 2, so the data bit is the row address's lowest bit
+xslice bl0 blb0 bl1 blb1 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g bitline_hold ra0 dout vdd 0 slice
 xload dout 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
-
-* word lines, driven low from vdd through the decoder's drivers
-vrow0 row0 0 pwl(0 0 20.25u 0 20.2501u {vdd} 20.3u {vdd} 20.3001u 0)
-vrow1 row1 0 pwl(0 0 20.75u 0 20.7501u {vdd} 20.8u {vdd} 20.8001u 0)
-vrow2 row2 0 pwl(0 0 21.25u 0 21.2501u {vdd} 21.3u {vdd} 21.3001u 0)
-vrow3 row3 0 pwl(0 0 21.75u 0 21.7501u {vdd} 21.8u {vdd} 21.8001u 0)
-vrow4 row4 0 pwl(0 0 22.25u 0 22.2501u {vdd} 22.3u {vdd} 22.3001u 0)
-vrow5 row5 0 pwl(0 0 22.75u 0 22.7501u {vdd} 22.8u {vdd} 22.8001u 0)
-vrow6 row6 0 pwl(0 0 23.25u 0 23.2501u {vdd} 23.3u {vdd} 23.3001u 0)
-vrow7 row7 0 pwl(0 0 23.75u 0 23.7501u {vdd} 23.8u {vdd} 23.8001u 0)
-vrow8 row8 0 pwl(0 0 24.25u 0 24.2501u {vdd} 24.3u {vdd} 24.3001u 0)
-vrow9 row9 0 pwl(0 0 24.75u 0 24.7501u {vdd} 24.8u {vdd} 24.8001u 0)
-vrow10 row10 0 pwl(0 0 25.25u 0 25.2501u {vdd} 25.3u {vdd} 25.3001u 0)
-vrow11 row11 0 pwl(0 0 25.75u 0 25.7501u {vdd} 25.8u {vdd} 25.8001u 0)
-vrow12 row12 0 pwl(0 0 26.25u 0 26.2501u {vdd} 26.3u {vdd} 26.3001u 0)
-vrow13 row13 0 pwl(0 0 26.75u 0 26.7501u {vdd} 26.8u {vdd} 26.8001u 0)
-vrow14 row14 0 pwl(0 0 27.25u 0 27.2501u {vdd} 27.3u {vdd} 27.3001u 0)
-vrow15 row15 0 pwl(0 0 27.75u 0 27.7501u {vdd} 27.8u {vdd} 27.8001u 0)
-xdriver0 row0 vdd vdd 0 0 vdd vdd wl0 sky130_fd_sc_hd__and3_4
-xdriver1 row1 vdd vdd 0 0 vdd vdd wl1 sky130_fd_sc_hd__and3_4
-xdriver2 row2 vdd vdd 0 0 vdd vdd wl2 sky130_fd_sc_hd__and3_4
-xdriver3 row3 vdd vdd 0 0 vdd vdd wl3 sky130_fd_sc_hd__and3_4
-xdriver4 row4 vdd vdd 0 0 vdd vdd wl4 sky130_fd_sc_hd__and3_4
-xdriver5 row5 vdd vdd 0 0 vdd vdd wl5 sky130_fd_sc_hd__and3_4
-xdriver6 row6 vdd vdd 0 0 vdd vdd wl6 sky130_fd_sc_hd__and3_4
-xdriver7 row7 vdd vdd 0 0 vdd vdd wl7 sky130_fd_sc_hd__and3_4
-xdriver8 row8 vdd vdd 0 0 vdd vdd wl8 sky130_fd_sc_hd__and3_4
-xdriver9 row9 vdd vdd 0 0 vdd vdd wl9 sky130_fd_sc_hd__and3_4
-xdriver10 row10 vdd vdd 0 0 vdd vdd wl10 sky130_fd_sc_hd__and3_4
-xdriver11 row11 vdd vdd 0 0 vdd vdd wl11 sky130_fd_sc_hd__and3_4
-xdriver12 row12 vdd vdd 0 0 vdd vdd wl12 sky130_fd_sc_hd__and3_4
-xdriver13 row13 vdd vdd 0 0 vdd vdd wl13 sky130_fd_sc_hd__and3_4
-xdriver14 row14 vdd vdd 0 0 vdd vdd wl14 sky130_fd_sc_hd__and3_4
-xdriver15 row15 vdd vdd 0 0 vdd vdd wl15 sky130_fd_sc_hd__and3_4
 
 * the slice's two columns
 xcell0_0 bl0 blb0 wl0 vdda 0 bitcell
@@ -182,6 +155,28 @@ xcell1_14 bl1 blb1 wl14 vdda 0 bitcell
 xcell0_15 bl0 blb0 wl15 vdda 0 bitcell
 xcell1_15 bl1 blb1 wl15 vdda 0 bitcell
 
+* estimated wire loads
+xwire_bl0 bl0 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xwire_blb0 blb0 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xwire_bl1 bl1 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xwire_blb1 blb1 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xwire_wl0 wl0 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl1 wl1 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl2 wl2 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl3 wl3 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl4 wl4 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl5 wl5 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl6 wl6 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl7 wl7 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl8 wl8 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl9 wl9 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl10 wl10 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl11 wl11 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl12 wl12 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl13 wl13 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl14 wl14 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xwire_wl15 wl15 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+
 .control
 save v(vdda) v(bl0) v(blb0) v(bl1) v(blb1)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -204,13 +199,69 @@ foreach column 0 1
   end
 end
 
+* write cycles at 20 MHz, word n (row n/2, column n mod 2) from a clock edge at 20 us + n x 50 ns
+* The edges sit where the control block puts its own nodes at tt, 100 ps long: flop outputs at
+* 0.45 ns, pre_access from 0.30 to 5.77 ns and wl_raw from 1.08 to 4.92 ns after the edge.
+let supply = @vdd_supply[pwl]
+let high = supply[5]
+let address = 0*vector(130)
+let row_bits = 0*vector(4*130)
+let pulse = 0*vector(258)
+let window = 0*vector(258)
+let word = 0
+while word < 32
+  let edge = 20e-6 + word*50e-9
+  let index = 2 + 4*word
+  let address[index] = edge + 0.40e-9
+  let address[index + 2] = edge + 0.50e-9
+  let address[index + 3] = high*(word % 2)
+  if word gt 0
+    let address[index + 1] = address[index - 1]
+  end
+  let bit = 0
+  while bit < 4
+    let level = high*(floor(word/2^(bit + 1)) % 2)
+    let row_bits[130*bit + index] = address[index]
+    let row_bits[130*bit + index + 2] = address[index + 2]
+    let row_bits[130*bit + index + 3] = level
+    if word gt 0
+      let row_bits[130*bit + index + 1] = row_bits[130*bit + index - 1]
+    end
+    let bit = bit + 1
+  end
+  let index = 2 + 8*word
+  let pulse[index] = edge + 1.03e-9
+  let pulse[index + 2] = edge + 1.13e-9
+  let pulse[index + 3] = high
+  let pulse[index + 4] = edge + 4.87e-9
+  let pulse[index + 5] = high
+  let pulse[index + 6] = edge + 4.97e-9
+  let window[index] = edge + 0.25e-9
+  let window[index + 2] = edge + 0.35e-9
+  let window[index + 3] = high
+  let window[index + 4] = edge + 5.72e-9
+  let window[index + 5] = high
+  let window[index + 6] = edge + 5.82e-9
+  let word = word + 1
+end
+alter @vaq0[pwl] = address
+alter @vra0[pwl] = row_bits[0,129]
+alter @vra1[pwl] = row_bits[130,259]
+alter @vra2[pwl] = row_bits[260,389]
+alter @vra3[pwl] = row_bits[390,519]
+alter @vwl_raw[pwl] = pulse
+alter @vpre_access[pwl] = window
+
 set sensitivity_runs = ( 1e-18 1e-19 )
 set decay_results = ( )
 set error_results = ( )
 foreach gmin_value $sensitivity_runs
   option gmin=$gmin_value
 * 40 s holds the legal discharge at ss, 10.5 s, with a factor of almost four in hand
-  tran 10n 40 0 1
+* The step limit stays at 50 ms, because ngspice drops a breakpoint that lies within 1e-10 of
+* the step limit of another. At 1 s it lost the far corner of 100 ps edges, and the first step
+* after such an edge covered the whole edge and more.
+  tran 10n 40 0 50m
 
 * highest node and largest node difference
   let highest = -1 + 0*v(vdda)
