@@ -319,8 +319,61 @@ Decay-bench write lost after the write-driver change
    that opens the precharge between the writes and pulses the write enable around each word line,
    as a write cycle of the control does, read every cell at ss, write_cold, tt and read_hot, but
    left 3 cells of column 0 unwritten at ff in the run at gmin 1e-18 (``signoff sim
-   signoff/halbit.toml decay``, schematic, 2026-12-26). Open, in signoff/pending (decay_writes). The
-   whole-macro benches, which write through the control, read every bit at every corner.
+   signoff/halbit.toml decay``, schematic, 2026-12-26). The whole-macro benches, which write
+   through the control, read every bit at every corner. The cause of the misses at ff and the fix
+   are in the next entry.
+
+Decay-bench writes lost to dropped breakpoints
+   The precharging copy of the previous entry was not kept, so its waveforms could not be read.
+   Two copies rebuilt from its description, one with the write enable and the precharge switched
+   around each 50 ns word line and one at the control's gaps around a 4 ns word line, wrote every
+   cell at ff. The bench ran at a 1 s step limit, and ngspice drops a breakpoint that lies within
+   1e-10 of the step limit of another, 100 ps at 1 s. The far corner of a 100 ps source edge is then
+   lost wherever rounding puts it at 100 ps or less (4 of 32 edges in a deck of one resistor and one
+   capacitor, none at a limit of 0.7 s or less), and the first step after the edge's start runs up
+   to a tenth of the distance to the next breakpoint. In the first rebuilt copy the first time
+   point after 55 of its 96 source edges lay beyond the edge's end, up to 1.4 ns past its start,
+   and in the second after 2 of 96.
+
+   A version of the bench driven by the control block itself at the same limit shows what such a
+   step does. It left 4 cells wrong at tt and 2 at ff, different cells in the two gmin runs. In the
+   run at tt and gmin 1e-18, the cell of column 0, row 9 kept its power-up 0 because its write
+   never happened. The clock edge was taken in one 0.37 ns step, in which all 14 stages of the delay
+   chain switched together, so wl_raw never rose, and 21 of the 32 cycles raised no word line
+   (cut-down runs, schematic, 2026-12-26). A cell lost in one gmin run alone points to integration
+   error of this kind, because gmin cannot change a write. The whole control costs about 7 CPU
+   minutes a run, so the fixed bench does not carry it.
+
+   Fix: the bench writes as the control does, one 20 MHz cycle a word with the bitlines precharged
+   between writes. The control's output gates (column select, precharge, write enable) and the
+   decoder are in the bench, and sources drive them at the times at which the control block moves
+   its own nodes at tt. Over the five corners the word line is high for 3.84 to 4.00 ns, the write
+   enable rises 0.20 to 0.41 ns before it and falls 0.12 to 0.21 ns before it falls, and the
+   precharge returns 0.44 to 0.65 ns after it falls. At ss the control block itself gives a 6.6 to
+   6.9 ns word line and 1.0 to 1.2 ns before the precharge returns, so the bench's write is the
+   shorter there. The step limit is 50 ms, and the sources are piecewise linear, because a pulse
+   source with a period lost the far corner of its edges at every step limit tried (13 of 32 at
+   1e-7 s). KLU keeps a run at 1.3 to 1.7 CPU minutes, against 0.4 to 0.7 before. At tt every cell
+   powers up holding the pattern, so there written_errors counts disturbs only. At the other four
+   corners every write flips its cell, 0.17 to 0.18 ns after the word line rises.
+
+   The table gives the fixed bench (``signoff sim signoff/halbit.toml decay``, schematic,
+   2026-12-26), copies with the step limit, the grid over the writes and the decay grid halved,
+   and at tt and ff copies with a 20 ps grid over every write cycle. Every copy reads
+   written_errors 0. Halving moves decay_ms by 0.07% at most and node_difference_mv by 1.0% at
+   most. gmin_sensitivity_pct compares two decay times that agree to a thousandth, so it moves
+   more than that under halving (0.0889 to 0.0747% at ss), but it stays under a tenth of its limit.
+
+   ==========  ==============  =========  =====================  ==========  ===========  ========
+   corner      written_errors  decay_ms   gmin_sensitivity_pct   decay_ms,   decay_ms,    CPU, min
+                                                                 halved      20 ps grid
+   ==========  ==============  =========  =====================  ==========  ===========  ========
+   tt          0               1.0113     0.000099               1.0110      1.0111       1.5
+   ss          0               3948.1     0.0889                 3948.4                   1.7
+   ff          0               0.0017629  2.9e-13                0.0017628   0.0017627    1.3
+   write_cold  0               12.028     0.0016                 12.020                   1.4
+   read_hot    0               0.02249    0.00018                                         1.7
+   ==========  ==============  =========  =====================  ==========  ===========  ========
 
 Bitlines released before the word lines fell
    A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
