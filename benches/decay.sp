@@ -99,6 +99,7 @@ vra2 ra2 0 pwl(0 0 1 0)
 vra3 ra3 0 pwl(0 0 1 0)
 vwl_raw wl_raw 0 pwl(0 0 1 0)
 vpre_access pre_access 0 pwl(0 0 1 0)
+vdata data 0 pwl(0 0 1 0)
 vnormal_source normal_source 0 pwl(0 0 5u 0 5.0001u {vdd} 30u {vdd} 30.0001u 0)
 xwordline_off normal_source 0 0 vdd vdd wordline_off sky130_fd_sc_hd__inv_2
 xhold_buf hold_source 0 0 vdd vdd bitline_hold sky130_fd_sc_hd__buf_4
@@ -117,8 +118,7 @@ xlat_buf 0 0 0 vdd vdd lat_g sky130_fd_sc_hd__buf_2
 xdecoder ra0 ra1 ra2 ra3 wl_en wordline_off wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
 + wl13 wl14 wl15 vdd 0 decoder
 
-* row k holds k mod 2, so the data bit is the row address's lowest bit
-xslice bl0 blb0 bl1 blb1 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g bitline_hold ra0 dout vdd 0 slice
+xslice bl0 blb0 bl1 blb1 pre_b sel0_b sel1_b sel0 sel1 sae wen lat_g bitline_hold data dout vdd 0 slice
 xload dout 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
 * the slice's two columns
@@ -199,33 +199,43 @@ foreach column 0 1
   end
 end
 
-* write cycles at 20 MHz, word n (row n/2, column n mod 2) from a clock edge at 20 us + n x 50 ns
+* write cycles at 20 MHz, word n (row (n mod 32)/2, column n mod 2) from a clock edge at
+* 20 us + n x 50 ns
+* Words 0 to 31 write the inverse of the pattern (row k holds k mod 2) and words 32 to 63 the
+* pattern itself, so every pattern write flips its cell whatever state the cell powered up in.
 * The edges sit where the control block puts its own nodes at tt, 100 ps long: flop outputs at
 * 0.45 ns, pre_access from 0.30 to 5.77 ns and wl_raw from 1.08 to 4.92 ns after the edge.
 let supply = @vdd_supply[pwl]
 let high = supply[5]
-let address = 0*vector(130)
-let row_bits = 0*vector(4*130)
-let pulse = 0*vector(258)
-let window = 0*vector(258)
+let words = 64
+let address = 0*vector(2 + 4*words)
+let row_bits = 0*vector(4*(2 + 4*words))
+let data_bits = 0*vector(2 + 4*words)
+let pulse = 0*vector(2 + 8*words)
+let window = 0*vector(2 + 8*words)
+let stride = length(address)
 let word = 0
-while word < 32
+while word < words
   let edge = 20e-6 + word*50e-9
   let index = 2 + 4*word
   let address[index] = edge + 0.40e-9
   let address[index + 2] = edge + 0.50e-9
   let address[index + 3] = high*(word % 2)
+  let data_bits[index] = address[index]
+  let data_bits[index + 2] = address[index + 2]
+  let data_bits[index + 3] = high*abs((floor(word/2) % 2) - (word lt 32))
   if word gt 0
     let address[index + 1] = address[index - 1]
+    let data_bits[index + 1] = data_bits[index - 1]
   end
   let bit = 0
   while bit < 4
     let level = high*(floor(word/2^(bit + 1)) % 2)
-    let row_bits[130*bit + index] = address[index]
-    let row_bits[130*bit + index + 2] = address[index + 2]
-    let row_bits[130*bit + index + 3] = level
+    let row_bits[stride*bit + index] = address[index]
+    let row_bits[stride*bit + index + 2] = address[index + 2]
+    let row_bits[stride*bit + index + 3] = level
     if word gt 0
-      let row_bits[130*bit + index + 1] = row_bits[130*bit + index - 1]
+      let row_bits[stride*bit + index + 1] = row_bits[stride*bit + index - 1]
     end
     let bit = bit + 1
   end
@@ -245,16 +255,18 @@ while word < 32
   let word = word + 1
 end
 alter @vaq0[pwl] = address
-alter @vra0[pwl] = row_bits[0,129]
-alter @vra1[pwl] = row_bits[130,259]
-alter @vra2[pwl] = row_bits[260,389]
-alter @vra3[pwl] = row_bits[390,519]
+alter @vra0[pwl] = row_bits[0,stride - 1]
+alter @vra1[pwl] = row_bits[stride,2*stride - 1]
+alter @vra2[pwl] = row_bits[2*stride,3*stride - 1]
+alter @vra3[pwl] = row_bits[3*stride,4*stride - 1]
+alter @vdata[pwl] = data_bits
 alter @vwl_raw[pwl] = pulse
 alter @vpre_access[pwl] = window
 
 set sensitivity_runs = ( 1e-18 1e-19 )
 set decay_results = ( )
 set error_results = ( )
+set unflipped_results = ( )
 foreach gmin_value $sensitivity_runs
   option gmin=$gmin_value
 * 40 s holds the legal discharge at ss, 10.5 s, with a factor of almost four in hand
@@ -294,6 +306,20 @@ foreach gmin_value $sensitivity_runs
     end
   end
   set error_results = ( $error_results $&run_errors )
+
+* pattern writes that did not flip their cell
+  let run_unflipped = 0
+  foreach column 0 1
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let cycle_start = 20e-6 + (32 + 2*$row + $column)*50e-9
+      let cycle_end = cycle_start + 50e-9
+      meas tran start_rail find v(vdda) at=$&cycle_start
+      meas tran start_node find v(xcell{$column}_{$row}.q) at=$&cycle_start
+      meas tran end_node find v(xcell{$column}_{$row}.q) at=$&cycle_end
+      let run_unflipped = run_unflipped + ((start_node gt start_rail/2) eq (end_node gt start_rail/2))
+    end
+  end
+  set unflipped_results = ( $unflipped_results $&run_unflipped )
 end
 
 * the figures come from the run at 1e-19 S, and the run at 1e-18 S is its check
@@ -303,6 +329,9 @@ print gmin_sensitivity_pct
 
 let written_errors = $error_results[1] + $error_results[2]
 print written_errors
+
+let unflipped_writes = $unflipped_results[1] + $unflipped_results[2]
+print unflipped_writes
 
 * bitlines while held
 let bitline_highest = (v(bl0) + v(blb0) + abs(v(bl0) - v(blb0)))/2
