@@ -353,27 +353,38 @@ Decay-bench writes lost to dropped breakpoints
    6.9 ns word line and 1.0 to 1.2 ns before the precharge returns, so the bench's write is the
    shorter there. The step limit is 50 ms, and the sources are piecewise linear, because a pulse
    source with a period lost the far corner of its edges at every step limit tried (13 of 32 at
-   1e-7 s). KLU keeps a run at 1.3 to 1.7 CPU minutes, against 0.4 to 0.7 before. At tt every cell
-   powers up holding the pattern, so there written_errors counts disturbs only. At the other four
-   corners every write flips its cell, 0.17 to 0.18 ns after the word line rises.
+   1e-7 s). With only these writes every cell at tt powered up holding the pattern, so there
+   written_errors counted disturbs only. At the other four corners every write flipped its cell,
+   0.17 to 0.18 ns after the word line rose. The bench therefore writes the inverse pattern to the
+   same cells first, in 32 cycles of the same timing from 20 us, and the pattern in the 32 cycles
+   after them, so every pattern write must flip its cell. The data input has a source of its own
+   for this and is no longer the row address's lowest bit. unflipped_writes counts, over both gmin
+   runs, the cells whose storage node lies on the same side of half the rail at the start and at
+   the end of their own pattern cycle. A copy at tt whose first pass writes the pattern instead,
+   cut off at 24 us, reads 64. KLU keeps a run at 2.2 to 2.6 CPU minutes, against 0.4 to 0.7
+   before the writes followed the control. The first pass adds 0.7 to 1.2 of them, measured
+   against runs of the bench without it at a lower machine load.
 
-   The table gives the fixed bench (``signoff sim signoff/halbit.toml decay``, schematic,
-   2026-12-26), copies with the step limit, the grid over the writes and the decay grid halved,
-   and at tt and ff copies with a 20 ps grid over every write cycle. Every copy reads
-   written_errors 0. Halving moves decay_ms by 0.07% at most and node_difference_mv by 1.0% at
-   most. gmin_sensitivity_pct compares two decay times that agree to a thousandth, so it moves
-   more than that under halving (0.0889 to 0.0747% at ss), but it stays under a tenth of its limit.
+   The table gives the bench (``signoff sim signoff/halbit.toml decay``, schematic, 2026-12-26)
+   and copies with the step limit, the grid over the writes and the decay grid halved. At tt and
+   ff further copies have a 20 ps grid over every write cycle. Every copy reads written_errors 0
+   and unflipped_writes 0. Halving moves decay_ms by 0.09% at most and node_difference_mv by 1.0%
+   at most. gmin_sensitivity_pct compares two decay times that agree to a thousandth, so halving
+   moves it by more than that (0.0839 to 0.0741% at ss, 2.9e-13 to 0.0074% at ff), but it stays
+   under a tenth of its limit. At ff and read_hot, where the cells power up holding the inverse
+   pattern, every figure is within 0.02% of the bench without the first pass. At tt decay_ms moved
+   from 1.0113 to 1.0110.
 
-   ==========  ==============  =========  =====================  ==========  ===========  ========
-   corner      written_errors  decay_ms   gmin_sensitivity_pct   decay_ms,   decay_ms,    CPU, min
-                                                                 halved      20 ps grid
-   ==========  ==============  =========  =====================  ==========  ===========  ========
-   tt          0               1.0113     0.000099               1.0110      1.0111       1.5
-   ss          0               3948.1     0.0889                 3948.4                   1.7
-   ff          0               0.0017629  2.9e-13                0.0017628   0.0017627    1.3
-   write_cold  0               12.028     0.0016                 12.020                   1.4
-   read_hot    0               0.02249    0.00018                                         1.7
-   ==========  ==============  =========  =====================  ==========  ===========  ========
+   ==========  ==============  ================  =========  =====================  ==========  ===========  ========
+   corner      written_errors  unflipped_writes  decay_ms   gmin_sensitivity_pct   decay_ms,   decay_ms,    CPU, min
+                                                                                   halved      20 ps grid
+   ==========  ==============  ================  =========  =====================  ==========  ===========  ========
+   tt          0               0                 1.0110     0.00030                1.0110      1.0111       2.2
+   ss          0               0                 3948.1     0.0839                 3948.4                   2.3
+   ff          0               0                 0.0017629  2.9e-13                0.0017628   0.0017627    2.3
+   write_cold  0               0                 12.031     0.0012                 12.020                   2.6
+   read_hot    0               0                 0.02249    0.00018                                         2.5
+   ==========  ==============  ================  =========  =====================  ==========  ===========  ========
 
 Bitlines released before the word lines fell
    A 59 mV node difference was left when the bitlines returned to vdd before the word lines fell.
