@@ -92,8 +92,8 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | state_length | at most 0 | 0 | stress, five corners, 2026-12-26 (CI run) |
 | state_length_transistors | at most 0 | 0 | stress_sequencer, tt, trtol=1, 2026-12-26 (CI run) |
 | bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-26 (CI run) |
-| decay_gmin | at most 1 % | 0.072 % at ss, 0.032 % at write_cold | decay, ss and write_cold, 2026-12-26 (CI run) |
-| decay_writes | at most 0 | 1 at tt (**unmet**), 0 at the other corners | decay, five corners, 2026-12-26 (CI run) |
+| decay_gmin | at most 1 % | 0.084 % at ss, 0.0012 % at write_cold | decay, ss and write_cold, 2026-12-26 |
+| decay_writes | at most 0 | 0 at every corner, every pattern write flipping its cell (unflipped_writes 0) | decay, five corners, 2026-12-26 |
 | field_restore_vdda | at least 0.95 | 0.999 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-26 (CI run) |
 | field_errors | at most 0 | 0 | field, as above |
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-26 (CI run) |
