@@ -407,3 +407,14 @@ they move onto its extraction (signoff/pending, layout_benches).
        (array_wires), so no schematic figure moved (power at tt: 44.934 uA, schematic,
        2026-12-26, as before). The array configuration takes about 3 CPU minutes.
      - array configuration; README CPU table
+   * - The decay bench wrote its words with the precharge off throughout, so the leg that pulled one
+       bitline low held it low at the next write, and at its 1 s step limit ngspice dropped the far
+       corner of 100 ps source edges and stepped over whole edges. One cell at tt held the wrong
+       data before the discharge, and three at ff in a copy that precharged between writes.
+     - medium
+     - The bench writes as the control does: one 20 MHz cycle a word, precharge restored between
+       writes, through the control's output gates and the decoder at the control's tt timing, with
+       a 50 ms step limit and piecewise-linear sources. It writes the inverse pattern first, so every
+       write of the pattern flips its cell at every corner.
+     - decay bench (project row decay_writes, 0 at five corners; unflipped_writes 0), halving copies
+       at tt, ss, ff and write_cold (Design failures, Decay-bench writes lost to dropped breakpoints)
