@@ -50,17 +50,22 @@ class AgingCell:
     model: str
 
 
-def step_commands(cells, step=STEP):
-    """Control lines for one aging step at the last time point of a paused transient.
+def step_commands(cells, step=STEP, at=None):
+    """Control lines for one aging step in a paused transient.
 
-    Each cell's state is read from its storage nodes. The pull-up that holds the high
-    node is on, so its |VTH| rises by step, and the other pull-up's falls by step. Every
-    delvto is read back and written with the step added, because an alter replaces the
-    kit's value, which holds the corner shift and the mismatch draw.
+    Each cell's state is read from its storage nodes at the last time point at or before
+    at, or at the last time point of the run if at is None. The pull-up that holds the
+    high node is on, so its |VTH| rises by step, and the other pull-up's falls by step.
+    Every delvto is read back and written with the step added, because an alter replaces
+    the kit's value, which holds the corner shift and the mismatch draw.
     """
-    lines = ["let halbit_last = length(time) - 1"]
+    if at is None:
+        lines = ["let halbit_index = length(time) - 1"]
+    else:
+        # time rises monotonically, so the count of points up to at gives the index
+        lines = [f"let halbit_index = floor(mean(time le {at:.12g}) * length(time) + 0.5) - 1"]
     for cell in cells:
-        lines.append(f"let halbit_state = 2*(({cell.q}[halbit_last] - {cell.qb}[halbit_last]) gt 0) - 1")
+        lines.append(f"let halbit_state = 2*(({cell.q}[halbit_index] - {cell.qb}[halbit_index]) gt 0) - 1")
         for path, on_in_state in ((cell.pullup_q, 1), (cell.pullup_qb, -1)):
             coefficient = delvto_change(cell.model, step * on_in_state)
             lines.append(f"let halbit_value = {path}")

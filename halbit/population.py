@@ -23,7 +23,9 @@ GAP = 2 * CYCLE
 INTERVAL = 8 * CYCLE
 DISCHARGE = 2e-3
 POWER_UPS = 3
-EDGE = 100e-12
+# control edges outlast the breakpoint merge distance of a resumed transient (0.5 ns at a
+# 10 us step limit), so that ngspice lands on both corners of each edge
+EDGE = 1e-9
 DRIVE = "1k"
 
 # the last ramp starts from the largest node difference that the legal discharge leaves
@@ -39,8 +41,12 @@ CONFIRM_POINTS = 201
 PLACED_MINIMUM = 50
 
 NOISE_STEP = 50e-9
-NOISE_WINDOW = 20e-6
+NOISE_WINDOW = 6e-6
+NOISE_BAND = (50e3, 10e6)
 NOISE_SUPPLY = 0.45
+# noise corners this close to a decision window move onto its grid
+NOISE_SNAP = 5e-9
+LOBE_MARGINS = (0.005, 0.010, 0.020)
 
 # decision windows
 WINDOW_LOW = 0.2
@@ -51,6 +57,12 @@ FALL_STEP = 10e-9
 FALL_WINDOW = 0.3e-6
 ARRAY_LOAD = "1.4p"
 MAXIMUM_STEP = 10e-6
+# a resumed transient drops breakpoints closer than this share of its step limit
+MERGE_SHARE = 5e-5
+RESUME_STEP = 10e-9
+RESUME_WINDOW = 1e-6
+# the rail is held at ground where the run resumes
+RESUME_RISE_LIMIT = 0.1
 GROWTH_SUPPLIES = (0.4, 0.5, 0.6, 0.7, 0.8)
 STEP_FRACTION = 0.1
 # the array's rail can run a little ahead of the header's alone
@@ -71,6 +83,7 @@ class Schedule:
     discharge_starts: list = field(default_factory=list)
     ramp_starts: list = field(default_factory=list)
     reads: list = field(default_factory=list)
+    stops: list = field(default_factory=list)
     phases: list = field(default_factory=list)
 
     @property
@@ -84,7 +97,8 @@ def schedule(discharge=DISCHARGE):
     Each stress interval ends with a read of every cell, and the first two reads are
     followed by an aging step. The bitlines are held at 0 through every discharge and
     gap, as in the macro's stress mode. Before the last ramp every cell is set to a
-    node difference of RESIDUE at the end of its gap.
+    node difference of RESIDUE at the end of its gap. The run stops halfway through
+    each of the first POWER_UPS discharges, where the aging steps are applied.
     """
     plan = Schedule(op_on=[(0.0, 1)], stress_on=[(0.0, 0)], discharge_on=[(0.0, 0)],
                     bitline_hold=[(0.0, 0)], residue_write=[(0.0, 0)], phases=[(0.0, "normal", 0)])
@@ -98,6 +112,8 @@ def schedule(discharge=DISCHARGE):
         _edge(plan.bitline_hold, time, 0, 1)
         plan.discharge_starts.append(time)
         plan.phases.append((time, "discharge", number))
+        if not residue:
+            plan.stops.append(time + discharge / 2)
         time += RESIDUE_DISCHARGE if residue else discharge
         _edge(plan.discharge_on, time, 1, 0)
         plan.phases.append((time, "gap", number))
@@ -136,17 +152,16 @@ def _pwl(points, high):
     return "pwl(" + " ".join(f"{time:.12g} {level * high:.6g}" for time, level in points) + ")"
 
 
-def noise_sigma(cell, header, directory):
-    """Standard deviation of the piecewise-linear noise current at a storage node.
+def noise_sigma(cell, header, directory, step=NOISE_STEP):
+    """Standard deviation of white-noise samples every step at a storage node.
 
     The input-referred current noise at q of the nominal cell, held at its metastable
-    point at the supply where power-up decides, is averaged over the band that the
-    sources carry.
+    point at the supply where power-up decides, is averaged over NOISE_BAND.
     """
     probe = netlist.probe_cell(cell, name="bitcell_probe")
     ports = {"bl": "supply", "blb": "supply", "wl": "0", "vdda": "supply", "vss": "0"}
     nodes = " ".join(ports[port] for port in cell.ports)
-    low, high = 1 / NOISE_WINDOW, 1 / (2 * NOISE_STEP)
+    low, high = NOISE_BAND
     deck = "\n".join([
         "halbit storage-node noise", kit.mismatch_off(header).rstrip(), probe.rstrip(),
         f"vsupply supply 0 {NOISE_SUPPLY}",
@@ -163,7 +178,42 @@ def noise_sigma(cell, header, directory):
         raise BenchError("the noise run gave a non-positive input noise density")
     band = (frequency >= low) & (frequency <= high)
     average = np.trapezoid(density[band] ** 2, frequency[band]) / (frequency[band][-1] - frequency[band][0])
-    return float(np.sqrt(average / (2 * NOISE_STEP)))
+
+    # Independent samples of variance sigma^2 every step, joined linearly, have a one-sided
+    # density of 2 sigma^2 step well below 1/step, so sigma = sqrt(S / (2 step)) carries the
+    # band's average density S. The band stays fixed when the step changes, so a finer grid
+    # keeps the density and only adds noise above its upper end.
+    return float(np.sqrt(average / (2 * step)))
+
+
+def white_noise(rng, sigma, start, step=NOISE_STEP, window=NOISE_WINDOW):
+    """Corner times and values of seeded white noise over window from start, e.g. ([t0, t0 + step, ...], [0, ...]).
+
+    The source is 0 at both ends of the window and outside it, and the samples between
+    have their mean removed, so that it moves no net charge.
+    """
+    count = int(round(window / step))
+    if count < 3 or not sigma > 0:
+        raise BenchError(f"no white noise of {sigma!r} A in {count} steps")
+    samples = rng.normal(0.0, sigma, count - 1)
+    values = np.concatenate(([0.0], samples - samples.mean(), [0.0]))
+    return start + step * np.arange(count + 1), values
+
+
+def snap(times, grid, reach=NOISE_SNAP):
+    """times with each one that lies within reach of the span of a grid moved to the grid's nearest point.
+
+    grid holds a list of sorted time arrays, one for each stretch of breakpoints.
+    """
+    times = np.array(times, dtype=float)
+    for points in grid:
+        inside = (times >= points[0] - reach) & (times <= points[-1] + reach)
+        nearest = np.clip(np.searchsorted(points, times[inside]), 1, len(points) - 1)
+        below, above = points[nearest - 1], points[nearest]
+        times[inside] = np.where(times[inside] - below <= above - times[inside], below, above)
+    if np.any(np.diff(times) <= 0):
+        raise BenchError("noise corners collide on the decision grid")
+    return times
 
 
 @dataclass(frozen=True)
@@ -266,7 +316,41 @@ def decision_grid(plan, timing, growth, scale=1.0):
     fall = np.arange(0.0, FALL_WINDOW, FALL_STEP * scale)
     for discharge_start in plan.discharge_starts:
         points += [(discharge_start + offset, index % 2) for index, offset in enumerate(fall)]
+
+    # from each stop, so that the run resumes within RESUME_STEP of it and the check of
+    # the rail after the resume sees every kick
+    settle = np.arange(0.0, RESUME_WINDOW + 2 * RESUME_STEP, RESUME_STEP * scale)
+    for stop in plan.stops:
+        points += [(stop + offset, index % 2) for index, offset in enumerate(settle)]
     return sorted(points)
+
+
+def step_limit(*corners, ceiling=MAXIMUM_STEP):
+    """Largest step limit, at most ceiling, at which a resumed transient keeps every corner.
+
+    Each argument holds the corner times of some sources. A resumed ngspice transient
+    drops a breakpoint that lies within MERGE_SHARE of its step limit of the last time
+    point, so the limit is held where that distance is half the closest spacing.
+    """
+    times = np.unique(np.concatenate([np.asarray(group, dtype=float) for group in corners]))
+    if times.size < 2:
+        raise BenchError("fewer than two breakpoints to space the step limit by")
+    return min(ceiling, float(np.diff(times).min()) / (2 * MERGE_SHARE))
+
+
+def resume_rises(time, rail, resumes, window=RESUME_WINDOW):
+    """Steepest rise of the rail in V/us within window of each resume, e.g. [0.0012, 0.0009]."""
+    time, rail = np.asarray(time, dtype=float), np.asarray(rail, dtype=float)
+    if time.shape != rail.shape or time.ndim != 1 or not np.all(np.isfinite(rail)):
+        raise BenchError("the rail waveform is garbled")
+    rises = []
+    for start in resumes:
+        if not time[0] <= start or time[-1] < start + window:
+            raise BenchError(f"the run does not cover {window * 1e6:.3g} us from the resume at {start:.6g} s")
+        first = int(np.searchsorted(time, start, side="left"))
+        last = int(np.searchsorted(time, start + window, side="left"))
+        rises.append(ramp.steepest_rise(time[first:last + 1], rail[first:last + 1]))
+    return rises
 
 
 @dataclass
@@ -311,11 +395,13 @@ def select_qualifying(cell, model, header, directory, seed, slots=ARRAY - CELLS)
                      offsets=candidates[confirmed], gaps=np.array(gaps))
 
 
-def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
+def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None, limit=MAXIMUM_STEP,
+                   noise_step=NOISE_STEP):
     """One continuous transient of the array on the header, with the aging steps between power-ups.
 
     placed holds the absolute delvto of each device of the cells that follow the first
     CELLS in the array, written before the transient in place of their kit draws.
+    sigma is the standard deviation of the noise samples every noise_step.
     """
     placed = np.zeros((0, len(cell.devices))) if placed is None else np.asarray(placed)
     if CELLS + len(placed) > ARRAY:
@@ -360,18 +446,24 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
         lines += [f"sresidue_q{index} q{index} residue residue_control 0 residue_switch",
                   f"sresidue_qb{index} qb{index} 0 residue_control 0 residue_switch"]
 
-    # seeded noise currents from each ramp start. A damped sine with phase 0 is 0 before
-    # its start, so it carries no DC current through the discharge, and sets no
-    # breakpoint after its start.
+    # seeded white noise currents from each ramp start, nothing through the discharges.
+    # Every source shares its corners, and those near a decision window sit on its grid,
+    # because a resumed transient drops a breakpoint within 0.5 ns of the last time point.
     rng = np.random.default_rng(run.seed)
-    low, high = 1 / NOISE_WINDOW, 1 / (2 * NOISE_STEP)
+    windows = []
+    for start in plan.ramp_starts:
+        inside = [time for time, _ in grid if start < time < start + NOISE_WINDOW]
+        if inside:
+            windows.append(np.array(inside))
+    snapped = {}
     for index in range(measured):
         for node in (f"q{index}", f"qb{index}"):
-            for ramp, start in enumerate(plan.ramp_starts):
-                frequency = float(np.exp(rng.uniform(np.log(10 * low), np.log(high))))
-                sign = 1 if rng.uniform() < 0.5 else -1
-                lines.append(f"inoise_{node}_{ramp} 0 {node} sin(0 {sign * sigma * np.sqrt(2):.4g} "
-                             f"{frequency:.6g} {start:.12g} {1 / NOISE_WINDOW:.6g} 0)")
+            for number, start in enumerate(plan.ramp_starts):
+                times, values = white_noise(rng, sigma, start, noise_step)
+                if number not in snapped:
+                    snapped[number] = snap(times, windows)
+                corners = " ".join(f"{time:.12g} {value:.4g}" for time, value in zip(snapped[number], values))
+                lines.append(f"inoise_{node}_{number} 0 {node} pwl({corners})")
 
     # decision windows, a breakpoint grid from a 0.2 V rail until every cell has resolved
     lines += [f"vgrid grid 0 {_pwl(grid, 1.0)}", "rgrid grid 0 1k"]
@@ -399,15 +491,16 @@ def transient_deck(run, cell, plan, sigma, grid, solver="klu", placed=None):
         for name, value in zip(devices, row):
             control.append(f"alter {placed_paths[f'{CELLS + i}.{name}']} = {value:.9g}")
     control += aging.readback_commands(placed_paths, "placed.txt", "written")
-    # a stop ahead of the first ramp, so that every decision window runs in a resumed
-    # transient and the grid bounds its steps alike
-    control += [f"stop when time > {plan.ramp_starts[0] - GAP / 2:.12g}",
-                f"tran 1u {plan.end:.12g} 0 {MAXIMUM_STEP:.6g}",
-                "delete all", f"stop when time > {plan.reads[0]:.12g}", "resume"]
-    control += aging.readback_commands(paths, "draws.txt", "before")
-    for read in plan.reads[1:POWER_UPS]:
-        control += aging.step_commands(cells)
-        control += ["delete all", f"stop when time > {read:.12g}", "resume"]
+    # The run stops only halfway through a discharge, with the rail and every node at
+    # ground, and each aging step takes the states at its read from the waveforms. The
+    # first stop makes every decision window run in a resumed transient, so that the
+    # grid bounds its steps alike.
+    control += [f"stop when time > {plan.stops[0]:.12g}", f"tran 1u {plan.end:.12g} 0 {limit:.6g}"]
+    for number, stop in enumerate(plan.stops[1:], start=1):
+        control += ["delete all", f"stop when time > {stop:.12g}", "resume"]
+        if number == 1:
+            control += aging.readback_commands(paths, "draws.txt", "before")
+        control += aging.step_commands(cells, at=plan.reads[number - 1])
     control += ["delete all", "resume"]
     control += aging.readback_commands(paths, "draws.txt", "after")
     control += aging.readback_commands(placed_paths, "placed.txt", "end")
@@ -457,6 +550,9 @@ def main():
     if solver not in ("klu", "sparse"):
         raise BenchError(f"HALBIT_SOLVER is {solver!r}, not klu or sparse")
     step_scale = float(os.environ.get("HALBIT_STEP_SCALE", "1"))
+    noise_step = NOISE_STEP * float(os.environ.get("HALBIT_NOISE_SCALE", "1"))
+    if not 0 < noise_step <= NOISE_STEP:
+        raise BenchError(f"HALBIT_NOISE_SCALE gives a noise step of {noise_step:.3g} s")
     cell = netlist.read_subckt(run.netlist, "bitcell")
     names = [device.name for device in cell.devices]
     models = [device.model for device in cell.devices]
@@ -464,12 +560,16 @@ def main():
 
     # model coefficients, noise and growth at this corner, mismatch off
     model = stress.build(cell, run.header, run.directory, supplies=[HOLD_SUPPLY], name="model")
-    sigma = noise_sigma(cell, run.header, run.directory)
-    print(f"storage-node noise at {NOISE_SUPPLY} V: {sigma * 1e9:.3g} nA rms every {NOISE_STEP * 1e9:.0f} ns",
-          file=sys.stderr)
+    sigma = noise_sigma(cell, run.header, run.directory, noise_step)
+    print(f"storage-node noise at {NOISE_SUPPLY} V: white, {sigma * 1e9:.3g} nA rms every {noise_step * 1e9:.0f} ns "
+          f"for {NOISE_WINDOW * 1e6:.0f} us from each ramp start, the average density over "
+          f"{NOISE_BAND[0] / 1e3:.0f} kHz to {NOISE_BAND[1] / 1e6:.0f} MHz", file=sys.stderr)
     growth = growth_time_constants(cell, run.header, run.directory)
     timing = ramp_timing(run, run.directory)
     grid = decision_grid(plan, timing, growth, step_scale)
+    controls = [time for name in ("op_on", "stress_on", "discharge_on", "bitline_hold", "residue_write")
+                for time, _ in getattr(plan, name)]
+    limit = step_limit(controls, [time for time, _ in grid], ceiling=MAXIMUM_STEP * step_scale)
     print("growth time constant: " + ", ".join(f"{constant * 1e9:.2f} ns at {supply} V" for supply, constant
                                                in zip(growth.supplies, growth.constants)), file=sys.stderr)
     first = plan.ramp_starts[0]
@@ -478,7 +578,7 @@ def main():
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_LOW)[0]] * 1e6:.3f} us and {WINDOW_HIGH} V "
           f"{timing[0][np.flatnonzero(timing[1] > WINDOW_HIGH)[0]] * 1e6:.3f} us after each ramp start; "
           f"{len(window)} breakpoints a window to {window[-1] * 1e6:.3f} us at {STEP_FRACTION * step_scale:.3g} "
-          f"of the growth time constant; solver {solver}", file=sys.stderr)
+          f"of the growth time constant; solver {solver}; step limit {limit * 1e6:.3g} us", file=sys.stderr)
 
     # qualifying cells placed in the array beside the kit-drawn ones
     selection = select_qualifying(cell, model, kit.mismatch_off(run.header), run.directory, run.seed)
@@ -493,7 +593,7 @@ def main():
     # power-ups, aging and the residue ramp, one transient
     for name in ("draws.txt", "placed.txt"):
         (run.directory / name).unlink(missing_ok=True)
-    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed)
+    deck = transient_deck(run, cell, plan, sigma, grid, solver, placed, limit, noise_step)
     spice.ngspice(deck, run.directory, "transient")
     waves = read_wrdata(run.directory / "population.txt")
     time, rail = waves.scale, waves["vdda"]
@@ -559,16 +659,30 @@ def main():
     phase, number = phase_at(plan, instant)
     print(f"steepest rise of vdda: {rate:.4f} V/us at {instant * 1e6:.3f} us, {phase} {number}", file=sys.stderr)
 
+    # the rail where the run resumed, ngspice having stopped at the first point past each stop
+    resumes = []
+    for stop in plan.stops:
+        index = int(np.searchsorted(time, stop, side="right"))
+        if index >= time.size:
+            raise BenchError(f"the transient ends before the stop at {stop:.6g} s")
+        resumes.append(float(time[index]))
+    for resume, rise in zip(resumes, resume_rises(time, rail, resumes)):
+        phase, number = phase_at(plan, resume)
+        print(f"resume at {resume * 1e6:.3f} us ({phase} {number}): steepest rise of vdda within "
+              f"{RESUME_WINDOW * 1e6:.0f} us {rise:.4f} V/us, vdda {np.interp(resume, time, rail) * 1e3:.3f} mV",
+              file=sys.stderr)
+        if rise > RESUME_RISE_LIMIT:
+            raise BenchError(f"vdda kicks where the run resumed at {resume * 1e6:.3f} us ({phase} {number}): "
+                             f"it rises at {rise:.4f} V/us, over {RESUME_RISE_LIMIT} V/us")
+
     # the aging steps as ngspice applied them, checked against the states it saw
     before, after = read_draws(run.directory / "draws.txt", cell)
     expected = np.zeros_like(before)
     pullup_q, pullup_qb = model.pullup_q, model.pullup_qb
     for k in range(POWER_UPS - 1):
-        # ngspice took the state at the first time point past the read, where it stopped
-        stop = int(np.searchsorted(time, reads[k], side="right"))
-        if stop >= time.size:
-            raise BenchError(f"the transient ends before the stop after the read at {reads[k]:.6g} s")
-        split = q_waves[:CELLS, stop] - qb_waves[:CELLS, stop]
+        # ngspice took the state at the last time point at or before the read
+        at = int(np.searchsorted(time, reads[k], side="right")) - 1
+        split = q_waves[:CELLS, at] - qb_waves[:CELLS, at]
         seen = np.where(split > 0, 1, -1)
         expected[:, pullup_q] += aging.delvto_change(models[pullup_q], aging.STEP) * seen
         expected[:, pullup_qb] += aging.delvto_change(models[pullup_qb], -aging.STEP) * seen
@@ -602,7 +716,13 @@ def main():
               f"{int(np.sum(agree & (np.abs(gap) > 0.005)))} of {int(np.sum(np.abs(gap) > 0.005))}; "
               f"largest lobe difference of a cell in the smaller-lobe state {np.abs(gap[~agree]).max() * 1e3 if (~agree).any() else 0:.2f} mV",
               file=sys.stderr)
+    gap_before = np.array([b.q_high - b.q_low for b in hold_before])
     gap_after = np.array([b.q_high - b.q_low for b in hold_after])
+    shares = [powerup.larger_lobe_share(states[0][:CELLS], gap_before, margin) for margin in LOBE_MARGINS]
+    print("power-up, kit-drawn cells in the larger-lobe state: " + ", ".join(
+        f"{round(share * count)} of {count} more than {margin * 1e3:.0f} mV from balance"
+        for margin, (share, count) in zip(LOBE_MARGINS, shares)), file=sys.stderr)
+    flipped = powerup.flips(states[2][:CELLS], states[3][:CELLS])
     moved = states[3][:CELLS] != states[2][:CELLS]
     against = moved & (states[3][:CELLS] == 1)
     print(f"residue ramp: q written {RESIDUE * 1e3:.0f} mV above qb; {int(moved.sum())} cells differ from the last "
@@ -653,6 +773,9 @@ def main():
     print(f"hold_model_error_before_mv = {abs(model_before - transistors_before) * 1e3:.2f}")
     print(f"hold_model_error_after_mv = {abs(model_after - transistors_after) * 1e3:.2f}")
     print(f"draw_sigma_error = {max(sigma_errors):.3f}")
+    for margin, (share, _) in zip(LOBE_MARGINS, shares):
+        print(f"larger_lobe_{margin * 1e3:.0f}mv_share = {share:.4f}")
+    print(f"powerup_flips = {flipped}")
     print(f"hold snm mean-3sigma at {HOLD_SUPPLY} V: transistors {transistors_before * 1e3:.2f} mV before, "
           f"{transistors_after * 1e3:.2f} mV after; model {model_before * 1e3:.2f} mV before, "
           f"{model_after * 1e3:.2f} mV after", file=sys.stderr)

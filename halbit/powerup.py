@@ -61,6 +61,38 @@ def classify(states, q_low_lobe, q_high_lobe, gap=QUALIFYING_GAP):
     return PowerUp(states=states, stronger=stronger, qualifying=qualifying)
 
 
+def larger_lobe_share(states, gaps, margin):
+    """Share of the cells with hold lobes more than margin apart that hold the larger lobe's state, and their count.
+
+    gaps holds each cell's q-high lobe less its q-low lobe, so a positive gap favours
+    q high (state 1), e.g. states [1, -1, 1] and gaps [0.02, 0.03, -0.001] give (0.5, 2)
+    for a 5 mV margin.
+    """
+    states = np.asarray(states)
+    (gaps,) = _arrays(gaps=gaps)
+    if states.shape != gaps.shape:
+        raise PowerUpError(f"{states.size} states for {gaps.size} cells")
+    if not np.all(np.isin(states, (-1, 1))):
+        raise PowerUpError("states must be resolved, 1 or -1")
+    if not margin >= 0:
+        raise PowerUpError(f"margin must be a voltage of at least 0, not {margin!r}")
+    beyond = np.abs(gaps) > margin
+    if not beyond.any():
+        raise PowerUpError(f"no cell has hold lobes more than {margin * 1e3:.0f} mV apart")
+    larger = np.where(gaps > 0, 1, -1)
+    return float(np.mean(states[beyond] == larger[beyond])), int(beyond.sum())
+
+
+def flips(first, second):
+    """Number of cells whose state differs between two power-ups."""
+    first, second = np.asarray(first), np.asarray(second)
+    if first.ndim != 1 or first.size == 0 or first.shape != second.shape:
+        raise PowerUpError(f"states of {first.size} and {second.size} cells")
+    if not (np.all(np.isin(first, (-1, 1))) and np.all(np.isin(second, (-1, 1)))):
+        raise PowerUpError("states must be resolved, 1 or -1")
+    return int(np.sum(first != second))
+
+
 def _arrays(**named):
     arrays = []
     for name, values in named.items():

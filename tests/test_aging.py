@@ -99,3 +99,22 @@ def test_drawn_sigma_matches_the_kit_expression(model, tmp_path):
     sampling = sigma / np.sqrt(2 * (count - 1))
     assert abs(draws.std(ddof=1) - sigma) < 3 * sampling
     assert abs(draws.mean()) < 3 * sigma / np.sqrt(count)
+
+
+@pytest.mark.parametrize("at, state", [(1e-6, 1), (None, -1)])
+def test_step_takes_the_state_at_the_given_time(at, state, tmp_path):
+    # the cell holds q high until 1.5 us and q low after, and the run stops at 2 us
+    lines = ["state at a past time", kit.kit_header("tt").rstrip(), aging.retemper_netlist().rstrip(),
+             "vdd vdd 0 1.8", "vq q 0 pwl(0 1.8 1.5u 1.8 1.6u 0)", "vqb qb 0 pwl(0 0 1.5u 0 1.6u 1.8)",
+             f"xq dq qb vdd vdd {PFET} {SIZE}", f"xqb dqb q vdd vdd {PFET} {SIZE}", "vdq dq 0 0", "vdqb dqb 0 0"]
+    paths = {"q": aging.delvto_path("xq", PFET), "qb": aging.delvto_path("xqb", PFET)}
+    cell = aging.AgingCell(q="v(q)", qb="v(qb)", pullup_q=paths["q"], pullup_qb=paths["qb"], model=PFET)
+    control = ["set num_threads=1", "stop when time > 2e-6", "tran 10n 3e-6"]
+    control += aging.readback_commands(paths, "draws.txt", "before")
+    control += aging.step_commands([cell], at=at)
+    control += aging.readback_commands(paths, "draws.txt", "after")
+    spice.ngspice("\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n", tmp_path, "state")
+    draws = {(words[0], words[1]): value for words, value in read_values(tmp_path / "draws.txt", 3)}
+    # a cell in state 1 raises the |VTH| of the q-side pull-up, which lowers its delvto
+    assert draws[("after", "q")] - draws[("before", "q")] == pytest.approx(-0.02 * state, abs=1e-9)
+    assert draws[("after", "qb")] - draws[("before", "qb")] == pytest.approx(0.02 * state, abs=1e-9)

@@ -6,6 +6,7 @@ import pytest
 from halbit import kit, netlist, population, spice
 
 CASES = Path(__file__).parent / "cases"
+AFTER = 2 * population.EDGE
 
 
 def level_at(points, time):
@@ -21,22 +22,22 @@ def test_schedule_discharges_before_every_ramp():
         discharge = population.RESIDUE_DISCHARGE if number == population.POWER_UPS else 1e-3
         assert read - start == pytest.approx(population.INTERVAL)
         # the discharge ends one gap before the ramp and lasts the given time
-        assert level_at(plan.discharge_on, start - population.GAP - 1e-9) == 1
-        assert level_at(plan.discharge_on, start - population.GAP - discharge + 1e-9) == 1
-        assert level_at(plan.discharge_on, start - population.GAP + 1e-9) == 0
-        assert level_at(plan.stress_on, start + 1e-9) == 1
-        assert level_at(plan.stress_on, read + 1e-9) == 0
+        assert level_at(plan.discharge_on, start - population.GAP - AFTER) == 1
+        assert level_at(plan.discharge_on, start - population.GAP - discharge + AFTER) == 1
+        assert level_at(plan.discharge_on, start - population.GAP + AFTER) == 0
+        assert level_at(plan.stress_on, start + AFTER) == 1
+        assert level_at(plan.stress_on, read + AFTER) == 0
     assert level_at(plan.op_on, 0.0) == 1
-    assert level_at(plan.op_on, population.NORMAL + 1e-9) == 0
+    assert level_at(plan.op_on, population.NORMAL + AFTER) == 0
     assert plan.end == plan.reads[-1]
 
 
 def test_bitlines_held_through_every_discharge_and_gap():
     plan = population.schedule()
     for start in plan.ramp_starts:
-        assert level_at(plan.bitline_hold, start - 1e-9) == 1
-        assert level_at(plan.bitline_hold, start - population.GAP + 1e-9) == 1
-        assert level_at(plan.bitline_hold, start + 1e-9) == 0
+        assert level_at(plan.bitline_hold, start - AFTER) == 1
+        assert level_at(plan.bitline_hold, start - population.GAP + AFTER) == 1
+        assert level_at(plan.bitline_hold, start + AFTER) == 0
     grid = np.linspace(0, plan.end, 200001)
     discharging = level_at(plan.discharge_on, grid) > 0
     assert np.all(level_at(plan.bitline_hold, grid)[discharging] > 0)
@@ -105,7 +106,7 @@ def test_decision_grid_stops_after_the_growth_exponent():
     assert 0.4e6 * window[-1] < population.WINDOW_HIGH
 
 
-def test_noise_starts_from_zero(tmp_path):
+def test_noise_is_zero_outside_each_window_and_moves_no_charge(tmp_path):
     cell = netlist.read_subckt(CASES / "cell_skewed.spice", "testcell")
     header = kit.kit_header("tt", temp=100.0, mismatch=True)
     run = spice.Run(directory=tmp_path, header=header, netlist=CASES / "cell_skewed.spice", corner="tt",
@@ -114,11 +115,123 @@ def test_noise_starts_from_zero(tmp_path):
     deck = _deck_lines(run, plan)
     noise = [line for line in deck if line.startswith("inoise_")]
     assert len(noise) == 2 * population.CELLS * len(plan.ramp_starts)
+    samples = []
     for line in noise:
-        fields = line.split("sin(")[1].rstrip(")").split()
-        # offset and phase 0, so the source carries no current before its start
-        assert float(fields[0]) == 0 and float(fields[5]) == 0
-        assert np.min(np.abs(np.array(plan.ramp_starts) - float(fields[3]))) < 1e-12
+        name, plus, minus = line.split()[:3]
+        assert plus == "0" and minus.startswith("q")
+        corners = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+        start = plan.ramp_starts[int(name.rsplit("_", 1)[1])]
+        # 0 at both ends, so 0 before and after the window
+        assert corners[0, 0] == pytest.approx(start, abs=1e-15) and corners[0, 1] == 0
+        assert corners[-1, 0] == pytest.approx(start + population.NOISE_WINDOW, abs=1e-15) and corners[-1, 1] == 0
+        assert np.allclose(np.diff(corners[:, 0]), population.NOISE_STEP)
+        assert abs(corners[:, 1].sum()) < 1e-3 * np.abs(corners[:, 1]).sum()
+        samples.append(corners[1:-1, 1])
+    assert np.std(samples) == pytest.approx(1e-10, rel=0.02)
+    # the same seed gives the same noise
+    assert _deck_lines(run, plan) == deck
+
+
+def test_white_noise_carries_the_density_of_its_sigma():
+    rng = np.random.default_rng(5)
+    sigma, step = 2e-9, 50e-9
+    times, values = population.white_noise(rng, sigma, 1e-3, step, 6e-6)
+    assert times.size == 121 and times[0] == 1e-3 and np.allclose(np.diff(times), step)
+    assert values[0] == values[-1] == 0 and abs(values.mean()) < 1e-22
+
+    # one-sided density of the joined samples well below 1/step, against 2 sigma^2 step
+    fine = 5e-9
+    densities = []
+    for _ in range(400):
+        times, values = population.white_noise(rng, sigma, 0.0, step, 6e-6)
+        grid = np.arange(0.0, 6e-6, fine)
+        wave = np.interp(grid, times, values)
+        spectrum = 2 * np.abs(np.fft.rfft(wave)) ** 2 * fine / grid.size
+        frequency = np.fft.rfftfreq(grid.size, fine)
+        densities.append(spectrum[(frequency >= 0.5e6) & (frequency <= 2e6)])
+    assert np.mean(densities) == pytest.approx(2 * sigma ** 2 * step, rel=0.1)
+
+    same = [population.white_noise(np.random.default_rng(1), sigma, 0.0)[1] for _ in range(2)]
+    assert np.array_equal(*same)
+    with pytest.raises(population.BenchError):
+        population.white_noise(rng, float("nan"), 0.0)
+    with pytest.raises(population.BenchError):
+        population.white_noise(rng, sigma, 0.0, step=1e-6, window=2e-6)
+
+
+def test_noise_sigma_keeps_the_density_when_the_step_halves(tmp_path):
+    cell = netlist.read_subckt(CASES / "cell_skewed.spice", "testcell")
+    header = kit.kit_header("tt", temp=100.0)
+    coarse = population.noise_sigma(cell, header, tmp_path, 50e-9)
+    fine = population.noise_sigma(cell, header, tmp_path, 25e-9)
+    assert fine / coarse == pytest.approx(np.sqrt(2), rel=1e-9)
+
+
+def test_noise_corners_near_a_decision_window_move_onto_its_grid():
+    window = [np.array([1.0e-6, 1.002e-6, 1.005e-6, 1.009e-6])]
+    times = np.array([0.90e-6, 0.996e-6, 1.0011e-6, 1.0068e-6, 1.012e-6, 1.05e-6])
+    snapped = population.snap(times, window)
+    # outside the span and its 5 ns reach the corners stay
+    assert np.allclose(snapped, [0.90e-6, 1.0e-6, 1.002e-6, 1.005e-6, 1.009e-6, 1.05e-6], rtol=0, atol=1e-15)
+    # two corners on one grid point fail
+    with pytest.raises(population.BenchError, match="collide"):
+        population.snap([1.0001e-6, 1.0004e-6], window)
+
+
+def test_stops_sit_halfway_through_the_first_discharges():
+    plan = population.schedule()
+    assert len(plan.stops) == population.POWER_UPS
+    for stop, discharge in zip(plan.stops, plan.discharge_starts):
+        assert stop == pytest.approx(discharge + population.DISCHARGE / 2)
+        around = np.linspace(stop - 1e-6, stop + population.RESUME_WINDOW + 1e-6, 101)
+        assert np.all(level_at(plan.discharge_on, around) == 1)
+        assert np.all(level_at(plan.stress_on, around) == 0)
+    # every aging stop follows its read
+    assert all(read < stop for read, stop in zip(plan.reads, plan.stops[1:]))
+
+
+def test_decision_grid_lands_the_resume_near_each_stop():
+    plan = population.schedule()
+    time = np.linspace(0, 5e-6, 5001)
+    growth = population.Growth(supplies=(0.4, 0.6), constants=(40e-9, 10e-9))
+    times = np.array([point for point, _ in population.decision_grid(plan, (time, 0.4e6 * time), growth)])
+    for stop in plan.stops:
+        settle = times[(times >= stop) & (times <= stop + population.RESUME_WINDOW + 1e-9)]
+        assert settle[0] == stop and settle[-1] >= stop + population.RESUME_WINDOW
+        assert np.allclose(np.diff(settle), population.RESUME_STEP)
+
+
+def test_step_limit_keeps_every_corner_of_a_resumed_run():
+    # 1 ns is the closest spacing, twice 5e-5 of the 10 us limit
+    assert population.step_limit([0.0, 1e-3, 1e-3 + 1e-9], [0.5e-3]) == pytest.approx(10e-6)
+    assert population.step_limit([0.5e-3], [0.0, 1e-3, 1e-3 + 0.4e-9]) == pytest.approx(4e-6)
+    assert population.step_limit([0.0, 2e-3], [1e-3, 1e-3]) == population.MAXIMUM_STEP
+    assert population.step_limit([0.0, 2e-3], [1e-3], ceiling=5e-6) == 5e-6
+    with pytest.raises(population.BenchError):
+        population.step_limit([1e-3], [1e-3])
+
+
+def test_resume_rises_known_answer():
+    time = np.linspace(0, 10e-6, 10001)
+    rail = np.interp(time, [0, 2.3e-6, 2.8e-6, 5e-6, 6e-6, 10e-6], [0, 0, 0.25, 0.25, 0.05, 0.05])
+    # a falling rail reads as a negative rise
+    assert population.resume_rises(time, rail, [2e-6, 5e-6]) == pytest.approx([0.5, -0.2], abs=1e-6)
+    assert population.resume_rises(time, rail, [5e-6, 2e-6]) == pytest.approx([-0.2, 0.5], abs=1e-6)
+    # a window shorter than the ramp's start misses it
+    assert population.resume_rises(time, rail, [2e-6], window=0.2e-6) == pytest.approx([0.0], abs=1e-6)
+    # a long step across the window is read by its own slope
+    sparse = np.array([0.0, 1e-6, 11e-6, 12e-6])
+    assert population.resume_rises(sparse, np.array([0.0, 0.0, 1.0, 1.0]), [1e-6]) == pytest.approx([0.1])
+
+
+@pytest.mark.parametrize("time, rail, resumes", [
+    (np.linspace(0, 1e-5, 11), np.full(11, np.nan), [1e-6]),
+    (np.linspace(0, 1e-5, 11), np.zeros(10), [1e-6]),
+    (np.linspace(0, 1e-5, 11), np.zeros(11), [9.5e-6]),
+])
+def test_resume_rises_fail_on_a_garbled_or_short_run(time, rail, resumes):
+    with pytest.raises(population.BenchError):
+        population.resume_rises(time, rail, resumes)
 
 
 def _deck_lines(run, plan):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from halbit.powerup import PowerUpError, classify, states_of
+from halbit.powerup import PowerUpError, classify, flips, larger_lobe_share, states_of
 
 
 def test_states_from_storage_nodes():
@@ -58,3 +58,35 @@ def test_bad_storage_nodes_fail():
         states_of(q=[1.0], qb=[0.0], rail=0.0)
     with pytest.raises(PowerUpError, match="non-finite"):
         states_of(q=[np.nan], qb=[0.0], rail=1.8)
+
+
+def test_larger_lobe_share_known_answer():
+    states = [1, -1, 1, -1]
+    gaps = [0.02, 0.03, -0.001, -0.012]
+    # cells 0, 1 and 3 lie beyond 5 mV, and cell 1 holds the smaller lobe
+    assert larger_lobe_share(states, gaps, 0.005) == (pytest.approx(2 / 3), 3)
+    assert larger_lobe_share(states, gaps, 0.015) == (pytest.approx(1 / 2), 2)
+    assert larger_lobe_share(states, -np.array(gaps), 0.005) == (pytest.approx(1 / 3), 3)
+    assert larger_lobe_share([-1, 1], [-0.03, 0.01], 0.005) == (1.0, 2)
+
+
+@pytest.mark.parametrize("states, gaps, margin, message", [
+    ([1, -1], [0.02], 0.005, "states for"),
+    ([1, 0], [0.02, 0.03], 0.005, "resolved"),
+    ([1, -1], [0.02, np.nan], 0.005, "non-finite"),
+    ([1, -1], [0.002, -0.003], 0.005, "no cell"),
+    ([1, -1], [0.02, 0.03], -0.005, "margin"),
+    ([], [], 0.005, "non-empty"),
+])
+def test_larger_lobe_share_fails_on_garbled_input(states, gaps, margin, message):
+    with pytest.raises(PowerUpError, match=message):
+        larger_lobe_share(states, gaps, margin)
+
+
+def test_flips_between_two_power_ups():
+    assert flips([1, -1, 1, 1], [1, 1, -1, 1]) == 2
+    assert flips([1, 1, -1, 1], [1, -1, 1, 1]) == 2
+    assert flips([-1, -1], [-1, -1]) == 0
+    for first, second in (([1, -1], [1]), ([1, 0], [1, 1]), ([], [])):
+        with pytest.raises(PowerUpError):
+            flips(first, second)
