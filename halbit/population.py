@@ -291,14 +291,14 @@ def ramp_timing(run, directory):
 def decision_grid(plan, timing, growth, scale=1.0):
     """Breakpoints that hold each step under a tenth of the growth time constant.
 
-    The grid runs from a WINDOW_LOW rail of the header alone, spaced at GRID_SHARE of
-    the step limit at the rail, until the rail passes WINDOW_HIGH or a nominal cell
-    would have grown by GROWTH_EXPONENT e-folds, whichever comes first. A balanced cell
-    needs about 12 e-folds from a microvolt split to half of a 0.5 V rail. ngspice lands
-    on each breakpoint, so no step is longer than the spacing.
+    The grid runs from a rail of GRID_SHARE times WINDOW_LOW of the header alone, spaced
+    at GRID_SHARE of the step limit at the rail, until the rail passes WINDOW_HIGH or a
+    nominal cell would have grown by GROWTH_EXPONENT e-folds, whichever comes first. A
+    balanced cell needs about 12 e-folds from a microvolt split to half of a 0.5 V rail.
+    ngspice lands on each breakpoint, so no step is longer than the spacing.
     """
     time, rail = timing
-    begin = time[np.flatnonzero(rail > WINDOW_LOW)[0]]
+    begin = time[np.flatnonzero(rail > GRID_SHARE * WINDOW_LOW)[0]]
     end = time[np.flatnonzero(rail > WINDOW_HIGH)[0]]
     offsets = [begin]
     exponent = 0.0

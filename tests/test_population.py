@@ -73,7 +73,7 @@ def test_decision_grid_follows_the_growth_time_constant():
     times = np.array([point for point, _ in grid])
     start = plan.ramp_starts[0]
     window = times[(times > start) & (times < start + population.INTERVAL)] - start
-    assert window[0] == pytest.approx(population.WINDOW_LOW / 0.4e6, abs=2e-9)
+    assert window[0] == pytest.approx(population.GRID_SHARE * population.WINDOW_LOW / 0.4e6, abs=2e-9)
     spacing = np.diff(window)
     # the grid ends at WINDOW_HIGH or after GROWTH_EXPONENT e-folds of growth
     exponent = spacing.size * population.GRID_SHARE * population.STEP_FRACTION
@@ -106,7 +106,7 @@ def test_decision_grid_stops_after_the_growth_exponent():
     assert 0.4e6 * window[-1] < population.WINDOW_HIGH
 
 
-def test_noise_is_zero_outside_each_window_and_moves_no_charge(tmp_path):
+def test_noise_starts_from_zero(tmp_path):
     cell = netlist.read_subckt(CASES / "cell_skewed.spice", "testcell")
     header = kit.kit_header("tt", temp=100.0, mismatch=True)
     run = spice.Run(directory=tmp_path, header=header, netlist=CASES / "cell_skewed.spice", corner="tt",
