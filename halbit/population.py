@@ -24,7 +24,7 @@ INTERVAL = 8 * CYCLE
 DISCHARGE = 2e-3
 POWER_UPS = 3
 # control edges outlast the breakpoint merge distance of a resumed transient (0.5 ns at a
-# 10 us step limit), so that ngspice lands on both corners of each edge
+# 10 us step limit), so that ngspice cuts its step at each edge to a tenth of the edge
 EDGE = 1e-9
 DRIVE = "1k"
 

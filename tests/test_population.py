@@ -283,3 +283,20 @@ def test_missing_draws_fail(tmp_path):
     short.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(population.BenchError, match="no after delvto for 1 devices"):
         population.read_draws(short, cell)
+
+
+@pytest.mark.parametrize("edge, crossed", [(population.EDGE, False), (population.EDGE / 10, True)])
+def test_resumed_transient_cuts_the_step_at_an_edge(edge, crossed, tmp_path):
+    # stopped and resumed 5 us ahead of the edge, at the bench's step limit
+    deck = "\n".join([
+        "edge after a resume", ".option method=gear", f"vedge a 0 pwl(0 0 10u 0 {10e-6 + edge:.12g} 1 40u 1)",
+        "r1 a b 1k", "c1 b 0 1p", ".control", "set wr_singlescale", "stop when time > 5u",
+        f"tran 1n 40u 0 {population.MAXIMUM_STEP:.6g}", "delete all", "resume", "wrdata edge.txt v(b)",
+        ".endc", ".end"]) + "\n"
+    spice.ngspice(deck, tmp_path, "edge")
+    time = np.loadtxt(tmp_path / "edge.txt")[:, 0]
+    corner = int(np.argmin(np.abs(time - 10e-6)))
+    assert abs(time[corner] - 10e-6) < 1e-13
+    # a 1 ns edge keeps its end through the resume, so the step after its start is a tenth of it
+    step = time[corner + 1] - time[corner]
+    assert (step > 10 * edge) if crossed else (step <= 0.1 * edge * 1.001)
