@@ -546,19 +546,48 @@ Power-up set by the noise sources' offset
 
 Steep rise at the aging stops and discharge starts
    powerup_ramp read up to 34.3 V/us. In five of the six steep samples of the CI run of 2026-12-26
-   the rise came just after the second read, where the stress switch turns off and the run stops
+   the rise came just after the second read, where the stress switch turns off and the run stopped
    for its aging step: ngspice stepped 25 to 60 ns across the turn-off, vdda fell (to 1.46 V at tt)
    and recovered at 10 to 34 V/us. In the sixth sample, and at tt once the decision windows had
    their grid (1.06 to 1.16 V/us), the rise came at a discharge start, where steps of 60 to 200 ns
-   across the 2.5 V fall overshot it. Fix for the discharge starts: a 10 ns grid over their first
-   0.3 us. Open for the aging stops: no run of the bench as it stands shows the event, but it
-   depends on the step sequence. With the run's step limit at 8.5 us in place of 10 us, one ff
-   sample fell to 0.8 V at the second read with every cell at its metastable point, and the aging
-   step read the scrambled states (model_hold_after 17.9 mV). A 10 ns grid over the turn-off still
-   left a 100 mV kick at ff when the run resumed there (8 V/us), writing the shifts at full rail
-   kicked it as well, and taking the states 1 us before the read, with or without a 10 ns grid
-   there, held both ss samples at 1.75 V with every cell at its metastable point. The header
-   alone, stepped at 0.5 ns across the same turn-off, shows no dip, so the resume is suspected.
+   across the 2.5 V fall overshot it. A 10 ns grid over the first 0.3 us of every discharge removed
+   the second. Changes at the aging stops left a kick or a collapse of the rail.
+
+   Cause. A transient that has stopped and resumed drops every breakpoint that lies within 5e-5 of
+   its step limit of the last time point (0.5 ns at 10 us, 0.425 ns at 8.5 us), and it drops them
+   before it cuts the step that follows a breakpoint. Before the first stop the distance is about
+   1e-15 s, ten times the smallest step, and ``.option minbreak`` changes neither. The control edges
+   were 100 ps long, so after the first stop ngspice landed on the start of each edge, dropped its
+   end, and set the next step from a breakpoint microseconds away. A small deck shows it (pytest
+   test_resumed_transient_cuts_the_step_at_an_edge): after a stop 5 us ahead of it, a 100 ps edge
+   into an RC is crossed in one 15 ns step, and a 1 ns edge keeps its end, so that the step after
+   its start is 0.1 ns. At each read of the population run the stress switch turned off inside such
+   a step. A step of tens of nanoseconds against the cells' growth time constant at full rail drew
+   every cell toward its metastable point under gear, and the crowbar current drained the floating
+   rail.
+
+   The failing case was made on purpose in a copy with the run's step limit at 8.5 us (population,
+   ff, two samples, schematic, 2026-12-26). In the first sample vdda fell from 2.62 V to 1.43 V in
+   the 27 ns step after each read and to 0.70 V in the next, the aging steps read states with nodes
+   9 mV apart (model_hold_after 17.66 mV), and at the third read, where the run stopped with no
+   aging step, ngspice recovered with sub-ns steps and the rail rose at 79.3 V/us (powerup_ramp).
+   The second sample met every row, but its rail fell the same way after every read, just after the
+   point where the aging step had read the states.
+
+   Fix. The control edges are 1 ns long. With that change alone the same two samples give the same
+   figures at step limits of 8.5 us and 10 us (powerup_ramp 0.6486 and 0.6668 V/us and
+   model_hold_after 3.49 and 4.41 mV in the two samples), and after each read the floating rail
+   decays by leakage (2.62 V to 2.50 V in 1 us and 1.11 V after 20 us). The bench no longer stops
+   near an edge. It stops halfway through each of the first three discharges, with the rail and
+   every node at ground, and each aging step takes the states at its read from the waveforms. The
+   step limit is held where the merge distance is at most half the closest breakpoint spacing (8.88
+   to 8.92 us at ff, 9.43 us at read_hot, 10 us at the other corners), and noise corners near a
+   decision window sit on its grid. A 10 ns grid follows each stop, and the run fails, naming the
+   resume, when vdda rises faster than 0.1 V/us within 1 us of it.
+
+   In the runs at the five corners (population, two samples each, schematic, 2026-12-26) every row
+   is met, the rise within 1 us of every resume reads 0.0000 V/us, and the steepest rise of the run,
+   0.333 to 0.675 V/us, falls on a ramp in every sample.
 
 Residue written through the word lines
    A word-line write of the 5 mV residue before the last ramp left the nodes 200 mV below ground and
@@ -577,14 +606,22 @@ Breakpoints merged in the halving run
    With the grid spacing halved at tt, steps reached 1.34 times their limit: ngspice merges
    breakpoints closer than 5e-5 of the step limit, 0.5 ns at 10 us, and the halved grid came to
    0.43 ns near its end. The halving run was made with the run's step limit at the closest spacing
-   over 1e-4 (5.7 us). The bench keeps 10 us, because the lower limit moved the steps at the aging
-   stops (see Steep rise at the aging stops and discharge starts).
+   over 1e-4 (5.7 us). The bench now sets that limit itself, since 1 ns control edges keep the
+   steps at the aging stops (see Steep rise at the aging stops and discharge starts).
 
 Decision grid ended before the cells resolved at read_hot
    With the grid ending at a 0.65 V rail of the header alone, one read_hot cell resolved after it and
    a step read 1.06 times its limit, as the array's rail ran slightly ahead of the header's. Fix: the
    grid runs to a 0.8 V rail or 25 e-folds of a nominal cell's growth, whichever comes first (every
    cell resolved within 9 to 16 e-folds), at 0.9 of the step limit.
+
+Decision grid started after the rail at write_cold
+   With white noise at the storage nodes, the first write_cold sample (population, five corners,
+   two samples each, schematic, 2026-12-26) failed its window check in ramps 1 to 3. The array's
+   rail passed 0.2 V, where the check starts, 7.5 ns before the grid's first point, and ngspice
+   took a 7.48 ns step there, 1.34 times the limit at the rail. The noise corners had changed the
+   steps ahead of the grid. Fix: the grid starts where the header alone passes 0.18 V, 0.9 of the
+   check's rail.
 
 Bitcell
 -------
