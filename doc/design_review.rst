@@ -271,10 +271,11 @@ test_bitlines_held_through_every_discharge_and_gap.
 powerup_ramp. The steep window was just after the second read in five of the six steep samples,
 where the stress switch turns off and the run stops for its aging step, and at a discharge start
 in the sixth. A 10 ns grid over the first 0.3 us of every discharge removes the second. In the
-recorded runs the steepest rise falls on a ramp at every corner (0.333 to 0.666 V/us), and the
-bench prints its time and part of the run. The event at the aging stops depends on the step
-sequence there and is open (Design failures, Steep rise at the aging stops and discharge starts;
-signoff/pending). Covered by the locked row powerup_ramp.
+bench prints its time and part of the run. Both came from the 100 ps control edges, whose end a
+resumed transient dropped (Design failures, Steep rise at the aging stops and discharge starts).
+The edges are now 1 ns, the run stops only in the discharges and fails on a rise over 0.1 V/us
+within 1 us of a resume. In the recorded runs the steepest rise falls on a ramp at every corner
+(0.333 to 0.675 V/us). Covered by the locked row powerup_ramp and the resume check.
 
 ss samples stopping after two ramps. Both ss samples complete all four ramps, and every row of the
 bench has a value at ss. Covered by the population runs at ss.
@@ -289,7 +290,7 @@ runs' logs (residue ramp lines).
 Sparse solver against KLU. The tt samples with the default sparse solver are recorded against KLU in
 Benches of the README.
 
-model_hold_before and model_hold_after. Met at every corner, 0.00 to 0.48 mV and 1.18 to 4.19 mV.
+model_hold_before and model_hold_after. Met at every corner, 0.00 to 0.48 mV and 0.87 to 3.31 mV.
 The noise still decides the cells within a few millivolts of balance: between the last re-power-up
 and the residue ramp, on the same draws, 15 to 38 kit-drawn cells of 200 change state against the
 residue, and 70 to 121 change state at the last re-power-up against 40 to 47 in the model. Covered
@@ -418,3 +419,34 @@ they move onto its extraction (signoff/pending, layout_benches).
        write of the pattern flips its cell at every corner.
      - decay bench (project row decay_writes, 0 at five corners; unflipped_writes 0), halving copies
        at tt, ss, ff and write_cold (Design failures, Decay-bench writes lost to dropped breakpoints)
+   * - 25: the storage-node noise was one damped sine per node and ramp at a frequency drawn
+       log-uniform from 0.5 to 10 MHz, carrying the power of the 50 kHz to 10 MHz band (1.65 nA peak
+       at ff), which is not the white noise that .noise describes: a low draw is a near-constant
+       current through the decision.
+     - medium
+     - Seeded white noise of the same density: Gaussian samples every 50 ns for 6 us from each ramp
+       start, 0 outside the window and with no DC part, sigma = sqrt(S / (2 dt)) from the .noise
+       density averaged over 50 kHz to 10 MHz. At tt and ff the sines and the white noise give 46 to
+       66 and 50 to 58 flips of 200 between two power-ups, and 4 and 0 of 221 placed cells in the
+       smaller-lobe state. Halving the noise step keeps powerup_state within its sampling error but
+       raises the tt flip count by 8 on average, because a finer white grid adds noise above 10 MHz
+       that the cell does not have, so the shares and the flip count are printed estimates that gate
+       nothing, and the grid dependence stands in signoff/pending (population_noise_grid).
+     - population bench at every corner (larger_lobe_5mv_share, larger_lobe_10mv_share,
+       larger_lobe_20mv_share, powerup_flips); Population bench, Storage-node noise models; pytest
+       test_noise_starts_from_zero, test_white_noise_carries_the_density_of_its_sigma,
+       test_larger_lobe_share_known_answer, test_flips_between_two_power_ups
+   * - A transient resumed at an aging stop could kick or collapse vdda: with the step limit at 8.5 us
+       one ff sample fell from 2.62 to 0.70 V after each read, rose at 79.3 V/us at the third read,
+       and read model_hold_after 17.66 mV. A resumed ngspice transient drops breakpoints within 5e-5
+       of its step limit, so the 100 ps control edges lost their end and the stress switch's
+       turn-off was crossed in one step of 27 to 115 ns.
+     - high
+     - Control edges of 1 ns. The run stops only halfway through the first three discharges, and
+       each aging step takes the states at its read from the waveforms. The step limit keeps the
+       merge distance at most half the closest breakpoint spacing. A 10 ns grid follows each stop,
+       and the run fails when vdda rises faster than 0.1 V/us within 1 us of a resume.
+     - population bench at every corner (resume check, locked powerup_ramp and model_hold_after);
+       pytest test_resumed_transient_cuts_the_step_at_an_edge, test_resume_rises_known_answer,
+       test_step_takes_the_state_at_the_given_time; Design failures, Steep rise at the aging stops
+       and discharge starts

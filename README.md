@@ -64,12 +64,12 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | read_access | at most 5 ns | 1.85 ns at -40 C, 1.60 ns at 100 C (gear, a 20 ps grid over each read) | column, ss, 2026-12-26 (CI run) |
 | function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-26 (CI run) |
 | function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-26 (CI run) |
-| read_snm_before | at least 80 mV | 320.8 (read_hot) to 404.9 mV (write_cold) | population, five corners, two samples each, 2026-12-26 (CI run) |
-| read_snm_after | at least 80 mV | 321.5 to 405.3 mV | population, as above |
-| powerup_state | at least 0.9 | 0.927 (ff, 51 of 55 counted cells) to 1.000; 55 or 56 cells selected from the kit's distribution a sample | population, as above |
-| powerup_ramp | at most 1 V/us | 0.333 (ss) to 0.666 V/us (ff) | population, as above |
+| read_snm_before | at least 80 mV | 320.75 (read_hot) to 404.92 mV (write_cold) | population, five corners, two samples each, white storage-node noise, 2026-12-26 |
+| read_snm_after | at least 80 mV | 321.48 to 405.73 mV | population, as above |
+| powerup_state | at least 0.9 | 1.000 at every corner, no miss among the 55 or 56 counted cells of any sample, selected from the kit's distribution | population, as above |
+| powerup_ramp | at most 1 V/us | 0.333 (ss) to 0.675 V/us (ff) | population, as above |
 | model_hold_before | at most 10 mV | 0.00 to 0.48 mV | population, as above |
-| model_hold_after | at most 10 mV | 1.18 to 4.19 mV | population, as above |
+| model_hold_after | at most 10 mV | 0.87 to 3.31 mV | population, as above |
 | stress_wordline | at most 50 mV | 7.5 (ss) to 22.3 mV (ff) | stress, five corners, 2026-12-26 (CI run) |
 | stress_discharge | at most 100 mV | -0.092 to -0.017 mV; at ss and write_cold from the cold-discharge transient | stress, as above |
 | stress_ramp | at most 1 V/us | 0.325 to 0.732 V/us | stress, as above |
@@ -258,30 +258,31 @@ each figure is close to the run's CPU time. The budget of the whole run is 200 C
 | pytest (151 tests, the sequencer's transistor deck at five corners among them) | | 17.6 of wall time | 5 | **over** |
 
 The offset bench has no budget line. At -40 C the stress run holds the cold-discharge transient,
-about 5.4 of its minutes at ss and write_cold (stress, ss and write_cold, 2026-12-26). A population
-sample spends about 1.4 minutes in its transient (about 4950 points at tt), 0.7 in the 856
-butterflies of its rows and 0.5 in the 600 or 800 confirmation butterflies of the qualifying cells
-(Population bench).
+about 5.4 of its minutes at ss and write_cold (stress, ss and write_cold, 2026-12-26). With white
+storage-node noise a population sample spends about 2.5 to 2.8 minutes in its transient with about
+eight runs on the 8 cores (6100 to 7500 points), about 0.4 minute before it (model, noise, growth,
+ramp timing and confirmation butterflies) and 0.5 after it (the butterflies of its rows). The
+noise sources add about 30 s of transient CPU (126 s against 96 s with the sources removed, tt),
+and the 1 ns control edges and the grids after each stop about 1000 points (Population bench).
 
-The population bench's checks at tt, both samples (schematic, 2026-12-26). The halved run also
-lowers the run's step limit to 5.7 us, to keep ngspice from merging the halved grid's breakpoints
-(Design failures, Breakpoints merged in the halving run).
+The population bench's checks at tt, both samples (schematic, 2026-12-26).
+HALBIT_STEP_SCALE=0.5 halves every grid and the step limit (5 us).
 
-| Run | read_snm_after_mv | powerup_fraction | ramp_v_per_us | hold_model_error_after_mv | Minutes a sample |
+| Run | read_snm_after_mv | powerup_fraction | ramp_v_per_us | hold_model_error_after_mv | powerup_flips |
 |---|---|---|---|---|---|
-| as signed off (KLU, grid at 0.9 of a tenth of the growth time constant) | 367.81, 368.60 | 1, 1 | 0.4558, 0.4681 | 2.58, 2.79 | 2.7, 2.6 |
-| grid spacing halved (HALBIT_STEP_SCALE=0.5) | 368.02, 368.86 | 1, 1 | 0.4562, 0.4671 | 2.53, 3.17 | 3.4, 3.6 |
-| default sparse solver (HALBIT_SOLVER=sparse) | 367.81, 368.63 | 1, 1 | 0.4559, 0.4681 | 2.58, 3.02 | 3.0, 2.8 |
+| as signed off | 368.08, 368.96 | 1, 1 | 0.4546, 0.4696 | 2.08, 3.02 | 50, 58 |
+| step limit and every grid halved (HALBIT_STEP_SCALE=0.5) | 368.03, 368.96 | 1, 1 | 0.4543, 0.4694 | 1.96, 3.02 | 51, 58 |
 
-Halving the grid moves every figure by less than 0.3% except hold_model_error_after_mv of the second
-sample, which moves by 0.38 mV (14% of itself, 4% of its 10 mV limit): the transistors' hold SNM
-mean-3sigma after the aging steps moves from 205.10 to 204.72 mV (0.19%). At the power-up 7 and 10
-of the 200 kit-drawn cells take the other state, most of them within 6 mV of balance, and none of
-the placed cells. The sparse solver gives the same power-up states in both samples. At the first
-re-power-up it gives the same states in the first sample and differs in 19 cells in the second, so
-that sample's aged draws and hold_model_error_after_mv (3.02 against 2.79 mV) differ. The states of
-the near-balanced cells are set by the noise and the integration together, and move the figure by
-a few tenths of a millivolt.
+Halving the step limit and every grid moves the locked figures by less than 0.1%, except
+hold_model_error_after_mv, which moves by 0.12 mV at tt and 0.25 mV at ff in one sample each (the
+transistors' hold SNM mean-3sigma after the aging steps moves from 206.39 to 206.51 mV and from
+188.23 to 187.99 mV). The printed flip count moves by 6 and 5 at ff, about 10%, so it is an
+estimate and gates nothing. Halving the noise step instead, at the same density, keeps
+powerup_state within its sampling error but raises the flip count at tt by more than its sampling
+error (signoff/pending, population_noise_grid; Population bench, Storage-node noise models). The
+sparse-solver comparison was made on the bench before the white noise (2026-12-26) and was not
+rerun: it gave the same power-up states in both tt samples and differed in 19 cells at the first
+re-power-up of the second.
 
 In the whole-macro benches the time step stays near 55 ps for as long as the delay chain
 switches. A 50 ns cycle took about 230 points and 11 s of CPU with gear at tt, 96 points of them
