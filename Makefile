@@ -93,16 +93,25 @@ CORES := $(shell nproc)
 MEMORY_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
 SIGNOFF_JOBS ?= $(shell jobs=$$(( ($(MEMORY_MB) - 4400 - 2000) / 2600 + 1 )); [ $$jobs -gt $(CORES) ] && jobs=$(CORES); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
+# The drawn blocks' own configurations run one simulation at a time after pytest, on the core
+# that pytest leaves, while the macro's configuration takes the others.
+DRAWN_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: build
 	@echo "make test: $(CORES) cores, $(MEMORY_MB) MB free, sign-off runs $(SIGNOFF_JOBS) at once"
 	@status=0; \
-	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    set -o pipefail; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	{ $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status; \
+	  for config in $(DRAWN_CONFIGS); do \
+	      name=$$(basename $$config .toml); \
+	      $(SIGNOFF) run $$config -j 1 > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.status; \
+	  done; } & side=$$!; \
+	set -o pipefail; $(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) 2>&1 | tee build/halbit.signoff.log || status=1; \
+	wait $$side; \
+	echo "pytest:"; cat build/pytest.log; [ "$$(cat build/pytest.status)" = 0 ] || status=1; \
+	for config in $(DRAWN_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "$$name sign-off:"; cat build/$$name.signoff.log; [ "$$(cat build/$$name.status)" = 0 ] || status=1; \
 	done; \
-	wait $$tests || status=1; \
-	echo "pytest:"; cat build/pytest.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
