@@ -212,7 +212,7 @@ results and in Design failures.
      - Every stress row runs at every corner at the shortest legal discharge count, and a post
        script checks the kind and tester-cycle count of every state of the run.
      - stress bench (project row state_length); stress_sequencer bench at tt with the sequencer as
-       transistors at trtol=1 (project row state_length_transistors)
+       transistors at trtol=3 (project row state_length_transistors)
    * - One CI run cost 349 CPU minutes.
      - high
      - Replayed sequencer in the stress and power benches, sign-off's -j chosen from the cores and

@@ -406,7 +406,12 @@ Transistor sequencer ended the run early
    (Stress run at write_cold never ended). Fix: the stress_sequencer bench runs at trtol=1, with
    the 10 us step limit and the pacing of the stress bench. At tt every state then has its length
    (state_length_errors 0), at 17957 points and 44 minutes against 9069 points and 12.7 minutes
-   for the replayed run.
+   for the replayed run. The bench now runs at trtol=3, which also gives every state its length
+   (state_length_errors 0) at 10026 points against 14807 at trtol=1, and moves its printed
+   figures by at most 1.9% (wordline_mv 15.06 against 15.35 mV, node_difference_mv 0.084 against
+   0.085 mV) or by 0.3 mV where they are a millivolt or less (``signoff sim`` of a copy at
+   trtol=3 against the CI run of commit 2ce3833 at trtol=1, schematic, 2026-12-26). At trtol=2
+   the run took 24.2 CPU minutes against 22.0 at trtol=3 beside it.
 
 Replayed outputs drove the core while vdd was down
    An ideal replayed source follows the corner's vdd from t = 0, so with vstress up first it drove

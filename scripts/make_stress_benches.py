@@ -397,9 +397,9 @@ def stress_deck(replay=True):
         ".option method=gear",
         *([] if replay else [
             "* At the default trtol the sequencer's transistors ended the run after its first",
-            "* interval, and at trtol=1 every state runs right (Design failures, Transistor",
-            "* sequencer ended the run early).",
-            ".option trtol=1",
+            "* interval. At trtol=3 every state runs right, as at trtol=1, with a third fewer",
+            "* time points (Design failures, Transistor sequencer ended the run early).",
+            ".option trtol=3",
         ]),
         "",
         "* Schedule at room temperature: pins, replayed sequencer outputs, a breakpoint grid in",
