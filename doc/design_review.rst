@@ -450,3 +450,10 @@ they move onto its extraction (signoff/pending, layout_benches).
        pytest test_resumed_transient_cuts_the_step_at_an_edge, test_resume_rises_known_answer,
        test_step_takes_the_state_at_the_given_time; Design failures, Steep rise at the aging stops
        and discharge starts
+   * - The CI run, with the array's configuration, the decay bench's new writes and the white noise
+       added, took 64.6 minutes on this session's machine, over the 60 that a landing may take.
+     - medium
+     - stress_sequencer at trtol=3 (every state keeps its length, a third fewer time points), and
+       the array's configuration on the core that pytest leaves. The run took 53.2 minutes and 358
+       CPU minutes. The aim of 200 CPU minutes and 30 minutes stays open.
+     - README CPU table and CI figures; signoff/pending ci_budget; CI budget, Attempt 5

@@ -15,6 +15,8 @@ attempt     commit    CPU minutes  wall, min     verdict of sign-off
 3           2674ebd   368          82.5          SIGNOFF OPEN
 4           ffe1170   268          48.3          SIGNOFF FAIL (decay_writes at tt not listed)
 4           90d5b84   256          47.1          SIGNOFF OPEN
+--          2ce3833   377          64.6          SIGNOFF OPEN, array SIGNOFF PASS
+5           23f2667   358          53.2          SIGNOFF OPEN, array SIGNOFF PASS
 ==========  ========  ===========  ============  ==========================================
 
 Attempt 1
@@ -72,3 +74,23 @@ after every other run had ended. The second run of attempt 4 (commit 90d5b84) ha
 circuits and benches, with the decay_writes miss listed in signoff/pending. In it the stress runs
 took 3.9 to 11.4 minutes a corner, stress_sequencer 23.0, the population 2.4 to 2.8 a sample and
 the macro bench 20.4 to 22.6 a corner.
+
+Attempt 5
+---------
+
+The drawn array got its own sign-off configuration, the decay bench now writes through the
+control's output gates with the inverse pattern first, and the population bench carries white
+storage-node noise. The first clean-clone run with them (commit 2ce3833, the row marked -- above)
+took 64.6 minutes, over the 60 that a landing may take. On this session's machine every run took
+30 to 45% longer than the same run in attempt 4 (macro 28.2 to 32.0 minutes a corner against 20.4
+to 22.6, the unchanged column bench 1.3 to 1.6 against 0.6 to 1.1), so the macro runs ended 30 to
+32 minutes into the macro's sign-off, stress_sequencer started only then, since sign-off starts its
+runs in the order of the rows, and it ran alone for its last 14 minutes.
+
+With two changes the run took 53.2 minutes and 358 CPU minutes, 11 and 19 less. stress_sequencer runs at
+trtol=3, which gives every state its length as trtol=1 does with 10026 time points against 14807
+(Design failures, Transistor sequencer ended the run early), and took 20.3 minutes against 29.7.
+The array's configuration runs on the core that pytest leaves, after pytest, beside the macro's
+configuration, in place of ahead of it. The macro bench (148 minutes over its five corners), the
+stress benches (70.6 with stress_sequencer and powerup), the population (42.1) and pytest (24.1)
+hold the run above 200 CPU minutes.

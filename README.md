@@ -56,15 +56,20 @@ Results
 -------
 
 Every figure below is from the schematic, except the array's own rows (far_cell_split and the two
-areas), which come from the drawn array and its extraction. Each names the run that made it, `signoff sim signoff/halbit.toml BENCH --corner C` on the date given;
-a figure at every corner is in the sign-off report that `make test` leaves in build/signoff/halbit/.
+areas), which come from the drawn array and its extraction. Each names the run that made it:
+`signoff sim signoff/halbit.toml BENCH --corner C` on the date given, or the CI run, the clean-clone
+`.ci/run` of commit 23f2667 on 2026-12-26, whose sign-off report `make test` leaves in
+build/signoff/halbit/ with a figure at every corner. Where no circuit or bench changed, its figures
+equal those of the CI run before it. In that run the locked row hold_snm_rise reports an error in
+place of its figure, because sign-off reads each of its out_of_reach records as a file and finds
+none (signoff/pending); the model bench printed the figure below in the same run.
 
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
 | read_access | at most 5 ns | 1.85 ns at -40 C, 1.60 ns at 100 C (gear, a 20 ps grid over each read) | column, ss, 2026-12-26 (CI run) |
 | function_typical | at least 512 bits | 512 | macro, tt, gear, 2026-12-26 (CI run) |
 | function | at least 512 bits | 512 at every corner | macro, five corners, gear, 2026-12-26 (CI run) |
-| read_snm_before | at least 80 mV | 320.75 (read_hot) to 404.92 mV (write_cold) | population, five corners, two samples each, white storage-node noise, 2026-12-26 |
+| read_snm_before | at least 80 mV | 320.75 (read_hot) to 404.92 mV (write_cold) | population, five corners, two samples each, white storage-node noise, 2026-12-26 (CI run) |
 | read_snm_after | at least 80 mV | 321.48 to 405.73 mV | population, as above |
 | powerup_state | at least 0.9 | 1.000 at every corner, no miss among the 55 or 56 counted cells of any sample, selected from the kit's distribution | population, as above |
 | powerup_ramp | at most 1 V/us | 0.333 (ss) to 0.675 V/us (ff) | population, as above |
@@ -90,10 +95,10 @@ a figure at every corner is in the sign-off report that `make test` leaves in bu
 | backdrive | at most 1 uA | 0.204 to 0.219 uA | powerup, five corners, 2026-12-26 (CI run) |
 | override | at most 100 mV | 5.3 to 8.9 mV | powerup, as above |
 | state_length | at most 0 | 0 | stress, five corners, 2026-12-26 (CI run) |
-| state_length_transistors | at most 0 | 0 | stress_sequencer, tt, trtol=1, 2026-12-26 (CI run) |
+| state_length_transistors | at most 0 | 0 | stress_sequencer, tt, trtol=3, 2026-12-26 (CI run) |
 | bitline_hold | at most 2 mV | 0.00001 to 0.15 mV | stress, five corners, 2026-12-26 (CI run) |
-| decay_gmin | at most 1 % | 0.084 % at ss, 0.0012 % at write_cold | decay, ss and write_cold, 2026-12-26 |
-| decay_writes | at most 0 | 0 at every corner, every pattern write flipping its cell (unflipped_writes 0) | decay, five corners, 2026-12-26 |
+| decay_gmin | at most 1 % | 0.084 % at ss, 0.0012 % at write_cold | decay, ss and write_cold, 2026-12-26 (CI run) |
+| decay_writes | at most 0 | 0 at every corner, every pattern write flipping its cell (unflipped_writes 0) | decay, five corners, 2026-12-26 (CI run) |
 | field_restore_vdda | at least 0.95 | 0.999 (ff) to 1.00 | field, ss, write_cold and ff, gear, 2026-12-26 (CI run) |
 | field_errors | at most 0 | 0 | field, as above |
 | header_ramp | at most 1 V/us | 0.29 to 0.74 V/us | header, five corners, 2026-12-26 (CI run) |
@@ -191,7 +196,7 @@ vdd node (scripts/make_benches.py). Against the sequencer as transistors this ha
 whole-macro run (2.3 GB against 4.2 GB), and against co-simulation through d_cosim it cuts a 50 ns
 cycle from about 21 s of CPU to 6.5 s at tt (8-cycle decks, schematic, 2026-12-25).
 stress_sequencer runs the stress bench's room-temperature sequence with the sequencer as
-transistors at tt, at trtol=1, without which the run ends after its first interval (Design failures,
+transistors at tt, at trtol=3, without which the run ends after its first interval (Design failures,
 Transistor sequencer ended the run early). pytest runs the sequencer's own transistor deck at
 every corner.
 
@@ -236,26 +241,31 @@ and node_difference_mv by 0.0011 and 0.0004 mV. Doubling the grid to 40 points a
 by 0.0088 and 0.0009 mV at ss, close to that bound (cut-down runs of the second transient,
 schematic, 2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
-Minutes of each run in the CI run of 2026-12-26 (commit 90d5b84, schematic), from its run folder's
-times. Sign-off ran seven at once on the 8 cores, beside pytest, with one ngspice thread a run, so
-each figure is close to the run's CPU time. The budget of the whole run is 200 CPU minutes.
+Minutes of each run in the CI run of 2026-12-26 (commit 23f2667, schematic but for the array's
+configuration, which is extracted), from its run folders' times. Sign-off ran seven at once on the
+8 cores, with one ngspice thread a run, and pytest and then the array's configuration took the
+eighth, so each figure is close to the run's CPU time. The budget of the whole run is 200 CPU
+minutes. The runs are 30 to 45% longer than the same runs in the CI run of commit 90d5b84 on the
+machine of that session (macro 20.4 to 22.6 minutes a corner there, column 0.6 to 1.1); the column
+bench, which did not change, took 1.3 to 1.6 minutes a run here in both CI runs of this session.
 
 | Bench | Corner | Minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 20.9 (22.6, 21.1, 22.1, 20.4) | 19 a corner | **over** (107.1) |
-| address (address-unique pass, 64 cycles, gear) | tt | 11.3 | 9 | **over** |
-| power (32 cycles) | tt | 4.2 | 5 | |
-| population (two samples a corner) | tt (ss, ff, write_cold, read_hot) | 2.8, 2.6 (2.7, 2.6; 2.5, 2.5; 2.5, 2.4; 2.8, 2.4) | 2.5 a sample, 25 for all | **over** (25.8) |
-| stress | tt (ss, ff, write_cold, read_hot) | 4.9 (11.4, 4.1, 10.2, 3.9) | 35 for all, with stress_sequencer and powerup | **over** (62.3 in all) |
-| stress_sequencer (trtol=1) | tt | 23.0 | in the stress line | |
-| powerup | every corner | 0.9 to 1.0 each, 4.8 in all | in the stress line | |
-| field (gear, pull-up draws) | ss (write_cold, ff) | 1.9 (1.8, 1.7) | 6 for all | |
-| column (gear, a 20 ps grid over each read) | seven runs | 0.6 to 1.1 each, 6.5 in all | 12 for column, header, decay and model | **over** (14.7) |
-| offset (32 slices a sample) | ss and read_hot, two samples each | 0.8 to 1.1 each, 3.6 in all | none set | |
-| model | tt (other corners) | 0.9 (0.6 to 1.0) | with column | |
-| header | every corner | 0.2 each | with column | |
-| decay (one slice held at 0, both gmin runs) | every corner | 0.5 to 0.7 each | with column | |
-| pytest (151 tests, the sequencer's transistor deck at five corners among them) | | 17.6 of wall time | 5 | **over** |
+| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 28.8 (32.0, 29.1, 29.9, 28.2) | 19 a corner | **over** (148.0) |
+| address (address-unique pass, 64 cycles, gear) | tt | 15.0 | 9 | **over** |
+| power (32 cycles) | tt | 5.3 | 5 | **over** |
+| population (two samples a corner, white storage-node noise) | tt (ss, ff, write_cold, read_hot) | 4.3, 4.1 (4.3, 4.3; 4.7, 3.9; 4.3, 3.9; 4.3, 4.0) | 2.5 a sample, 25 for all | **over** (42.1) |
+| stress | tt (ss, ff, write_cold, read_hot) | 6.0 (14.4, 5.1, 13.7, 4.7) | 35 for all, with stress_sequencer and powerup | **over** (70.6 in all) |
+| stress_sequencer (trtol=3) | tt | 20.3 | in the stress line | |
+| powerup | every corner | 1.2 to 1.4 each, 6.4 in all | in the stress line | |
+| field (gear, pull-up draws) | ss (write_cold, ff) | 2.2 (2.0, 2.0) | 6 for all | |
+| column (gear, a 20 ps grid over each read) | seven runs | 1.3 to 1.6 each, 10.0 in all | 12 for column, header, decay and model | **over** (32.9) |
+| offset (32 slices a sample) | ss and read_hot, two samples each | 1.5 to 1.6 each, 6.1 in all | none set | |
+| model | tt (other corners) | 0.8 (0.6 to 0.8) | with column | |
+| header | every corner | 0.1 to 0.2 each | with column | |
+| decay (one slice, inverse pattern then pattern through the control's output gates, both gmin runs) | tt (ss, ff, write_cold, read_hot) | 3.6 (4.1, 3.5, 4.5, 2.9) | with column | |
+| array configuration (DRC, LVS and extraction of both cells, array_split at tt, ss and ff, the planted layout fault) | | 2.5 of wall time on one core | none set | |
+| pytest (173 tests, the sequencer's transistor deck at five corners among them) | | 24.1 of wall time | 5 | **over** |
 
 The offset bench has no budget line. At -40 C the stress run holds the cold-discharge transient,
 about 5.4 of its minutes at ss and write_cold (stress, ss and write_cold, 2026-12-26). With white
@@ -297,8 +307,9 @@ about 1500 points, under a minute of CPU.
 
 A stress run at tt takes about 7200 points: about 1460 over its ten 20 MHz cycles, 2000 over the
 paced ramps and 2150 over the three discharges. stress_sequencer runs the sequencer's 289 cells as
-transistors at trtol=1 and takes about 14700 points, about 200 of them after each tester-clock
-edge as the flops switch. Sign-off starts its runs in the order of the specification's rows, then
+transistors and took 14807 points at trtol=1, most of them after each tester-clock edge as the flops
+switch, and 10026 at trtol=3, which gives every state its length as trtol=1 does (Design failures,
+Transistor sequencer ended the run early). Sign-off starts its runs in the order of the specification's rows, then
 of the project's rows, so stress_sequencer's row comes first among the project's, and the run
 started 23 minutes into the CI run and set its end, about 15 minutes after every other run. The sequencer's transistor deck in pytest
 takes about 4200 points a corner at 12 to 20 ps steps after each clock edge, as its flops switch
@@ -311,19 +322,20 @@ Sign-off runs one simulation a core, and no more than the free memory holds (mak
 2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
 it, so seven at once on 8 cores and 23 GB.
 
-One whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, commit 90d5b84) took 2824 s
-of wall time, 47.1 minutes, and 256 CPU minutes (user and system, from `/usr/bin/time`) on the 8
-cores: **over** the budget of 200 CPU minutes and 30 minutes of wall time. On a 2-core machine the
-same work would take about 128 minutes at two runs at a time, over CI's 120. The macro bench (107
-run minutes), the stress benches with stress_sequencer and powerup (62) and the population (26)
-take most of it. CI prints its own wall time as its last line. pytest passed all 151 tests. The
-last line of sign-off was `SIGNOFF OPEN halbit (not signed off)`: everything that failed is listed
-in signoff/pending. Only `SIGNOFF PASS` is signed off. The run before it, on commit ffe1170 with the
-same circuits and benches, took 2896 s and 268 CPU minutes and ended `SIGNOFF FAIL`, because
-decay_writes at tt was not yet listed in signoff/pending. The commits after 90d5b84 change
-documents, and one refactor of the population bench and the stress-bench generator that leaves
-every generated deck unchanged and gives the same figures in a population run at tt, both samples
-(pytest and `signoff sim signoff/halbit.toml population --corner tt --samples 2`, 2026-12-26).
+One whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, commit 23f2667) took 3192 s
+of wall time, 53.2 minutes, and 358 CPU minutes (user and system, from `/usr/bin/time`) on the 8
+cores: **over** the budget of 200 CPU minutes and 30 minutes of wall time, and under the 60 minutes
+that a landing may take. The macro bench (148 run minutes), the stress benches with
+stress_sequencer and powerup (71), the population (42) and the column, header, decay and model
+benches (33) take most of it. stress_sequencer started 31.5 minutes into the run, as the macro
+runs ended, and set its end. CI prints its own wall time as its last line. pytest passed all 173
+tests. The last line of the macro's sign-off was `SIGNOFF OPEN halbit (not signed off)`, with
+everything that failed listed in signoff/pending, and that of the array's `SIGNOFF PASS array`.
+Only `SIGNOFF PASS` is signed off. The run before it, on commit 2ce3833 with stress_sequencer at
+trtol=1 and the array's configuration run ahead of the macro's, took 3875 s (64.6 minutes) and
+377 CPU minutes with the same verdicts: stress_sequencer took 29.7 minutes, started 33 minutes in
+and ran alone for its last 14. On a 2-core machine the run would take about 180 minutes at two runs
+at a time, over CI's 120 (CI budget). The commits after 23f2667 change documents only.
 
 Open items
 ----------
