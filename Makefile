@@ -99,7 +99,7 @@ DRAWN_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)
 
 test: build
 	@echo "make test: $(CORES) cores, $(MEMORY_MB) MB free, sign-off runs $(SIGNOFF_JOBS) at once"
-	@status=0; \
+	@status=0; rm -f build/*.status; \
 	{ $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status; \
 	  for config in $(DRAWN_CONFIGS); do \
 	      name=$$(basename $$config .toml); \
