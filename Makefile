@@ -16,7 +16,7 @@ build: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp cells
 cells/array.spice cells/array_wires.spice &: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
 
-benches/array_split.sp: scripts/make_array_bench.py
+benches/array_split.sp: scripts/make_array_bench.py scripts/make_array.py
 	$(PYTHON) scripts/make_array_bench.py
 
 $(GDS) &: layout/draw_array.py

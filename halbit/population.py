@@ -725,7 +725,7 @@ def main():
     flipped = powerup.flips(states[2][:CELLS], states[3][:CELLS])
     moved = states[3][:CELLS] != states[2][:CELLS]
     against = moved & (states[3][:CELLS] == 1)
-    print(f"residue ramp: q written {RESIDUE * 1e3:.0f} mV above qb; {int(moved.sum())} cells differ from the last "
+    print(f"residue ramp: q written {RESIDUE * 1e3:.0f} mV above qb; {flipped} cells differ from the last "
           f"re-power-up, {int(against.sum())} of them toward the residue, with lobe differences up to "
           f"{np.abs(gap_after[against]).max() * 1e3 if against.any() else 0:.2f} mV", file=sys.stderr)
 

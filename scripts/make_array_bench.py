@@ -4,8 +4,8 @@
 
 import pathlib
 
-ROWS = 16
-COLUMNS = 16
+from make_array import BITLINES, COLUMNS, ROWS, WORDLINES
+
 FAR_ROW, FAR_COLUMN = ROWS - 1, COLUMNS - 1
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "array_split.sp"
@@ -62,12 +62,10 @@ echo "split_100mv_ps = $&split_100mv_ps"
 
 
 def bench():
-    bitlines = " ".join(f"bl{column} blb{column}" for column in range(COLUMNS))
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     lines = [HEAD]
 
     lines.append("* the drawn array")
-    lines.append(f"xdut {bitlines} {wordlines} vdd vss array")
+    lines.append(f"xdut {' '.join(BITLINES + WORDLINES)} vdd vss array")
     lines.append("")
 
     lines.append("* the decoder's drive cell on every row, only the far row enabled")
@@ -89,8 +87,7 @@ def bench():
             far = (row, column) == (FAR_ROW, FAR_COLUMN)
             q, qb = ("0", "{vdd}") if far else ("{vdd}", "0")
             states.append(f"+ v(xdut.xcell_r{row}_c{column}.q)={q} v(xdut.xcell_r{row}_c{column}.qb)={qb}")
-    text = "\n".join(lines) + "\n" + TAIL.format(ic=".ic\n" + "\n".join(states), row=FAR_ROW, column=FAR_COLUMN)
-    return text
+    return "\n".join(lines) + "\n" + TAIL.format(ic=".ic\n" + "\n".join(states), row=FAR_ROW, column=FAR_COLUMN)
 
 
 if __name__ == "__main__":
