@@ -336,7 +336,9 @@ trtol=1 and the array's configuration run ahead of the macro's, took 3875 s (64.
 377 CPU minutes with the same verdicts: stress_sequencer took 29.7 minutes, started 33 minutes in
 and ran alone for its last 14. On a 2-core machine the run would take about 180 minutes at two runs
 at a time, over CI's 120 (CI budget). The commits after 23f2667 change documents, and one line
-of `make test` that removes the old status files of pytest and the array's sign-off before the run.
+of `make test` that removes the old status files of pytest and the array's sign-off before the run,
+and a refactor of the array bench's generator (the generated deck is byte-identical) and of one log
+line of the population bench (pytest passes).
 
 Open items
 ----------
