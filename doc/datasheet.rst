@@ -6,8 +6,9 @@ with a 2:1 column mux, for the cache of a small processor. It runs from one 20 M
 to 1.98 V and -40 to 100 C. A test-floor stress mode raises the retention margin of the array after
 fabrication.
 
-Every figure below is from the schematic (no layout is drawn yet) and names the sign-off run that
-made it.
+Every figure below is from the schematic and names the sign-off run that made it. The bitcell and
+the array are drawn and signed off in their own configuration, but the decay times and the ramp
+below come from benches that still simulate the schematic bitcell.
 
 Pins
 ----
@@ -32,7 +33,9 @@ Pins
      - Read data, held until the next read.
    * - rst_n
      - in
-     - Asynchronous reset. The array is discharged while it is low and ramped up after release.
+     - Asynchronous reset, active low. Must be asserted after every power-up, once vdd is within
+       its range: the state and count flops come up at any value, and only rst_n clears them. The
+       array is discharged while it is low and ramped up after release.
    * - stress_en
      - in
      - A rising edge, sampled on clk, starts a stress run. While stress_en is high the array
@@ -41,13 +44,16 @@ Pins
        the other inputs.
    * - repowers[3:0]
      - in
-     - Re-power-ups in a run. The run has repowers + 1 stress intervals.
+     - Re-power-ups in a run. The run has repowers + 1 stress intervals. Sampled at the clock edge
+       that starts the run. Must not change while stress_busy is high.
    * - interval_log2[4:0]
      - in
-     - Each stress interval and the final restore last 2^k cycles, ramp included.
+     - Each stress interval and the final restore last 2^k cycles, ramp included. Must not change
+       while stress_busy is high (Stress sequence).
    * - discharge_log2[4:0]
      - in
-     - Each discharge lasts 2^k cycles, with the bitlines held at 0.
+     - Each discharge lasts 2^k cycles, with the bitlines held at 0. Must not change while
+       stress_busy is high (Stress sequence).
    * - stress_busy, stress_done
      - out
      - Status for the tester.
@@ -127,3 +133,9 @@ A run steps through BREAK (2 cycles), DISCHARGE (2^discharge_log2), GAP (2) and 
 (2^interval_log2) once for each interval, then BREAK, DISCHARGE, GAP and RESTORE (2^interval_log2)
 before normal mode resumes with the array contents lost. The word lines are held low in every state,
 and the bitlines are held at 0 through DISCHARGE and GAP.
+
+Each state ends when its cycle count reaches the last count that the pins give, so the sequencer
+reads interval_log2 and discharge_log2 throughout a run and through the RESTORE after reset. A
+count lowered during a state that has already passed the new length, or state and count flops
+left at random by a power-up without rst_n, can hold a state until the 31-bit counter wraps: up to
+2^31 cycles, about 6 hours at 100 kHz, with the macro closed to access.

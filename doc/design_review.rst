@@ -121,6 +121,11 @@ Cases from the second reading
      - Held. The population bench compares the sigma of the read-back draws of each device type with the
        model's sigma.
      - population bench (project row draw_sigma)
+   * - A count pin lowered mid-run, or a power-up without rst_n, can hold a state until the 31-bit
+       counter wraps.
+     - medium
+     - Datasheet rules: counts steady while stress_busy is high, rst_n asserted after power-up.
+     - datasheet, Pins; not simulated
 
 Back-drive bound
 ----------------
