@@ -60,9 +60,10 @@ areas), which come from the drawn array and its extraction. Each names the run t
 `signoff sim signoff/halbit.toml BENCH --corner C` on the date given, or the CI run, the clean-clone
 `.ci/run` of commit 23f2667 on 2026-12-26, whose sign-off report `make test` leaves in
 build/signoff/halbit/ with a figure at every corner. Where no circuit or bench changed, its figures
-equal those of the CI run before it. In that run the locked row hold_snm_rise reports an error in
-place of its figure, because sign-off reads each of its out_of_reach records as a file and finds
-none (signoff/pending); the model bench printed the figure below in the same run.
+equal those of the CI run before it. The CI run of commit b1045fc on 2026-12-27, which changed no
+circuit or bench, printed the same figure in every row. In both runs the locked row hold_snm_rise
+reports an error in place of its figure, because sign-off reads each of its out_of_reach records as
+a file and finds none (signoff/pending); the model bench printed the figure below in the same run.
 
 | Row | Limit | Figure (schematic) | Run |
 |---|---|---|---|
@@ -241,31 +242,31 @@ and node_difference_mv by 0.0011 and 0.0004 mV. Doubling the grid to 40 points a
 by 0.0088 and 0.0009 mV at ss, close to that bound (cut-down runs of the second transient,
 schematic, 2026-12-25). The powerup bench runs the vstress-first sequence at a 10 ns step limit.
 
-Minutes of each run in the CI run of 2026-12-26 (commit 23f2667, schematic but for the array's
-configuration, which is extracted), from its run folders' times. Sign-off ran seven at once on the
-8 cores, with one ngspice thread a run, and pytest and then the array's configuration took the
-eighth, so each figure is close to the run's CPU time. The budget of the whole run is 200 CPU
-minutes. The runs are 30 to 45% longer than the same runs in the CI run of commit 90d5b84 on the
-machine of that session (macro 20.4 to 22.6 minutes a corner there, column 0.6 to 1.1); the column
-bench, which did not change, took 1.3 to 1.6 minutes a run here in both CI runs of this session.
+Minutes of each run in the CI run of 2026-12-27 (commit b1045fc, schematic but for the array's
+configuration, which is extracted), from its run folders' times (first file written to last).
+Sign-off ran seven at once on the 8 cores, with one ngspice thread a run, and pytest and then the
+array's configuration took the eighth, so each figure is close to the run's CPU time. The budget of
+the whole run is 200 CPU minutes. The CI run of commit 90d5b84, on an earlier machine, took 20.4 to
+22.6 minutes a macro corner and 0.6 to 1.1 a column run; the column bench, which did not change
+since, took 1.1 to 1.6 minutes a run in the CI runs of commits 2ce3833, 23f2667 and b1045fc.
 
 | Bench | Corner | Minutes | Budget | |
 |---|---|---|---|---|
-| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 28.8 (32.0, 29.1, 29.9, 28.2) | 19 a corner | **over** (148.0) |
-| address (address-unique pass, 64 cycles, gear) | tt | 15.0 | 9 | **over** |
-| power (32 cycles) | tt | 5.3 | 5 | **over** |
-| population (two samples a corner, white storage-node noise) | tt (ss, ff, write_cold, read_hot) | 4.3, 4.1 (4.3, 4.3; 4.7, 3.9; 4.3, 3.9; 4.3, 4.0) | 2.5 a sample, 25 for all | **over** (42.1) |
-| stress | tt (ss, ff, write_cold, read_hot) | 6.0 (14.4, 5.1, 13.7, 4.7) | 35 for all, with stress_sequencer and powerup | **over** (70.6 in all) |
-| stress_sequencer (trtol=3) | tt | 20.3 | in the stress line | |
-| powerup | every corner | 1.2 to 1.4 each, 6.4 in all | in the stress line | |
-| field (gear, pull-up draws) | ss (write_cold, ff) | 2.2 (2.0, 2.0) | 6 for all | |
-| column (gear, a 20 ps grid over each read) | seven runs | 1.3 to 1.6 each, 10.0 in all | 12 for column, header, decay and model | **over** (32.9) |
-| offset (32 slices a sample) | ss and read_hot, two samples each | 1.5 to 1.6 each, 6.1 in all | none set | |
-| model | tt (other corners) | 0.8 (0.6 to 0.8) | with column | |
-| header | every corner | 0.1 to 0.2 each | with column | |
-| decay (one slice, inverse pattern then pattern through the control's output gates, both gmin runs) | tt (ss, ff, write_cold, read_hot) | 3.6 (4.1, 3.5, 4.5, 2.9) | with column | |
-| array configuration (DRC, LVS and extraction of both cells, array_split at tt, ss and ff, the planted layout fault) | | 2.5 of wall time on one core | none set | |
-| pytest (173 tests, the sequencer's transistor deck at five corners among them) | | 24.1 of wall time | 5 | **over** |
+| macro (checkerboard and inverse, 128 cycles, gear) | tt (ss, ff, write_cold, read_hot) | 29.2 (31.7, 28.8, 30.9, 27.9) | 19 a corner | **over** (148.4) |
+| address (address-unique pass, 64 cycles, gear) | tt | 16.1 | 9 | **over** |
+| power (32 cycles) | tt | 5.6 | 5 | **over** |
+| population (two samples a corner, white storage-node noise) | tt (ss, ff, write_cold, read_hot) | 4.3, 4.3 (4.3, 4.9; 5.1, 4.5; 4.2, 3.9; 4.5, 4.3) | 2.5 a sample, 25 for all | **over** (44.4) |
+| stress | tt (ss, ff, write_cold, read_hot) | 6.8 (16.0, 5.3, 14.3, 5.1) | 35 for all, with stress_sequencer and powerup | **over** (75.6 in all) |
+| stress_sequencer (trtol=3) | tt | 21.8 | in the stress line | |
+| powerup | every corner | 1.2 to 1.3 each, 6.2 in all | in the stress line | |
+| field (gear, pull-up draws) | ss (write_cold, ff) | 2.7 (2.5, 2.5) | 6 for all | |
+| column (gear, a 20 ps grid over each read) | seven runs | 1.1 to 1.5 each, 9.2 in all | 12 for column, header, decay and model | **over** (38.4) |
+| offset (32 slices a sample) | ss and read_hot, two samples each | 1.3 to 1.6 each, 5.8 in all | none set | |
+| model | tt (other corners) | 1.1 (0.8 to 1.3) | with column | |
+| header | every corner | 0.2 each | with column | |
+| decay (one slice, inverse pattern then pattern through the control's output gates, both gmin runs) | tt (ss, ff, write_cold, read_hot) | 4.3 (4.8, 4.5, 4.5, 4.7) | with column | |
+| array configuration (DRC, LVS and extraction of both cells, array_split at tt, ss and ff, the planted layout fault) | | 3.7 of wall time on one core | none set | |
+| pytest (173 tests, the sequencer's transistor deck at five corners among them) | | 23.9 of wall time | 5 | **over** |
 
 The offset bench has no budget line. At -40 C the stress run holds the cold-discharge transient,
 about 5.4 of its minutes at ss and write_cold (stress, ss and write_cold, 2026-12-26). With white
@@ -310,8 +311,9 @@ paced ramps and 2150 over the three discharges. stress_sequencer runs the sequen
 transistors and took 14807 points at trtol=1, most of them after each tester-clock edge as the flops
 switch, and 10026 at trtol=3, which gives every state its length as trtol=1 does (Design failures,
 Transistor sequencer ended the run early). Sign-off starts its runs in the order of the specification's rows, then
-of the project's rows, so stress_sequencer's row comes first among the project's, and the run
-started 23 minutes into the CI run and set its end, about 15 minutes after every other run. The sequencer's transistor deck in pytest
+of the project's rows, so stress_sequencer's row comes first among the project's. In the CI run of
+commit b1045fc it started 33.1 minutes in and ended 54.9 minutes in, about 7 minutes after every
+other run, and set the end of the run. The sequencer's transistor deck in pytest
 takes about 4200 points a corner at 12 to 20 ps steps after each clock edge, as its flops switch
 under trtol=1. At trtol=3 the same deck takes about 2770 points a corner and gives the same states
 at all five corners, with output edges within 41 ps of those at trtol=1 (schematic, 2026-12-26),
@@ -322,23 +324,23 @@ Sign-off runs one simulation a core, and no more than the free memory holds (mak
 2.6 GB a replayed whole-macro run, 4.4 GB for stress_sequencer and 2 GB for the pytest run beside
 it, so seven at once on 8 cores and 23 GB.
 
-One whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, commit 23f2667) took 3192 s
-of wall time, 53.2 minutes, and 358 CPU minutes (user and system, from `/usr/bin/time`) on the 8
+One whole `.ci/run` on a clean clone with an empty HOME (2026-12-27, commit b1045fc) took 3393 s
+of wall time, 56.6 minutes, and 376 CPU minutes (user and system, from `/usr/bin/time`) on the 8
 cores: **over** the budget of 200 CPU minutes and 30 minutes of wall time, and under the 60 minutes
-that a landing may take. The macro bench (148 run minutes), the stress benches with
-stress_sequencer and powerup (71), the population (42) and the column, header, decay and model
-benches (33) take most of it. stress_sequencer started 31.5 minutes into the run, as the macro
-runs ended, and set its end. CI prints its own wall time as its last line. pytest passed all 173
+that a landing may take, by 3.4 minutes. The macro bench (148 run minutes), the stress benches with
+stress_sequencer and powerup (76), the population (44) and the column, header, decay and model
+benches (38) take most of it. CI prints its own wall time as its last line. pytest passed all 173
 tests. The last line of the macro's sign-off was `SIGNOFF OPEN halbit (not signed off)`, with
 everything that failed listed in signoff/pending, and that of the array's `SIGNOFF PASS array`.
-Only `SIGNOFF PASS` is signed off. The run before it, on commit 2ce3833 with stress_sequencer at
-trtol=1 and the array's configuration run ahead of the macro's, took 3875 s (64.6 minutes) and
-377 CPU minutes with the same verdicts: stress_sequencer took 29.7 minutes, started 33 minutes in
-and ran alone for its last 14. On a 2-core machine the run would take about 180 minutes at two runs
-at a time, over CI's 120 (CI budget). The commits after 23f2667 change documents, and one line
-of `make test` that removes the old status files of pytest and the array's sign-off before the run,
-and a refactor of the array bench's generator (the generated deck is byte-identical) and of one log
-line of the population bench (pytest passes).
+Only `SIGNOFF PASS` is signed off. The run before it, on commit 23f2667 on 2026-12-26, took 3192 s
+(53.2 minutes) and 358 CPU minutes with the same verdicts and the same figures, stress_sequencer
+starting 31.5 minutes in. No circuit or bench deck changed between the two runs; the cause of the
+3.4 minutes and 18 CPU minutes more was not looked into. The run on commit 2ce3833,
+with stress_sequencer at trtol=1 and the array's configuration run ahead of the macro's, took 3875 s
+(64.6 minutes) and 377 CPU minutes with the same verdicts: stress_sequencer took 29.7 minutes,
+started 33 minutes in and ran alone for its last 14. On a 2-core machine the run would take about
+180 minutes at two runs at a time, over CI's 120 (CI budget). The commits after b1045fc change the
+README and signoff/pending only.
 
 Open items
 ----------
