@@ -6,9 +6,10 @@ with a 2:1 column mux, for the cache of a small processor. It runs from one 20 M
 to 1.98 V and -40 to 100 C. A test-floor stress mode raises the retention margin of the array after
 fabrication.
 
-Every figure below is from the schematic and names the sign-off run that made it. The bitcell and
-the array are drawn and signed off in their own configuration, but the decay times and the ramp
-below come from benches that still simulate the schematic bitcell.
+Every simulated figure below is from the schematic and names the sign-off run that made it, and
+every tester time is a cycle count times the tester period. The bitcell and the array are drawn and
+signed off in their own configuration, but the benches of the macro still simulate the schematic
+bitcell.
 
 Pins
 ----
@@ -34,8 +35,8 @@ Pins
    * - rst_n
      - in
      - Asynchronous reset, active low. Must be asserted after every power-up, once vdd is within
-       its range: the state and count flops come up at any value, and only rst_n clears them. The
-       array is discharged while it is low and ramped up after release.
+       its range (Stress sequence). The array is discharged while it is low and ramped up after
+       release.
    * - stress_en
      - in
      - A rising edge, sampled on clk, starts a stress run. While stress_en is high the array
@@ -137,5 +138,6 @@ and the bitlines are held at 0 through DISCHARGE and GAP.
 Each state ends when its cycle count reaches the last count that the pins give, so the sequencer
 reads interval_log2 and discharge_log2 throughout a run and through the RESTORE after reset. A
 count lowered during a state that has already passed the new length, or state and count flops
-left at random by a power-up without rst_n, can hold a state until the 31-bit counter wraps: up to
-2^31 cycles, about 6 hours at 100 kHz, with the macro closed to access.
+left at any value by a power-up without rst_n, which nothing else clears, can hold a state until
+the 31-bit counter wraps: up to 2^31 cycles, about 6 hours at 100 kHz, with the macro closed to
+access.

@@ -334,13 +334,14 @@ tests. The last line of the macro's sign-off was `SIGNOFF OPEN halbit (not signe
 everything that failed listed in signoff/pending, and that of the array's `SIGNOFF PASS array`.
 Only `SIGNOFF PASS` is signed off. The run before it, on commit 23f2667 on 2026-12-26, took 3192 s
 (53.2 minutes) and 358 CPU minutes with the same verdicts and the same figures, stress_sequencer
-starting 31.5 minutes in. No circuit or bench deck changed between the two runs; the cause of the
-3.4 minutes and 18 CPU minutes more was not looked into. The run on commit 2ce3833,
+starting 31.5 minutes in. Between the two, the documents, one line of `make test`, the array
+bench's generator (its deck byte-identical) and one log line of the population bench changed; the
+cause of the 3.4 minutes and 18 CPU minutes more was not looked into. The run on commit 2ce3833,
 with stress_sequencer at trtol=1 and the array's configuration run ahead of the macro's, took 3875 s
 (64.6 minutes) and 377 CPU minutes with the same verdicts: stress_sequencer took 29.7 minutes,
 started 33 minutes in and ran alone for its last 14. On a 2-core machine the run would take about
 180 minutes at two runs at a time, over CI's 120 (CI budget). The commits after b1045fc change the
-README and signoff/pending only.
+README, signoff/pending and the datasheet only.
 
 Open items
 ----------
